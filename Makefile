@@ -1,0 +1,31 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS = signoff/primitives.toml
+
+.PHONY: all cells signoff test clean
+
+all: signoff
+
+cells:
+	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
+
+# OPEN exits 0 and FAIL or ERROR exit non-zero, so the loop stops on the first failing configuration.
+signoff: cells
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config > build/$$name.signoff.txt 2>&1; status=$$?; \
+		cat build/$$name.signoff.txt; \
+		if [ $$status -ne 0 ]; then echo "make: signoff run $$config failed ($$status)"; exit 1; fi; \
+		tail -n 1 build/$$name.signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "make: no verdict line from $$config"; exit 1; }; \
+	done
+	@echo "== signoff/pending"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+test:
+	$(PYTHON) -m pytest -q
+	$(MAKE) all
+
+clean:
+	rm -rf build

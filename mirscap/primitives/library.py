@@ -1,0 +1,63 @@
+"""The primitive cells that the project builds, at every size."""
+
+import argparse
+import os
+import sys
+
+from mirscap.primitives.cell import GeneratorError
+from mirscap.primitives.mim_array import mim_array
+
+
+def integrator_array():
+    """C_DAC and C_S of both sides: four DAC units each, six single sampling units each."""
+    groups = {"DACP": 4, "DACN": 4}
+    groups.update({f"SP{index}": 1 for index in range(6)})
+    groups.update({f"SN{index}": 1 for index in range(6)})
+    buses = {f"SP{index}": "SP" for index in range(6)}
+    buses.update({f"SN{index}": "SN" for index in range(6)})
+    return mim_array(4, 5, groups, buses)
+
+
+def integrating_array():
+    """C_I of both sides, sixteen units each."""
+    return mim_array(4, 8, {"CIP": 16, "CIN": 16})
+
+
+def small_array():
+    return mim_array(2, 3, {"A": 2, "B": 2, "C0": 1, "C1": 1}, {"C0": "C", "C1": "C"})
+
+
+def cells():
+    from mirscap.primitives.ptap_ring import ptap_ring
+    return [
+        integrator_array(),
+        integrating_array(),
+        small_array(),
+        ptap_ring(10, 10),
+        ptap_ring(20, 8),
+        ptap_ring(40, 30),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write GDS and SPICE of every primitive cell.")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--spice", default="build/spice")
+    parser.add_argument("--list", action="store_true", help="print the cell names only")
+    options = parser.parse_args(argv)
+    try:
+        built = cells()
+    except GeneratorError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for cell in built:
+        if options.list:
+            print(cell.name)
+            continue
+        cell.write(os.path.join(options.gds, f"{cell.name}.gds"), os.path.join(options.spice, f"{cell.name}.spice"))
+        print(f"wrote {cell.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+"""Closed p-tap guard ring: tap, li and metal 1 rings stitched by licon and mcon rows."""
+
+import math
+import re
+from dataclasses import dataclass, field
+
+from mirscap.primitives import rules
+from mirscap.primitives.cell import Drawing, GeneratorError, subcircuit, write
+
+NET_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+DEFAULT_RING = 0.6
+
+
+@dataclass
+class PtapRing:
+    name: str
+    width: float
+    height: float
+    ring: float
+    ports: list = field(default_factory=list)
+    netlist: str = ""
+    drawing: Drawing = None
+
+    def write(self, gds_path, spice_path):
+        write(self.drawing, self.netlist, gds_path, spice_path)
+
+
+# LIMITS
+
+def minimum_width(kit="sky130"):
+    """Narrowest ring that holds a licon and an mcon row with their enclosures."""
+    design = rules.rules_for(kit)
+    return rules.snap_up(max(
+        design["difftap.1"],
+        design["licon.1"] + 2 * design["licon.7"],
+        design["licon.1"] + 2 * design["li.5"],
+        design["li.1"],
+        design["ct.1"] + 2 * design["m1.5"],
+        design["m1.1"],
+    ))
+
+
+def minimum_opening(kit="sky130"):
+    """Smallest inner opening: the psdm hole must keep psd.1, and each side must hold one contact of each kind."""
+    design = rules.rules_for(kit)
+    return rules.snap_up(max(
+        design["psd.1"] + 2 * design["psd.5a"],
+        design["licon.1"] + 2 * design["licon.2"],
+        design["ct.1"] + 2 * design["ct.2"],
+        design["difftap.3"],
+        design["li.3"],
+        design["m1.3ab"],
+    ))
+
+
+def _on_grid(value):
+    return abs(rules.snap(value) - value) < 1e-9
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check(left, bottom, right, top, width, net, kit):
+    design = rules.rules_for(kit)
+    for label, value in (("left", left), ("bottom", bottom), ("right", right), ("top", top), ("ring width", width)):
+        if not _number(value):
+            raise GeneratorError(f"ptap_ring: {label} must be a number, not {value!r}")
+        if not _on_grid(value):
+            raise GeneratorError(f"ptap_ring: {label} {value} um is off the {rules.GRID} um grid")
+    if not isinstance(net, str) or not NET_PATTERN.match(net):
+        raise GeneratorError(f"ptap_ring: net name {net!r} must be letters, digits and underscores")
+    if right <= left or top <= bottom:
+        raise GeneratorError(f"ptap_ring: outer box ({left}, {bottom})-({right}, {top}) is empty")
+    narrowest = minimum_width(kit)
+    if width < narrowest - 1e-9:
+        raise GeneratorError(
+            f"ptap_ring: ring width {width} um is under {narrowest} um, the licon plus licon.7 "
+            f"({design['licon.7']} um) on both sides")
+    opening = min(right - left, top - bottom) - 2 * width
+    smallest = minimum_opening(kit)
+    if opening < smallest - 1e-9:
+        raise GeneratorError(
+            f"ptap_ring: a {width} um ring leaves a {rules.snap(opening)} um opening, under the "
+            f"{smallest} um that the psdm hole (psd.1) and one contact per side need")
+    return design
+
+
+def _contact_row(start, stop, size, space):
+    """Lower edges of contacts that fit between start and stop, centred on the grid."""
+    count = int(math.floor((stop - start - size) / (size + space) + 1e-9)) + 1
+    slack = stop - start - (count * size + (count - 1) * space)
+    first = start + math.floor(slack / 2 / rules.GRID + 1e-9) * rules.GRID
+    return [rules.snap(first + index * (size + space)) for index in range(count)]
+
+
+def _centred(low, width, size):
+    """Lower edge of a contact across the ring, rounded down to the grid."""
+    return rules.snap(low + math.floor((width - size) / 2 / rules.GRID + 1e-9) * rules.GRID)
+
+
+# DRAWING
+
+def draw_ptap_ring(drawing, left, bottom, right, top, width, net="VSS", kit="sky130"):
+    """Draw a closed p-tap ring whose outer edge is the given box; returns the inner opening."""
+    design = _check(left, bottom, right, top, width, net, kit)
+    inner = (rules.snap(left + width), rules.snap(bottom + width),
+             rules.snap(right - width), rules.snap(top - width))
+    sides = (
+        (left, bottom, right, inner[1]),
+        (left, inner[3], right, top),
+        (left, inner[1], inner[0], inner[3]),
+        (inner[2], inner[1], right, inner[3]),
+    )
+
+    # rings
+    for layer in ("tap", "li", "met1"):
+        for side in sides:
+            drawing.box(layer, *side)
+    grow = design["psd.5a"]
+    drawing.box("psdm", left - grow, bottom - grow, right + grow, inner[1] + grow)
+    drawing.box("psdm", left - grow, inner[3] - grow, right + grow, top + grow)
+    drawing.box("psdm", left - grow, inner[1], inner[0] + grow, inner[3])
+    drawing.box("psdm", inner[2] - grow, inner[1], right + grow, inner[3])
+
+    # contacts
+    # Rows run only between the corner squares and stop one contact space short of them,
+    # so the last contact of one side keeps its spacing to the first of the next.
+    for layer, size, space in (("licon", design["licon.1"], design["licon.2"]),
+                               ("mcon", design["ct.1"], design["ct.2"])):
+        across_bottom = _centred(bottom, width, size)
+        across_top = _centred(inner[3], width, size)
+        for x in _contact_row(inner[0] + space, inner[2] - space, size, space):
+            drawing.box(layer, x, across_bottom, x + size, across_bottom + size)
+            drawing.box(layer, x, across_top, x + size, across_top + size)
+        across_left = _centred(left, width, size)
+        across_right = _centred(inner[2], width, size)
+        for y in _contact_row(inner[1] + space, inner[3] - space, size, space):
+            drawing.box(layer, across_left, y, across_left + size, y + size)
+            drawing.box(layer, across_right, y, across_right + size, y + size)
+
+    drawing.label("met1_label", net, (left + right) / 2, (bottom + inner[1]) / 2)
+    return inner
+
+
+# STAND-ALONE CELL
+
+def ptap_ring(width_um, height_um, ring=DEFAULT_RING, name=None, kit="sky130"):
+    rules.rules_for(kit)
+    for label, value in (("width", width_um), ("height", height_um)):
+        if not _number(value) or value <= 0:
+            raise GeneratorError(f"ptap_ring: {label} must be a positive number of um, not {value!r}")
+    cell_name = name if name is not None else f"ptap_ring_{width_um:g}x{height_um:g}".replace(".", "p")
+    if not isinstance(cell_name, str) or not NET_PATTERN.match(cell_name):
+        raise GeneratorError(f"ptap_ring: cell name {cell_name!r} must be letters, digits and underscores")
+    _check(0, 0, width_um, height_um, ring, "VSS", kit)
+
+    drawing = Drawing(cell_name)
+    draw_ptap_ring(drawing, 0, 0, width_um, height_um, ring, net="VSS", kit=kit)
+    ports = ["VSS"]
+    netlist = subcircuit(cell_name, ports, [],
+                         comment="written by mirscap.primitives.ptap_ring from its arguments")
+    return PtapRing(cell_name, width_um, height_um, ring, ports, netlist, drawing)
