@@ -1,5 +1,6 @@
 """Shared drawing and writing for the layout generators."""
 
+import math
 import os
 import tempfile
 
@@ -46,6 +47,14 @@ class Drawing:
 
     def bbox(self):
         return self.top.dbbox()
+
+
+def cut_row(start, stop, size, space):
+    """Lower edges of contacts or vias that fit between start and stop, centred on the grid."""
+    count = int(math.floor((stop - start - size) / (size + space) + 1e-9)) + 1
+    slack = stop - start - (count * size + (count - 1) * space)
+    first = start + math.floor(slack / 2 / rules.GRID + 1e-9) * rules.GRID
+    return [rules.snap(first + index * (size + space)) for index in range(count)]
 
 
 def subcircuit(name, ports, devices, comment=None):

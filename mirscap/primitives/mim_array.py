@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
-from mirscap.primitives.cell import Drawing, GeneratorError, subcircuit, write
+from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, subcircuit, write
 from mirscap.primitives.ptap_ring import draw_ptap_ring
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -218,7 +218,7 @@ def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, k
                 continue
             x, y = origin(full_row, full_col)
             drawing.box("met4", x + 0.2, y - VIA_CLEARANCE - via3 - 0.1, x + unit - 0.2, y + 0.5)
-            for via_x in _via_row(x + 0.3, x + unit - 0.3, via3, design["via3.2"]):
+            for via_x in cut_row(x + 0.3, x + unit - 0.3, via3, design["via3.2"]):
                 drawing.box("via3", via_x, y + 0.2, via_x + via3, y + 0.2 + via3)
                 drawing.box("via3", via_x, y - VIA_CLEARANCE - via3, via_x + via3, y - VIA_CLEARANCE)
             if full_row in (0, total_rows - 1) and full_col + 1 < total_cols:
@@ -246,7 +246,7 @@ def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, k
         x, y = origin(row + 1, col + 1)
         centre_x = x + unit / 2
         strip = y + unit - 0.3
-        for via_x in _via_row(x + 0.3, x + unit - 0.3, via3, design["via3.2"]):
+        for via_x in cut_row(x + 0.3, x + unit - 0.3, via3, design["via3.2"]):
             drawing.box("via3", via_x, strip - via3 / 2, via_x + via3, strip + via3 / 2)
         drawing.box("met4", x + 0.235, strip - TRACK / 2, x + unit - 0.235, strip + TRACK / 2)
         level = track_y(row, slot[(row, col)])
@@ -348,11 +348,3 @@ def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, k
     array.netlist = subcircuit(cell_name, ports, devices,
                               comment="written by mirscap.primitives.mim_array from its arguments")
     return array
-
-
-def _via_row(start, stop, size, space):
-    """Left edges of vias that fit between start and stop."""
-    count = int(math.floor((stop - start - size) / (size + space) + 1e-9)) + 1
-    used = count * size + (count - 1) * space
-    first = start + (stop - start - used) / 2
-    return [rules.snap(first + index * (size + space)) for index in range(count)]

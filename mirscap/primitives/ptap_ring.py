@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
-from mirscap.primitives.cell import Drawing, GeneratorError, subcircuit, write
+from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, subcircuit, write
 
 NET_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 DEFAULT_RING = 0.6
@@ -86,14 +86,6 @@ def _check(left, bottom, right, top, width, net, kit):
     return design
 
 
-def _contact_row(start, stop, size, space):
-    """Lower edges of contacts that fit between start and stop, centred on the grid."""
-    count = int(math.floor((stop - start - size) / (size + space) + 1e-9)) + 1
-    slack = stop - start - (count * size + (count - 1) * space)
-    first = start + math.floor(slack / 2 / rules.GRID + 1e-9) * rules.GRID
-    return [rules.snap(first + index * (size + space)) for index in range(count)]
-
-
 def _centred(low, width, size):
     """Lower edge of a contact across the ring, rounded down to the grid."""
     return rules.snap(low + math.floor((width - size) / 2 / rules.GRID + 1e-9) * rules.GRID)
@@ -113,7 +105,7 @@ def draw_ptap_ring(drawing, left, bottom, right, top, width, net="VSS", kit="sky
         (inner[2], inner[1], right, inner[3]),
     )
 
-    # rings
+    # RINGS
     for layer in ("tap", "li", "met1"):
         for side in sides:
             drawing.box(layer, *side)
@@ -123,19 +115,19 @@ def draw_ptap_ring(drawing, left, bottom, right, top, width, net="VSS", kit="sky
     drawing.box("psdm", left - grow, inner[1], inner[0] + grow, inner[3])
     drawing.box("psdm", inner[2] - grow, inner[1], right + grow, inner[3])
 
-    # contacts
+    # CONTACTS
     # Rows run only between the corner squares and stop one contact space short of them,
     # so the last contact of one side keeps its spacing to the first of the next.
     for layer, size, space in (("licon", design["licon.1"], design["licon.2"]),
                                ("mcon", design["ct.1"], design["ct.2"])):
         across_bottom = _centred(bottom, width, size)
         across_top = _centred(inner[3], width, size)
-        for x in _contact_row(inner[0] + space, inner[2] - space, size, space):
+        for x in cut_row(inner[0] + space, inner[2] - space, size, space):
             drawing.box(layer, x, across_bottom, x + size, across_bottom + size)
             drawing.box(layer, x, across_top, x + size, across_top + size)
         across_left = _centred(left, width, size)
         across_right = _centred(inner[2], width, size)
-        for y in _contact_row(inner[1] + space, inner[3] - space, size, space):
+        for y in cut_row(inner[1] + space, inner[3] - space, size, space):
             drawing.box(layer, across_left, y, across_left + size, y + size)
             drawing.box(layer, across_right, y, across_right + size, y + size)
 
