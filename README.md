@@ -1,0 +1,38 @@
+# mirscap
+
+mirscap is the first integrator of the audio delta-sigma modulator in a digital MEMS microphone readout, on sky130. Its gain against the DAC is set by triple sampling (2M + 1 with C_S = M·C_DAC), so the readout needs no PGA. Every layout is drawn by the project's own klayout.db generators, and each generator writes the GDS and the SPICE netlist for LVS from the same arguments.
+
+The primitive library is being built first. It holds the common-centroid MiM capacitor array and the p-tap guard ring today. The differential pair, current mirror, transmission gate, deep n-well ring, the OTA and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
+
+## Set-up
+
+On a fresh machine with the tools below:
+
+```
+make          # builds every layout and netlist, runs the layout check and `signoff run` on each configuration, prints signoff/pending
+make test     # pytest, then make
+```
+
+CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`, installs `requirements.txt` into it and calls `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows over corners, and the faults |
+| ngspice, Magic, Netgen, KLayout | called by `signoff` and by the benches |
+| sky130A under `$PDK_ROOT` | layers, rules and models |
+| Python 3.11 | generators, checks and post-processing (numpy, scipy, optuna, spicelib, klayout, gdstk, pytest, pinned in `requirements.txt`) |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which is the state of the library while it is being built.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| mirscap/primitives | layer and rule table, the generators, and the list of cells built at every size |
+| mirscap/checks | the layout check for closed rings and complete dummy rings |
+| benches | ngspice decks and their post-processing scripts |
+| signoff | configurations, the locked limits and the pending list |
+| tests | pytest, with cases/, fixtures/ and faults/ |
+| doc | design notes and the design review table |
