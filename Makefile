@@ -2,12 +2,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all cells signoff test clean
+.PHONY: all cells layout-check signoff test clean
 
-all: signoff
+all: layout-check signoff
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
+
+layout-check: cells
+	$(PYTHON) -m mirscap.checks.layout build/gds/*.gds
 
 # OPEN exits 0 and FAIL or ERROR exit non-zero, so the loop stops on the first failing configuration.
 signoff: cells

@@ -12,12 +12,12 @@ operation, from limits and mode changes, or from the budgets. Every fix below
 is already part of the mirscap architecture. We keep this table to track the
 test or run in this repository that covers each finding.
 
-At present the repository holds only the MiM capacitor array generator, the
-p-tap guard ring generator, their tests and the ``mim`` bench. That bench
-measures the unit capacitance of each active unit of the integrator MiM array
-on the extracted netlist at tt, ss_cold and ff_hot. None of this covers a
-finding yet, so every entry in the last column reads "not yet written",
-followed by the coverage that the design review of the plan asks for.
+The repository holds the MiM capacitor array and p-tap guard ring generators,
+the layout check for closed rings and complete dummy rings, and the ``mim``
+bench, which measures each active unit of the integrator's MiM array on the
+extracted netlist at tt, ss_cold and ff_hot. Only DR9 is covered so far. Every
+other entry in the last column reads "not yet written", followed by the
+coverage that the design review of the plan asks for.
 
 Findings
 --------
@@ -143,8 +143,10 @@ Findings
      - Each layer of a ring is merged and checked on its own. A second
        fault, ``tap_gap``, cuts the tap only. See the mirscap architecture,
        sections Primitives and Faults.
-     - not yet written; planned: tests of the layout check, and the
-       ``tap_gap`` fault
+     - ``tests/test_layout_check.py`` (a ring whose tap alone is cut under
+       whole li and metal 1 fails, and the same ring passes when the layers
+       are merged together), and the ``tap_gap`` fault of
+       ``signoff/primitives.toml``, run by ``signoff run``
    * - DR10
      - low
      - The 1/f noise of the NMOS folding sinks dominates at 17 µV to 32 µV

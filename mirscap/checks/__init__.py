@@ -1,0 +1,1 @@
+"""Checks that read the built views and prove what extraction cannot see."""

@@ -1,0 +1,247 @@
+"""Layout check: every guard ring closed on each layer, every array ringed by dummies."""
+
+import re
+import sys
+from dataclasses import dataclass
+from typing import Callable
+
+import klayout.db as kdb
+
+from mirscap.primitives import rules
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+SMALLEST_GRID = 3
+
+
+@dataclass(frozen=True)
+class Finding:
+    cell: str
+    text: str
+    passed: bool
+
+    @property
+    def line(self):
+        return f"{self.cell}: {self.text}" if self.passed else f"FAIL {self.cell}: {self.text}"
+
+
+# LAYOUT ACCESS
+
+class Reader:
+    """Flattened shapes of one top cell, by the layer names of mirscap.primitives.rules."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+
+    def __call__(self, name):
+        index = self.layout.find_layer(*rules.layer(name))
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index))
+
+
+def merged(region):
+    # Merge with minimum coherence: shapes that only kiss at a corner stay apart,
+    # so a ring joined at a single point counts as open.
+    return region.merged(True, 0)
+
+
+def _plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+# RING KINDS
+
+@dataclass(frozen=True)
+class RingLayer:
+    name: str
+    derive: Callable
+
+
+@dataclass(frozen=True)
+class RingKind:
+    """A ring and its layers; the first layer is the anchor that no other wiring may use."""
+    name: str
+    layers: tuple
+
+
+PTAP = RingKind("p-tap", (
+    RingLayer("tap", lambda read: read("tap") - read("nsdm")),
+    RingLayer("li", lambda read: read("li")),
+    RingLayer("met1", lambda read: read("met1")),
+))
+
+
+# RINGS
+
+def ring_state(polygons):
+    """Return (closed, text) for the merged polygons of one ring layer."""
+    count = polygons.count()
+    holes = sum(polygon.holes() for polygon in polygons.each())
+    shape = f"({_plural(count, 'polygon')}, {_plural(holes, 'hole')})"
+    if count == 0:
+        return False, "absent (no shapes)"
+    if count == 1 and holes == 1:
+        return True, "closed"
+    if holes == 0:
+        return False, f"open {shape}"
+    return False, f"not one ring {shape}"
+
+
+def check_ring(cell, read, kind=PTAP, shared=False):
+    """Check each layer of a ring alone; returns the findings and the anchor polygons.
+
+    With shared set, the layers after the anchor carry other wiring too, and only
+    their polygons that touch the anchor count as the ring.
+    """
+    anchor_layer = kind.layers[0]
+    anchor = merged(anchor_layer.derive(read))
+    if anchor.is_empty():
+        return [Finding(cell, f"ring {anchor_layer.name} absent (no {kind.name} shapes)", False)], anchor
+
+    findings = []
+    for layer in kind.layers:
+        if layer is anchor_layer:
+            polygons = anchor
+        else:
+            polygons = merged(layer.derive(read))
+            if shared:
+                polygons.merged_semantics = False
+                polygons = polygons.interacting(anchor)
+        closed, text = ring_state(polygons)
+        findings.append(Finding(cell, f"ring {layer.name} {text}", closed))
+    return findings, anchor
+
+
+def opening(ring):
+    """The area inside a closed ring, as a region."""
+    polygon = next(ring.each())
+    return kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+
+
+# ARRAYS
+
+def check_array(cell, units, rows=None, cols=None):
+    """Check that the units fill every place of the grid spanned by their centres.
+
+    rows and cols, when given, are the active places that the cell's name calls for.
+    """
+    units = merged(units)
+    if units.is_empty():
+        return [Finding(cell, "array absent (no capm shapes)", False)]
+
+    # Centres are kept doubled, in database units, so that they stay whole numbers.
+    centres = {(box.left + box.right, box.bottom + box.top) for box in (polygon.bbox() for polygon in units.each())}
+    xs = sorted({x for x, _ in centres})
+    ys = sorted({y for _, y in centres})
+    if len(xs) < SMALLEST_GRID or len(ys) < SMALLEST_GRID:
+        return [Finding(cell, f"array of {len(ys)} x {len(xs)} places is under the "
+                              f"{SMALLEST_GRID} x {SMALLEST_GRID} that a dummy ring needs", False)]
+
+    findings = []
+    if rows is not None and (len(ys), len(xs)) != (rows + 2, cols + 2):
+        findings.append(Finding(cell, f"array grid {len(ys)} x {len(xs)} places, the name calls for "
+                                      f"{rows + 2} x {cols + 2}", False))
+
+    places = {(x, y) for x in xs for y in ys}
+    edge = {(x, y) for x, y in places if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])}
+    inner = places - edge
+    filled_edge = len(edge & centres)
+    filled_inner = len(inner & centres)
+    if filled_edge == len(edge):
+        findings.append(Finding(cell, f"dummies {filled_edge} of {len(edge)}", True))
+    else:
+        findings.append(Finding(cell, f"dummy ring missing {len(edge) - filled_edge} of {len(edge)} places", False))
+    if filled_inner == len(inner):
+        findings.append(Finding(cell, f"units {filled_inner} of {len(inner)} inside the dummy ring", True))
+    else:
+        findings.append(Finding(cell, f"array missing {len(inner) - filled_inner} of {len(inner)} inner places", False))
+    return findings
+
+
+# CELL KINDS
+
+def _ptap_ring_cell(cell, read, match):
+    findings, _ = check_ring(cell, read, PTAP)
+    return findings
+
+
+def _mim_array_cell(cell, read, match):
+    rows, cols = match.group(1, 2)
+    units = read("capm")
+    findings = check_array(cell, units, int(rows) if rows else None, int(cols) if cols else None)
+
+    ring_findings, anchor = check_ring(cell, read, PTAP, shared=True)
+    findings.extend(ring_findings)
+    if all(finding.passed for finding in ring_findings) and not units.is_empty():
+        outside = merged(units) - opening(anchor)
+        if outside.is_empty():
+            findings.append(Finding(cell, "ring tap encloses the array", True))
+        else:
+            findings.append(Finding(cell, f"ring tap leaves {_plural(outside.count(), 'unit')} "
+                                          f"of the array outside", False))
+    return findings
+
+
+CELL_KINDS = (
+    ("ptap_ring_*", re.compile(r"ptap_ring_\w+"), _ptap_ring_cell),
+    ("mim_array_*", re.compile(r"mim_array_(?:(\d+)x(\d+)|\w+)"), _mim_array_cell),
+)
+
+
+def check_cell(layout, top):
+    for _, pattern, check in CELL_KINDS:
+        match = pattern.fullmatch(top.name)
+        if match:
+            return check(top.name, Reader(layout, top), match)
+    known = " and ".join(family for family, _, _ in CELL_KINDS)
+    return [Finding(top.name, f"unknown cell name, the check knows {known} only", False)]
+
+
+# FILES
+
+def check_file(path):
+    """Read one GDS file and check its top cell."""
+    label = str(path)
+    try:
+        with open(path, "rb") as stream:
+            header = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        return [Finding(label, f"cannot read GDS ({error.strerror})", False)]
+    if header != GDS_HEADER:
+        return [Finding(label, "cannot read GDS (no GDS header)", False)]
+
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+        return [Finding(label, f"cannot read GDS ({reason})", False)]
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        return [Finding(label, f"{_plural(len(tops), 'top cell')} in the GDS, the check needs one", False)]
+    return check_cell(layout, tops[0])
+
+
+def check_files(paths):
+    if not paths:
+        return [Finding("layout check", "no GDS files given", False)]
+    findings = []
+    for path in paths:
+        findings.extend(check_file(path))
+    return findings
+
+
+def main(argv=None):
+    paths = sys.argv[1:] if argv is None else list(argv)
+    findings = check_files(paths)
+    for finding in findings:
+        print(finding.line)
+    if not paths:
+        print("usage: python3 -m mirscap.checks.layout FILE.gds [FILE.gds ...]", file=sys.stderr)
+    return 0 if all(finding.passed for finding in findings) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,286 @@
+"""Tests for the layout check of closed rings and complete dummy rings."""
+
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from mirscap.checks.layout import Reader, check_array, check_files, main, merged, ring_state
+from mirscap.primitives import rules
+from mirscap.primitives.library import integrating_array, integrator_array, small_array
+from mirscap.primitives.mim_array import GUARD_WIDTH, mim_array
+from mirscap.primitives.ptap_ring import DEFAULT_RING, draw_ptap_ring, ptap_ring
+
+SMALL_GROUPS = ({"A": 2, "B": 2, "C0": 1, "C1": 1}, {"C0": "C", "C1": "C"})
+
+
+def written(tmp_path, cell):
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write(str(path), str(tmp_path / f"{cell.name}.spice"))
+    return path
+
+
+def shapes(cell, layer_name):
+    drawing = cell.drawing
+    return drawing.top.shapes(drawing.layout.layer(*rules.layer(layer_name)))
+
+
+def carve(cell, layer_name, left, bottom, right, top):
+    """Cut a window out of one layer of a generated cell."""
+    target = shapes(cell, layer_name)
+    window = kdb.Region(kdb.DBox(left, bottom, right, top).to_itype(cell.drawing.layout.dbu))
+    kept = kdb.Region(target) - window
+    target.clear()
+    target.insert(kept)
+
+
+def add(cell, layer_name, left, bottom, right, top):
+    shapes(cell, layer_name).insert(kdb.DBox(left, bottom, right, top))
+
+
+def failures(findings):
+    return [finding.line for finding in findings if not finding.passed]
+
+
+def unit_box(array, row, col):
+    """Box of the unit at an active place; row or col -1 and rows or cols reach the dummies."""
+    x, y = array.centre(row, col)
+    half = array.unit / 2
+    return x - half, y - half, x + half, y + half
+
+
+def read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return Reader(layout, layout.top_cell())
+
+
+# STAND-ALONE RINGS
+
+def test_closed_ring_passes(tmp_path, capsys):
+    path = written(tmp_path, ptap_ring(10, 10))
+    assert main([str(path)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "ptap_ring_10x10: ring tap closed",
+        "ptap_ring_10x10: ring li closed",
+        "ptap_ring_10x10: ring met1 closed",
+    ]
+
+
+def test_ring_cut_on_every_layer_fails(tmp_path):
+    ring = ptap_ring(10, 10)
+    for layer in ("tap", "li", "met1"):
+        carve(ring, layer, 4.5, -1, 5.5, DEFAULT_RING)
+    assert failures(check_files([written(tmp_path, ring)])) == [
+        "FAIL ptap_ring_10x10: ring tap open (1 polygon, 0 holes)",
+        "FAIL ptap_ring_10x10: ring li open (1 polygon, 0 holes)",
+        "FAIL ptap_ring_10x10: ring met1 open (1 polygon, 0 holes)",
+    ]
+
+
+def test_tap_cut_under_whole_metal_fails_though_the_layers_merged_together_close(tmp_path):
+    ring = ptap_ring(20, 8)
+    carve(ring, "tap", 9.5, -1, 10.5, DEFAULT_RING)
+    path = written(tmp_path, ring)
+    assert failures(check_files([path])) == ["FAIL ptap_ring_20x8: ring tap open (1 polygon, 0 holes)"]
+
+    layers = read(path)
+    together = merged(layers("tap") + layers("li") + layers("met1"))
+    assert ring_state(together) == (True, "closed")
+
+
+def test_ring_cut_in_two_places_fails(tmp_path):
+    ring = ptap_ring(10, 10)
+    carve(ring, "li", 4.5, -1, 5.5, 11)
+    assert failures(check_files([written(tmp_path, ring)])) == [
+        "FAIL ptap_ring_10x10: ring li open (2 polygons, 0 holes)"]
+
+
+def test_ring_joined_only_at_a_corner_fails(tmp_path):
+    ring = ptap_ring(10, 10)
+    carve(ring, "met1", 0, 0, DEFAULT_RING, DEFAULT_RING)
+    assert failures(check_files([written(tmp_path, ring)])) == [
+        "FAIL ptap_ring_10x10: ring met1 open (1 polygon, 0 holes)"]
+
+
+@pytest.mark.parametrize("extra, message", [
+    ((4.9, 0.5, 5.1, 9.5), "ring met1 not one ring (1 polygon, 2 holes)"),
+    ((12, 0, 13, 1), "ring met1 not one ring (2 polygons, 1 hole)"),
+])
+def test_one_ring_means_one_polygon_and_one_hole(tmp_path, extra, message):
+    ring = ptap_ring(10, 10)
+    add(ring, "met1", *extra)
+    assert failures(check_files([written(tmp_path, ring)])) == [f"FAIL ptap_ring_10x10: {message}"]
+
+
+def test_tap_under_nsdm_is_not_part_of_a_p_tap_ring(tmp_path):
+    ring = ptap_ring(10, 10)
+    add(ring, "nsdm", 4, -0.5, 6, 1)
+    assert failures(check_files([written(tmp_path, ring)])) == [
+        "FAIL ptap_ring_10x10: ring tap open (1 polygon, 0 holes)"]
+
+
+def test_ring_cell_without_tap_fails(tmp_path):
+    ring = ptap_ring(10, 10)
+    carve(ring, "tap", -1, -1, 11, 11)
+    assert failures(check_files([written(tmp_path, ring)])) == [
+        "FAIL ptap_ring_10x10: ring tap absent (no p-tap shapes)"]
+
+
+def test_empty_ring_cell_fails(tmp_path):
+    layout = kdb.Layout()
+    layout.create_cell("ptap_ring_5x5")
+    path = tmp_path / "ptap_ring_5x5.gds"
+    layout.write(str(path))
+    assert failures(check_files([path])) == ["FAIL ptap_ring_5x5: ring tap absent (no p-tap shapes)"]
+
+
+# ARRAYS
+
+@pytest.mark.parametrize("make", [integrator_array, integrating_array, small_array], ids=lambda make: make.__name__)
+def test_generated_array_passes(tmp_path, make):
+    array = make()
+    path = written(tmp_path, array)
+    findings = check_files([path])
+    edge = 2 * (array.rows + array.cols) + 4
+    assert failures(findings) == []
+    assert [finding.line for finding in findings] == [
+        f"{array.name}: dummies {edge} of {edge}",
+        f"{array.name}: units {array.rows * array.cols} of {array.rows * array.cols} inside the dummy ring",
+        f"{array.name}: ring tap closed",
+        f"{array.name}: ring li closed",
+        f"{array.name}: ring met1 closed",
+        f"{array.name}: ring tap encloses the array",
+    ]
+    assert merged(read(path)("met1")).count() > 1
+
+
+def test_array_missing_one_dummy_fails(tmp_path):
+    array = small_array()
+    carve(array, "capm", *unit_box(array, -1, 0))
+    assert failures(check_files([written(tmp_path, array)])) == [
+        "FAIL mim_array_2x3: dummy ring missing 1 of 14 places"]
+
+
+def test_array_missing_one_corner_dummy_fails(tmp_path):
+    array = small_array()
+    carve(array, "capm", *unit_box(array, array.rows, array.cols))
+    assert failures(check_files([written(tmp_path, array)])) == [
+        "FAIL mim_array_2x3: dummy ring missing 1 of 14 places"]
+
+
+def test_array_missing_one_active_unit_fails(tmp_path):
+    array = small_array()
+    carve(array, "capm", *unit_box(array, 1, 1))
+    findings = check_files([written(tmp_path, array)])
+    assert failures(findings) == ["FAIL mim_array_2x3: array missing 1 of 6 inner places"]
+    assert "mim_array_2x3: dummies 14 of 14" in [finding.line for finding in findings]
+
+
+def test_array_missing_a_whole_dummy_row_fails_on_its_name(tmp_path):
+    array = small_array()
+    _, bottom, _, top = unit_box(array, array.rows, 0)
+    carve(array, "capm", -100, bottom, 1000, top)
+    assert failures(check_files([written(tmp_path, array)])) == [
+        "FAIL mim_array_2x3: array grid 3 x 5 places, the name calls for 4 x 5"]
+
+
+@pytest.mark.parametrize("rows, cols, passed", [(3, 3, True), (2, 3, False), (3, 2, False)])
+def test_smallest_grid_is_three_by_three(rows, cols, passed):
+    units = kdb.Region()
+    for row in range(rows):
+        for col in range(cols):
+            units.insert(kdb.Box(col * 2000, row * 2000, col * 2000 + 1000, row * 2000 + 1000))
+    findings = check_array("mim_array_x", units)
+    assert all(finding.passed for finding in findings) == passed
+    if not passed:
+        assert failures(findings) == [
+            f"FAIL mim_array_x: array of {rows} x {cols} places is under the 3 x 3 that a dummy ring needs"]
+
+
+def test_array_cell_without_units_fails(tmp_path):
+    array = small_array()
+    carve(array, "capm", -1000, -1000, 1000, 1000)
+    assert failures(check_files([written(tmp_path, array)])) == ["FAIL mim_array_2x3: array absent (no capm shapes)"]
+
+
+def test_array_without_guard_ring_fails(tmp_path):
+    array = mim_array(2, 3, *SMALL_GROUPS, guard=False)
+    assert failures(check_files([written(tmp_path, array)])) == [
+        "FAIL mim_array_2x3: ring tap absent (no p-tap shapes)"]
+
+
+def test_guard_ring_beside_the_array_fails(tmp_path):
+    array = mim_array(2, 3, *SMALL_GROUPS, guard=False)
+    draw_ptap_ring(array.drawing, -40, -40, -20, -20, GUARD_WIDTH)
+    assert failures(check_files([written(tmp_path, array)])) == [
+        "FAIL mim_array_2x3: ring tap leaves 20 units of the array outside"]
+
+
+def test_guard_ring_cut_on_shared_metal_fails(tmp_path):
+    array = small_array()
+    outline = kdb.Region(shapes(array, "tap")).bbox().to_dtype(array.drawing.layout.dbu)
+    middle = outline.center().x
+    carve(array, "met1", middle - 0.5, outline.bottom, middle + 0.5, outline.bottom + GUARD_WIDTH)
+    assert failures(check_files([written(tmp_path, array)])) == [
+        "FAIL mim_array_2x3: ring met1 open (1 polygon, 0 holes)"]
+
+
+# FILES AND ARGUMENTS
+
+@pytest.mark.parametrize("content", [
+    bytes(range(256)) * 4,
+    b"\x00\x06\x00\x02" + bytes(range(256)),
+], ids=["no header", "garbled records"])
+def test_garbled_file_fails(tmp_path, content):
+    path = tmp_path / "ptap_ring_10x10.gds"
+    path.write_bytes(content)
+    (line,) = failures(check_files([path]))
+    assert line.startswith(f"FAIL {path}: cannot read GDS (")
+
+
+def test_truncated_file_fails(tmp_path):
+    path = written(tmp_path, ptap_ring(10, 10))
+    whole = path.read_bytes()
+    path.write_bytes(whole[:len(whole) // 2])
+    (line,) = failures(check_files([path]))
+    assert "cannot read GDS" in line
+
+
+def test_missing_file_fails(tmp_path):
+    assert failures(check_files([tmp_path / "ptap_ring_1x1.gds"])) == [
+        f"FAIL {tmp_path / 'ptap_ring_1x1.gds'}: cannot read GDS (No such file or directory)"]
+
+
+def test_no_arguments_fail(capsys):
+    assert main([]) == 1
+    assert capsys.readouterr().out == "FAIL layout check: no GDS files given\n"
+
+
+def test_unknown_cell_name_fails(tmp_path):
+    path = written(tmp_path, ptap_ring(10, 10, name="guard_ring"))
+    assert failures(check_files([path])) == [
+        "FAIL guard_ring: unknown cell name, the check knows ptap_ring_* and mim_array_* only"]
+
+
+def test_two_top_cells_fail(tmp_path):
+    layout = kdb.Layout()
+    layout.create_cell("ptap_ring_1x1")
+    layout.create_cell("ptap_ring_2x2")
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    assert failures(check_files([path])) == [f"FAIL {path}: 2 top cells in the GDS, the check needs one"]
+
+
+def test_command_line_fails_on_one_bad_file_among_good(tmp_path):
+    good = written(tmp_path, ptap_ring(10, 10))
+    cut = ptap_ring(20, 8)
+    carve(cut, "tap", 9.5, -1, 10.5, DEFAULT_RING)
+    bad = written(tmp_path, cut)
+    result = subprocess.run([sys.executable, "-m", "mirscap.checks.layout", str(good), str(bad)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert "ptap_ring_10x10: ring met1 closed" in lines
+    assert "FAIL ptap_ring_20x8: ring tap open (1 polygon, 0 holes)" in lines

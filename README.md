@@ -13,7 +13,7 @@ make          # builds every layout and netlist, runs the layout check and `sign
 make test     # pytest, then make
 ```
 
-CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`, installs `requirements.txt` into it and calls `make test`.
+CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`, installs `requirements.txt` into it and calls `make test`. Every package of the stack installs from PyPI at the pinned version, so none has a stand-in.
 
 ## Tools
 
