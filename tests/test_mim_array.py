@@ -147,6 +147,14 @@ def test_too_many_buses_for_the_unit():
     assert mim_array(2, 4, groups, unit=2.82)
 
 
+def test_an_even_group_stays_centred_beside_odd_groups_on_its_bus():
+    array = mim_array(2, 4, {"B": 1, "A": 2, "C": 1, "D": 4}, {"B": "S", "A": "S", "C": "S"})
+    for group in ("A", "D"):
+        places = [place for place, name in array.places.items() if name == group]
+        assert sum(row for row, _ in places) / len(places) == 0.5
+        assert sum(col for _, col in places) / len(places) == 1.5
+
+
 def test_centre_place_takes_the_one_odd_bus():
     array = mim_array(3, 3, {"A": 4, "B": 4, "C": 1})
     assert array.places[(1, 1)] == "C"

@@ -107,19 +107,24 @@ def _pairs(rows, cols):
 
 def assign(rows, cols, groups, buses):
     """Place every unit so that each bottom-plate bus and each even group is centred on the array."""
-    members = {}
+    paired, single = {}, {}
     for group, count in groups.items():
-        members.setdefault(buses.get(group, group), []).extend([group] * count)
+        bus = buses.get(group, group)
+        paired.setdefault(bus, []).extend([group] * (count - count % 2))
+        single.setdefault(bus, []).extend([group] * (count % 2))
     pairs, centre = _pairs(rows, cols)
-    odd = [bus for bus, units in members.items() if len(units) % 2]
+    odd = [bus for bus in paired if len(single[bus]) % 2]
     if len(odd) > (1 if centre else 0):
         raise GeneratorError(
             f"mim_array: buses {odd} have odd unit counts, and a {rows} x {cols} array has "
             f"{'one centre place' if centre else 'no centre place'}")
+
+    # Whole pairs of one group go first, so that every even group lands in point-symmetric
+    # pairs; the odd units left over pair up with each other or take the centre.
     places = {}
-    queues = {bus: list(units) for bus, units in members.items()}
     if odd:
-        places[centre] = queues[odd[0]].pop(0)
+        places[centre] = single[odd[0]].pop(0)
+    queues = {bus: paired[bus] + single[bus] for bus in paired}
     wanted = {bus: len(units) // 2 for bus, units in queues.items()}
     taken = {bus: 0 for bus in queues}
     for first, second in pairs:
