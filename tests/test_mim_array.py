@@ -3,6 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
+from mirscap.checks.layout import check_file
 from mirscap.primitives import rules
 from mirscap.primitives.cell import GeneratorError
 from mirscap.primitives.library import integrating_array, integrator_array, small_array
@@ -35,16 +36,15 @@ def built(request, tmp_path):
 
 def test_every_place_has_a_unit_and_the_dummy_ring_is_complete(built):
     array, gds, _ = built
+    assert all(finding.passed for finding in check_file(gds))
     centres, boxes = read_units(gds)
-    columns = sorted({x for x, _ in centres})
-    rows = sorted({y for _, y in centres})
-    assert len(columns) == array.cols + 2 and len(rows) == array.rows + 2
-    assert len(centres) == len(set(centres)) == len(columns) * len(rows)
+    assert len(centres) == (array.rows + 2) * (array.cols + 2)
     assert all(abs(box.width() - array.unit) < 1e-6 and abs(box.height() - array.unit) < 1e-6 for box in boxes)
     active = {(round(x, 3), round(y, 3)) for x, y in (array.centre(row, col) for row, col in array.places)}
-    ring = set(centres) - active
-    assert len(active) == array.rows * array.cols
-    assert ring == {(x, y) for x, y in centres if x in (columns[0], columns[-1]) or y in (rows[0], rows[-1])}
+    assert len(active) == array.rows * array.cols and active <= set(centres)
+    columns = sorted({x for x, _ in centres})
+    rows = sorted({y for _, y in centres})
+    assert all(columns[0] < x < columns[-1] and rows[0] < y < rows[-1] for x, y in active)
 
 
 def test_matched_sets_are_centred_within_one_grid_step(built):

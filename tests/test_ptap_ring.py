@@ -3,6 +3,7 @@
 import klayout.db as kdb
 import pytest
 
+from mirscap.checks.layout import merged, ring_state
 from mirscap.primitives import rules
 from mirscap.primitives.cell import Drawing, GeneratorError
 from mirscap.primitives.ptap_ring import draw_ptap_ring, minimum_opening, minimum_width, ptap_ring
@@ -29,11 +30,6 @@ def nm(value):
     return round(value * 1000)
 
 
-def one_ring(region):
-    polygons = list(region.each())
-    return len(polygons) == 1 and polygons[0].holes() == 1
-
-
 # LIMITS
 
 def test_limits_follow_the_rules():
@@ -54,7 +50,7 @@ def test_layers_close_and_contacts_keep_apart(tmp_path, width, height, ring):
     tap = region("tap")
 
     for layer in ("tap", "li", "met1"):
-        assert one_ring(region(layer)), layer
+        assert ring_state(merged(region(layer))) == (True, "closed"), layer
     assert tap.bbox() == kdb.Box(0, 0, nm(width), nm(height))
     assert (tap.sized(nm(RULES["psd.5a"])) - region("psdm")).is_empty()
 

@@ -6,6 +6,7 @@ import sys
 
 from mirscap.primitives.cell import GeneratorError
 from mirscap.primitives.mim_array import mim_array
+from mirscap.primitives.ptap_ring import ptap_ring
 
 
 def integrator_array():
@@ -28,7 +29,6 @@ def small_array():
 
 
 def cells():
-    from mirscap.primitives.ptap_ring import ptap_ring
     return [
         integrator_array(),
         integrating_array(),
