@@ -164,16 +164,58 @@ def _slots(rows, cols, side):
     return slot
 
 
-def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, kit="sky130"):
-    buses = dict(buses or {})
-    design = _check(rows, cols, groups, buses, unit, kit)
-    groups = dict(groups)
-    bus_of = {group: buses.get(group, group) for group in groups}
-    bus_names = list(dict.fromkeys(bus_of.values()))
-    places = assign(rows, cols, groups, bus_of)
+# DRAWING STEPS
+
+@dataclass
+class _Grid:
+    """Placement of the full array, dummies included, in um."""
+    design: dict
+    rows: int
+    cols: int
+    unit: float
+    margin: float
+    clearance: float
+    shield: float
+    pitch_x: float
+    base: list
+    side: dict
+    slot: dict
+    bus_names: list
+
+    @property
+    def total_rows(self):
+        return self.rows + 2
+
+    @property
+    def total_cols(self):
+        return self.cols + 2
+
+    @property
+    def left_edge(self):
+        return -self.margin
+
+    @property
+    def right_edge(self):
+        return (self.total_cols - 1) * self.pitch_x + self.unit + self.margin
+
+    def origin(self, full_row, full_col):
+        return full_col * self.pitch_x, self.base[full_row]
+
+    def is_dummy(self, full_row, full_col):
+        return full_row in (0, self.total_rows - 1) or full_col in (0, self.total_cols - 1)
+
+    def track_y(self, row, index):
+        return self.base[row + 1] + self.unit + self.clearance + SHIELD_MARGIN + TRACK / 2 + index * CHANNEL_PITCH
+
+
+def _place(array, design):
+    """Set the pitches and row bases, and draw every unit with its metal 3 plate."""
+    rows, cols, unit, drawing = array.rows, array.cols, array.unit, array.drawing
     side = _sides(rows, cols)
     slot = _slots(rows, cols, side)
+    bus_names = list(dict.fromkeys(array.buses.values()))
 
+    # spacing
     margin = design["capm.3"]
     gap = rules.snap_up(max(design["capm.2b"], design["capm.11"] - margin) + 0.1)
     clearance = rules.snap_up(design["capm.11"] + 0.06)
@@ -183,80 +225,83 @@ def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, k
     if len(bus_names) > bus_room:
         raise GeneratorError(f"mim_array: a {unit} um unit holds {bus_room} bottom buses, not {len(bus_names)}")
 
+    # pitches and row bases
     pitch_x = rules.snap(unit + 2 * margin + gap)
-    total_rows, total_cols = rows + 2, cols + 2
     base = [0.0]
-    for full_row in range(1, total_rows):
+    for full_row in range(1, rows + 2):
         below = full_row - 1
         if 1 <= below <= rows:
             base.append(rules.snap(base[-1] + unit + 2 * clearance + shield))
         else:
             base.append(rules.snap(base[-1] + unit + margin + gap + TAB))
-    pitch_y = rules.snap(base[2] - base[1])
+    array.pitch = (pitch_x, rules.snap(base[2] - base[1]))
+    array.base = base
+    grid = _Grid(design, rows, cols, unit, margin, clearance, shield, pitch_x, base, side, slot, bus_names)
 
-    cell_name = name or f"mim_array_{rows}x{cols}"
-    array = MimArray(cell_name, rows, cols, unit, groups, bus_of, places, (pitch_x, pitch_y), base)
-    drawing = Drawing(cell_name)
-    array.drawing = drawing
-
-    def origin(full_row, full_col):
-        return full_col * pitch_x, base[full_row]
-
-    def is_dummy(full_row, full_col):
-        return full_row in (0, total_rows - 1) or full_col in (0, total_cols - 1)
-
-    left_edge = -margin
-    right_edge = (total_cols - 1) * pitch_x + unit + margin
-    via3 = design["via3.1"]
-
-    # UNITS AND PLATES
-    for full_row in range(total_rows):
-        for full_col in range(total_cols):
-            x, y = origin(full_row, full_col)
+    # units and plates
+    for full_row in range(grid.total_rows):
+        for full_col in range(grid.total_cols):
+            x, y = grid.origin(full_row, full_col)
             drawing.box("capm", x, y, x + unit, y + unit)
             drawing.box("met3", x - margin, y - TAB, x + unit + margin, y + unit + margin)
+    return grid
 
-    # DUMMY RING
-    for full_row in range(total_rows):
-        for full_col in range(total_cols):
-            if not is_dummy(full_row, full_col):
+
+def _draw_dummy_ring(array, grid):
+    """Strap each dummy's top plate to its bottom plate and join the dummy plates to VSS."""
+    drawing, unit, margin, design = array.drawing, grid.unit, grid.margin, grid.design
+    via3 = design["via3.1"]
+    for full_row in range(grid.total_rows):
+        for full_col in range(grid.total_cols):
+            if not grid.is_dummy(full_row, full_col):
                 continue
-            x, y = origin(full_row, full_col)
+            x, y = grid.origin(full_row, full_col)
+
+            # strap and via3 rows
             drawing.box("met4", x + 0.2, y - VIA_CLEARANCE - via3 - 0.1, x + unit - 0.2, y + 0.5)
             for via_x in cut_row(x + 0.3, x + unit - 0.3, via3, design["via3.2"]):
                 drawing.box("via3", via_x, y + 0.2, via_x + via3, y + 0.2 + via3)
                 drawing.box("via3", via_x, y - VIA_CLEARANCE - via3, via_x + via3, y - VIA_CLEARANCE)
-            if full_row in (0, total_rows - 1) and full_col + 1 < total_cols:
-                drawing.box("met3", x + unit + margin, y - TAB, x + pitch_x - margin, y + unit + margin)
-            if full_col in (0, total_cols - 1) and full_row + 1 < total_rows:
-                drawing.box("met3", x - margin, y + unit + margin, x + unit + margin, base[full_row + 1] - TAB)
-    drawing.label("met3_label", "VSS", pitch_x / 2, -TAB / 2)
 
-    # CHANNELS, STUBS AND TOP TRACKS
-    def track_y(row, index):
-        return base[row + 1] + unit + clearance + SHIELD_MARGIN + TRACK / 2 + index * CHANNEL_PITCH
+            # plates to the next dummy
+            if full_row in (0, grid.total_rows - 1) and full_col + 1 < grid.total_cols:
+                drawing.box("met3", x + unit + margin, y - TAB, x + grid.pitch_x - margin, y + unit + margin)
+            if full_col in (0, grid.total_cols - 1) and full_row + 1 < grid.total_rows:
+                drawing.box("met3", x - margin, y + unit + margin, x + unit + margin, grid.base[full_row + 1] - TAB)
+    drawing.label("met3_label", "VSS", grid.pitch_x / 2, -TAB / 2)
 
-    for row in range(rows):
-        y = base[row + 1] + unit + clearance
-        drawing.box("met3", left_edge, y, right_edge, y + shield)
 
-    spanning = [group for group in groups if groups[group] > 1]
+def _draw_top_wiring(array, grid):
+    """Lead each active top plate out through its channel to a port label or a metal 5 collector."""
+    drawing, unit, design = array.drawing, grid.unit, grid.design
+    left_edge, right_edge = grid.left_edge, grid.right_edge
+    via3, via4 = design["via3.1"], design["via4.1"]
+    pad = via4 + 2 * design["via4.4"]
+
+    # channel shields
+    for row in range(grid.rows):
+        y = grid.base[row + 1] + unit + grid.clearance
+        drawing.box("met3", left_edge, y, right_edge, y + grid.shield)
+
+    # collector places
+    spanning = [group for group in array.groups if array.groups[group] > 1]
     collector = {}
-    pad = design["via4.1"] + 2 * design["via4.4"]
     for index, group in enumerate(spanning):
         offset = COLLECTOR_START + COLLECTOR / 2 + index * (COLLECTOR + design["m5.2"])
         collector[group] = (left_edge - offset, right_edge + offset)
-    reach, pads = {}, {}
-    for (row, col), group in places.items():
-        x, y = origin(row + 1, col + 1)
+
+    # strips, stubs and tracks
+    reach = {}
+    for (row, col), group in array.places.items():
+        x, y = grid.origin(row + 1, col + 1)
         centre_x = x + unit / 2
         strip = y + unit - 0.3
         for via_x in cut_row(x + 0.3, x + unit - 0.3, via3, design["via3.2"]):
             drawing.box("via3", via_x, strip - via3 / 2, via_x + via3, strip + via3 / 2)
         drawing.box("met4", x + 0.235, strip - TRACK / 2, x + unit - 0.235, strip + TRACK / 2)
-        level = track_y(row, slot[(row, col)])
+        level = grid.track_y(row, grid.slot[(row, col)])
         drawing.box("met4", centre_x - TRACK / 2, strip, centre_x + TRACK / 2, level + TRACK / 2)
-        exit_side = side[(row, col)]
+        exit_side = grid.side[(row, col)]
         if group in collector:
             stop = collector[group][0 if exit_side == "left" else 1]
             reach.setdefault((group, exit_side), []).append(level)
@@ -268,14 +313,12 @@ def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, k
             drawing.box("met4", centre_x - TRACK / 2, level - TRACK / 2, stop, level + TRACK / 2)
         if group in collector:
             drawing.box("met4", stop - pad / 2, level - pad / 2, stop + pad / 2, level + pad / 2)
-            pads.setdefault((group, exit_side), []).append(level)
         else:
             drawing.label("met4_label", array.top_port(group), stop + (0.1 if exit_side == "left" else -0.1), level)
 
     # Pads of one net at neighbouring slots overlap, so a pad that would crowd a via4 of its
     # own collector is left without one and reaches the collector through its neighbour.
-    via4 = design["via4.1"]
-    for (group, exit_side), levels in pads.items():
+    for (group, exit_side), levels in reach.items():
         x = collector[group][0 if exit_side == "left" else 1]
         placed = []
         for level in sorted(levels):
@@ -284,8 +327,8 @@ def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, k
             drawing.box("via4", x - via4 / 2, level - via4 / 2, x + via4 / 2, level + via4 / 2)
             placed.append(level)
 
-    # COLLECTORS AND STRAPS
-    top_edge = base[-1] + unit + margin
+    # collectors and straps
+    top_edge = grid.base[-1] + unit + grid.margin
     half = COLLECTOR / 2
     for index, group in enumerate(spanning):
         strap_y = top_edge + COLLECTOR_START + half + index * (COLLECTOR + design["m5.2"])
@@ -302,54 +345,87 @@ def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, k
             x = collector[group][0 if used[0] == "left" else 1]
             drawing.label("met5_label", array.top_port(group), x, min(reach[(group, used[0])]))
 
-    # BOTTOM TRACKS AND BARS
+
+def _draw_bottom_wiring(array, grid):
+    """Drop each bottom plate onto its column's metal 2 bus and join the buses with metal 1 bars."""
+    drawing, margin, design = array.drawing, grid.margin, grid.design
     via2, via1 = design["via2.1a"], design["via.1a"]
     bar_top = -TAB - 0.5
-    bar_y = {bus: bar_top - index * BAR_PITCH - BAR / 2 for index, bus in enumerate(bus_names)}
-    track_top = base[rows] + unit + clearance + shield
-    for col in range(cols):
-        x0, _ = origin(0, col + 1)
-        for index, bus in enumerate(bus_names):
+    bar_y = {bus: bar_top - index * BAR_PITCH - BAR / 2 for index, bus in enumerate(grid.bus_names)}
+    track_top = grid.base[grid.rows] + grid.unit + grid.clearance + grid.shield
+
+    # tracks, via1 and tabs
+    for col in range(grid.cols):
+        x0, _ = grid.origin(0, col + 1)
+        for index, bus in enumerate(grid.bus_names):
             track_x = x0 - margin + BUS_START + TRACK / 2 + index * TRACK_PITCH
             drawing.box("met2", track_x - TRACK / 2, bar_y[bus] - BAR / 2, track_x + TRACK / 2, track_top)
             drawing.box("via", track_x - via1 / 2, bar_y[bus] - via1 / 2, track_x + via1 / 2, bar_y[bus] + via1 / 2)
-            for row in range(rows):
-                if bus_of[places[(row, col)]] != bus:
+            for row in range(grid.rows):
+                if array.buses[array.places[(row, col)]] != bus:
                     continue
-                _, y = origin(row + 1, col + 1)
+                _, y = grid.origin(row + 1, col + 1)
                 drawing.box("via2", track_x - via2 / 2, y - VIA_CLEARANCE - via2, track_x + via2 / 2, y - VIA_CLEARANCE)
-    for index, bus in enumerate(bus_names):
-        first = origin(0, 1)[0] - margin + BUS_START + index * TRACK_PITCH
-        last = origin(0, cols)[0] - margin + BUS_START + TRACK + index * TRACK_PITCH
+
+    # bars
+    for index, bus in enumerate(grid.bus_names):
+        first = grid.origin(0, 1)[0] - margin + BUS_START + index * TRACK_PITCH
+        last = grid.origin(0, grid.cols)[0] - margin + BUS_START + TRACK + index * TRACK_PITCH
         drawing.box("met1", first, bar_y[bus] - BAR / 2, last, bar_y[bus] + BAR / 2)
         drawing.label("met1_label", array.bottom_port(bus), first + TRACK / 2, bar_y[bus])
 
-    # GUARD RING
-    if guard:
-        via1 = design["via.1a"]
-        dummy_x = unit / 2
-        tab_via = -VIA_CLEARANCE - via2 / 2
-        outline = drawing.bbox()
-        left, bottom = outline.left - GUARD_CLEARANCE - GUARD_WIDTH, outline.bottom - GUARD_CLEARANCE - GUARD_WIDTH
-        right, top = outline.right + GUARD_CLEARANCE + GUARD_WIDTH, outline.top + GUARD_CLEARANCE + GUARD_WIDTH
-        draw_ptap_ring(drawing, left, bottom, right, top, GUARD_WIDTH, net="VSS", kit=kit)
-        landing = bottom + GUARD_WIDTH / 2
-        drawing.box("via2", dummy_x - via2 / 2, tab_via - via2 / 2, dummy_x + via2 / 2, tab_via + via2 / 2)
-        drawing.box("met2", dummy_x - TRACK / 2, landing - TRACK / 2, dummy_x + TRACK / 2, tab_via + TRACK / 2)
-        drawing.box("via", dummy_x - via1 / 2, landing - via1 / 2, dummy_x + via1 / 2, landing + via1 / 2)
 
-    # NETLIST
-    ports = [array.top_port(group) for group in groups] + [array.bottom_port(bus) for bus in bus_names] + ["VSS"]
+def _draw_guard_ring(array, grid, kit):
+    """Ring the drawn array with a p-tap ring and tie the corner dummy's tab down to it."""
+    drawing, design = array.drawing, grid.design
+    via2, via1 = design["via2.1a"], design["via.1a"]
+    outline = drawing.bbox()
+    left, bottom = outline.left - GUARD_CLEARANCE - GUARD_WIDTH, outline.bottom - GUARD_CLEARANCE - GUARD_WIDTH
+    right, top = outline.right + GUARD_CLEARANCE + GUARD_WIDTH, outline.top + GUARD_CLEARANCE + GUARD_WIDTH
+    draw_ptap_ring(drawing, left, bottom, right, top, GUARD_WIDTH, net="VSS", kit=kit)
+
+    # dummy tap
+    dummy_x = grid.unit / 2
+    tab_via = -VIA_CLEARANCE - via2 / 2
+    landing = bottom + GUARD_WIDTH / 2
+    drawing.box("via2", dummy_x - via2 / 2, tab_via - via2 / 2, dummy_x + via2 / 2, tab_via + via2 / 2)
+    drawing.box("met2", dummy_x - TRACK / 2, landing - TRACK / 2, dummy_x + TRACK / 2, tab_via + TRACK / 2)
+    drawing.box("via", dummy_x - via1 / 2, landing - via1 / 2, dummy_x + via1 / 2, landing + via1 / 2)
+
+
+def _write_netlist(array, grid):
+    """Fill in the ports and the subcircuit, one device for every unit and dummy."""
+    array.ports = [array.top_port(group) for group in array.groups]
+    array.ports += [array.bottom_port(bus) for bus in grid.bus_names] + ["VSS"]
     devices = []
-    size = f"w={unit:g} l={unit:g}"
-    for full_row in range(total_rows):
-        for full_col in range(total_cols):
-            if is_dummy(full_row, full_col):
+    size = f"w={array.unit:g} l={array.unit:g}"
+    for full_row in range(grid.total_rows):
+        for full_col in range(grid.total_cols):
+            if grid.is_dummy(full_row, full_col):
                 devices.append(f"XD{full_row}_{full_col} VSS VSS {DEVICE} {size}")
             else:
-                group = places[(full_row - 1, full_col - 1)]
-                devices.append(f"XC{full_row}_{full_col} {array.top_port(group)} {array.bottom_port(bus_of[group])} {DEVICE} {size}")
-    array.ports = ports
-    array.netlist = subcircuit(cell_name, ports, devices,
-                              comment="written by mirscap.primitives.mim_array from its arguments")
+                group = array.places[(full_row - 1, full_col - 1)]
+                top, bottom = array.top_port(group), array.bottom_port(array.buses[group])
+                devices.append(f"XC{full_row}_{full_col} {top} {bottom} {DEVICE} {size}")
+    array.netlist = subcircuit(array.name, array.ports, devices,
+                               comment="written by mirscap.primitives.mim_array from its arguments")
+
+
+def mim_array(rows, cols, groups, buses=None, unit=8.5, name=None, guard=True, kit="sky130"):
+    """Draw the array with its dummy ring, wiring and guard ring, and write its netlist."""
+    buses = dict(buses or {})
+    design = _check(rows, cols, groups, buses, unit, kit)
+    groups = dict(groups)
+    bus_of = {group: buses.get(group, group) for group in groups}
+    places = assign(rows, cols, groups, bus_of)
+    cell_name = name or f"mim_array_{rows}x{cols}"
+    array = MimArray(cell_name, rows, cols, unit, groups, bus_of, places, drawing=Drawing(cell_name))
+
+    grid = _place(array, design)
+    _draw_dummy_ring(array, grid)
+    _draw_top_wiring(array, grid)
+    _draw_bottom_wiring(array, grid)
+    if guard:
+        _draw_guard_ring(array, grid, kit)
+    _write_netlist(array, grid)
     return array
