@@ -2,18 +2,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all cells layout-check signoff test clean
+.PHONY: all cells decks layout-check signoff test clean
 
 all: layout-check signoff
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
 
+decks:
+	$(PYTHON) benches/mim_deck.py --output build/benches/mim.sp
+
 layout-check: cells
 	$(PYTHON) -m mirscap.checks.layout build/gds/*.gds
 
 # OPEN exits 0 and FAIL or ERROR exit non-zero, so the loop stops on the first failing configuration.
-signoff: cells
+signoff: cells decks
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
