@@ -10,7 +10,7 @@ from mirscap.checks.layout import Reader, check_array, check_files, main, merged
 from mirscap.primitives import rules
 from mirscap.primitives.library import integrating_array, integrator_array, small_array
 from mirscap.primitives.mim_array import GUARD_WIDTH, mim_array
-from mirscap.primitives.ptap_ring import DEFAULT_RING, draw_ptap_ring, ptap_ring
+from mirscap.primitives.ptap_ring import DEFAULT_RING, draw_ptap_ring, ptap_ring, ptap_ring_test
 
 SMALL_GROUPS = ({"A": 2, "B": 2, "C0": 1, "C1": 1}, {"C0": "C", "C1": "C"})
 
@@ -134,6 +134,48 @@ def test_empty_ring_cell_fails(tmp_path):
     path = tmp_path / "ptap_ring_5x5.gds"
     layout.write(str(path))
     assert failures(check_files([path])) == ["FAIL ptap_ring_5x5: ring tap absent (no p-tap shapes)"]
+
+
+# RING TEST CELLS
+
+@pytest.mark.parametrize("size", [(10, 10), (20, 8), (40, 30)])
+def test_generated_test_cell_passes(tmp_path, size):
+    cell = ptap_ring_test(*size)
+    findings = check_files([written(tmp_path, cell)])
+    assert [finding.line for finding in findings] == [
+        f"{cell.name}: ring tap closed",
+        f"{cell.name}: ring li closed",
+        f"{cell.name}: ring met1 closed",
+        f"{cell.name}: ring tap encloses 1 transistor",
+    ]
+
+
+def test_test_cell_ring_cut_beside_the_transistor_metal_fails(tmp_path):
+    cell = ptap_ring_test(10, 10)
+    carve(cell, "met1", 4.5, -1, 5.5, DEFAULT_RING)
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        "FAIL test_ptap_ring_10x10: ring met1 open (1 polygon, 0 holes)"]
+
+
+def test_test_cell_tap_cut_fails(tmp_path):
+    cell = ptap_ring_test(10, 10)
+    carve(cell, "tap", -1, 4.5, DEFAULT_RING, 5.5)
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        "FAIL test_ptap_ring_10x10: ring tap open (1 polygon, 0 holes)"]
+
+
+def test_test_cell_without_its_transistor_fails(tmp_path):
+    cell = ptap_ring_test(10, 10)
+    carve(cell, "poly", 0.5, 0.5, 9.5, 9.5)
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        "FAIL test_ptap_ring_10x10: no transistor inside the ring"]
+
+
+def test_test_cell_with_diff_outside_the_ring_fails(tmp_path):
+    cell = ptap_ring_test(10, 10)
+    add(cell, "diff", 12, 1, 13, 2)
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        "FAIL test_ptap_ring_10x10: ring tap leaves 1 diff shape outside"]
 
 
 # ARRAYS
@@ -261,7 +303,7 @@ def test_no_arguments_fail(capsys):
 def test_unknown_cell_name_fails(tmp_path):
     path = written(tmp_path, ptap_ring(10, 10, name="guard_ring"))
     assert failures(check_files([path])) == [
-        "FAIL guard_ring: unknown cell name, the check knows ptap_ring_* and mim_array_* only"]
+        "FAIL guard_ring: unknown cell name, the check knows ptap_ring_*, test_ptap_ring_*, mim_array_* only"]
 
 
 def test_two_top_cells_fail(tmp_path):

@@ -6,7 +6,9 @@ import pytest
 from mirscap.checks.layout import merged, ring_state
 from mirscap.primitives import rules
 from mirscap.primitives.cell import Drawing, GeneratorError
-from mirscap.primitives.ptap_ring import draw_ptap_ring, minimum_opening, minimum_width, ptap_ring
+from mirscap.primitives.mosfet import outline
+from mirscap.primitives.ptap_ring import (DEFAULT_RING, TEST_CLEARANCE, TEST_DEVICE, draw_ptap_ring, minimum_opening,
+                                          minimum_width, ptap_ring, ptap_ring_test)
 
 RULES = rules.RULES
 NARROWEST = minimum_width()
@@ -124,3 +126,59 @@ def test_bad_arguments_draw_nothing(box, ring, net, kit):
     with pytest.raises((GeneratorError, rules.KitError)):
         draw_ptap_ring(drawing, *box, ring, net=net, kit=kit)
     assert drawing.top.is_empty()
+
+
+# TEST CELL
+
+def test_test_cell_holds_one_nfet_whose_body_is_the_ring(tmp_path):
+    cell = ptap_ring_test(10, 10)
+    lines = [line for line in cell.netlist.splitlines() if line and not line.startswith("*")]
+    assert cell.name == "test_ptap_ring_10x10"
+    assert cell.ports == ["D", "G", "S", "VSS"]
+    assert lines == [".subckt test_ptap_ring_10x10 D G S VSS",
+                     "XM1 D G S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                     ".ends test_ptap_ring_10x10"]
+
+    region = read_back(tmp_path, cell)
+    ring = merged(region("tap") - region("nsdm"))
+    inside = kdb.Region(kdb.Polygon(list(next(ring.each()).each_point_hole(0))))
+    gate = region("diff") & region("poly")
+    assert gate.count() == 1 and gate.bbox().width() == nm(0.15) and gate.bbox().height() == nm(1.0)
+    assert (region("diff") - inside).is_empty()
+    assert region("diff").separation_check(ring, nm(TEST_CLEARANCE)).is_empty()
+
+
+def test_test_cell_labels_every_port_on_metal_1(tmp_path):
+    cell = ptap_ring_test(20, 8)
+    gds = tmp_path / f"{cell.name}.gds"
+    cell.write(str(gds), str(tmp_path / f"{cell.name}.spice"))
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    metal = kdb.Region(top.begin_shapes_rec(layout.layer(*rules.LAYERS["met1"]))).merged()
+    labels = kdb.Texts(top.begin_shapes_rec(layout.layer(*rules.LAYERS["met1_label"])))
+    texts = {text.string: text for text in labels.each()}
+    assert sorted(texts) == ["D", "G", "S", "VSS"]
+    pads = [next(iter(metal.interacting(kdb.Texts(text)).each())) for text in texts.values()]
+    assert len({polygon.bbox() for polygon in pads}) == 4
+
+
+def test_test_cell_fits_the_transistor_exactly():
+    left, bottom, right, top = outline(*TEST_DEVICE)
+    width = rules.snap(right - left + 2 * (DEFAULT_RING + TEST_CLEARANCE))
+    height = rules.snap(top - bottom + 2 * (DEFAULT_RING + TEST_CLEARANCE))
+    ptap_ring_test(width, height)
+    for narrow in ((rules.snap(width - STEP), height), (width, rules.snap(height - STEP))):
+        with pytest.raises(GeneratorError, match="under the transistor"):
+            ptap_ring_test(*narrow)
+
+
+@pytest.mark.parametrize("arguments, error", [
+    ({"width_um": 10, "height_um": 10, "ring": rules.snap(NARROWEST - STEP)}, GeneratorError),
+    ({"width_um": 10, "height_um": -4}, GeneratorError),
+    ({"width_um": 10, "height_um": 10, "kit": "nokit"}, rules.KitError),
+])
+def test_test_cell_bad_arguments_write_nothing(tmp_path, arguments, error):
+    with pytest.raises(error):
+        ptap_ring_test(**arguments).write(str(tmp_path / "ring.gds"), str(tmp_path / "ring.spice"))
+    assert list(tmp_path.iterdir()) == []

@@ -166,6 +166,22 @@ def _ptap_ring_cell(cell, read, match):
     return findings
 
 
+def _ring_test_cell(cell, read, match):
+    findings, anchor = check_ring(cell, read, PTAP, shared=True)
+    if not all(finding.passed for finding in findings):
+        return findings
+    gates = read("diff") & read("poly")
+    if gates.is_empty():
+        findings.append(Finding(cell, "no transistor inside the ring", False))
+        return findings
+    outside = merged(read("diff")) - opening(anchor)
+    if outside.is_empty():
+        findings.append(Finding(cell, f"ring tap encloses {_plural(merged(gates).count(), 'transistor')}", True))
+    else:
+        findings.append(Finding(cell, f"ring tap leaves {_plural(outside.count(), 'diff shape')} outside", False))
+    return findings
+
+
 def _mim_array_cell(cell, read, match):
     rows, cols = match.group(1, 2)
     units = read("capm")
@@ -185,6 +201,7 @@ def _mim_array_cell(cell, read, match):
 
 CELL_KINDS = (
     ("ptap_ring_*", re.compile(r"ptap_ring_\w+"), _ptap_ring_cell),
+    ("test_ptap_ring_*", re.compile(r"test_ptap_ring_\w+"), _ring_test_cell),
     ("mim_array_*", re.compile(r"mim_array_(?:(\d+)x(\d+)|\w+)"), _mim_array_cell),
 )
 
@@ -194,7 +211,7 @@ def check_cell(layout, top):
         match = pattern.fullmatch(top.name)
         if match:
             return check(top.name, Reader(layout, top), match)
-    known = " and ".join(family for family, _, _ in CELL_KINDS)
+    known = ", ".join(family for family, _, _ in CELL_KINDS)
     return [Finding(top.name, f"unknown cell name, the check knows {known} only", False)]
 
 

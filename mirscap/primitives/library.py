@@ -6,7 +6,7 @@ import sys
 
 from mirscap.primitives.cell import GeneratorError
 from mirscap.primitives.mim_array import mim_array
-from mirscap.primitives.ptap_ring import ptap_ring
+from mirscap.primitives.ptap_ring import ptap_ring_test
 
 
 def integrator_array():
@@ -33,9 +33,9 @@ def cells():
         integrator_array(),
         integrating_array(),
         small_array(),
-        ptap_ring(10, 10),
-        ptap_ring(20, 8),
-        ptap_ring(40, 30),
+        ptap_ring_test(10, 10),
+        ptap_ring_test(20, 8),
+        ptap_ring_test(40, 30),
     ]
 
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
 from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, subcircuit, write
+from mirscap.primitives.mosfet import draw_nfet, netlist_line, outline
 
 NET_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 DEFAULT_RING = 0.6
@@ -153,3 +154,57 @@ def ptap_ring(width_um, height_um, ring=DEFAULT_RING, name=None, kit="sky130"):
     netlist = subcircuit(cell_name, ports, [],
                          comment="written by mirscap.primitives.ptap_ring from its arguments")
     return PtapRing(cell_name, width_um, height_um, ring, ports, netlist, drawing)
+
+
+# TEST CELL
+# LVS refuses a cell without a device, and a ring alone is only a wire. The test cell puts
+# one nfet inside the ring, so that LVS compares the ring as that transistor's body net.
+
+TEST_DEVICE = (1.0, 0.15)   # nfet width and length, um
+TEST_CLEARANCE = 1.0        # ring's inner edge to the transistor's implant
+
+
+@dataclass
+class RingTestCell:
+    name: str
+    width: float
+    height: float
+    ring: float
+    device: tuple
+    ports: list = field(default_factory=list)
+    netlist: str = ""
+    drawing: Drawing = None
+
+    def write(self, gds_path, spice_path):
+        write(self.drawing, self.netlist, gds_path, spice_path)
+
+
+def ptap_ring_test(width_um, height_um, ring=DEFAULT_RING, kit="sky130"):
+    """A p-tap ring of the given outer size around one nfet whose body it is."""
+    rules.rules_for(kit)
+    plain = ptap_ring(width_um, height_um, ring=ring, kit=kit)
+    device_width, device_length = TEST_DEVICE
+    left, bottom, right, top = outline(device_width, device_length, kit=kit)
+    size = (rules.snap(right - left), rules.snap(top - bottom))
+    room = (width_um - 2 * (ring + TEST_CLEARANCE), height_um - 2 * (ring + TEST_CLEARANCE))
+    if room[0] < size[0] - 1e-9 or room[1] < size[1] - 1e-9:
+        raise GeneratorError(
+            f"ptap_ring_test: a {width_um} x {height_um} um ring leaves {rules.snap(room[0])} x "
+            f"{rules.snap(room[1])} um inside its clearance, under the transistor's {size[0]} x {size[1]} um")
+
+    # The transistor goes in the lower left corner of the opening, so that every ring size
+    # keeps its diff well inside the 15 um latch-up distance to the tap.
+    cell_name = f"test_{plain.name}"
+    drawing = Drawing(cell_name)
+    draw_ptap_ring(drawing, 0, 0, width_um, height_um, ring, net="VSS", kit=kit)
+    corner = ring + TEST_CLEARANCE
+    terminals = draw_nfet(drawing, rules.snap(corner - left), rules.snap(corner - bottom),
+                          device_width, device_length, kit=kit)
+    for port, (x, y) in (("D", terminals.drain), ("G", terminals.gate), ("S", terminals.source)):
+        drawing.label("met1_label", port, x, y)
+
+    ports = ["D", "G", "S", "VSS"]
+    netlist = subcircuit(cell_name, ports,
+                         [netlist_line("XM1", "D", "G", "S", "VSS", device_width, device_length)],
+                         comment="written by mirscap.primitives.ptap_ring from its arguments")
+    return RingTestCell(cell_name, width_um, height_um, ring, TEST_DEVICE, ports, netlist, drawing)

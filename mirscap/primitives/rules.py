@@ -34,6 +34,7 @@ LAYERS = {
     "met5_label": (72, 5),
     "capm": (89, 44),
     "nsdm": (93, 44),
+    "npc": (95, 20),
     "psdm": (94, 20),
     "boundary": (235, 4),
 }
@@ -41,17 +42,31 @@ LAYERS = {
 # RULES
 RULES = {
     # diffusion and tap
-    "difftap.1": 0.15,      # tap width
+    "difftap.1": 0.15,      # diff and tap width
     "difftap.3": 0.27,      # diff and tap spacing
     "psd.5a": 0.125,        # psdm enclosure of tap
     "psd.1": 0.38,          # psdm spacing
     "psd.2": 0.38,          # psdm width
     "psd.10b": 0.07011,     # p-tap area, um2
+    "nsd.5a": 0.125,        # nsdm enclosure of diff
+    "nsd.2": 0.38,          # nsdm width
+    # poly
+    "poly.1a": 0.15,        # poly width, the shortest gate
+    "poly.4": 0.075,        # poly on field to diff
+    "poly.7": 0.25,         # diff extension beyond the gate
+    "poly.8": 0.13,         # poly extension beyond the diff
     # local interconnect contact
     "licon.1": 0.17,        # licon size
     "licon.2": 0.17,        # licon spacing
     "licon.7": 0.12,        # tap enclosure of licon, one direction
     "licon.5a": 0.04,       # diff enclosure of licon, all sides
+    "licon.5c": 0.06,       # diff enclosure of licon, one direction
+    "licon.8": 0.05,        # poly enclosure of licon, all sides
+    "licon.8a": 0.08,       # poly enclosure of licon, one direction
+    "licon.11": 0.055,      # diff licon to gate
+    "licon.14": 0.19,       # poly licon to diff
+    "licon.15": 0.1,        # npc enclosure of poly licon
+    "npc.1": 0.27,          # npc width
     # local interconnect
     "li.1": 0.17,
     "li.3": 0.17,
