@@ -2,18 +2,18 @@
 
 mirscap is the first integrator of the audio delta-sigma modulator in a digital MEMS microphone readout, on sky130. Its gain against the DAC is set by triple sampling (2M + 1 with C_S = M·C_DAC), so the readout needs no PGA. Every layout is drawn by the project's own klayout.db generators, and each generator writes the GDS and the SPICE netlist for LVS from the same arguments.
 
-The primitive library is being built first. It holds the common-centroid MiM capacitor array and the p-tap guard ring today. The differential pair, current mirror, transmission gate, deep n-well ring, the OTA and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
+The primitive library is being built first. It holds the common-centroid MiM capacitor array and the p-tap guard ring today. A ring alone holds no device, so each ring size is signed off as a test cell (test_ptap_ring_{w}x{h}) that draws the ring around one nfet whose body it is. The differential pair, current mirror, transmission gate, deep n-well ring, the OTA and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
 On a fresh machine with the tools below:
 
 ```
-make          # builds every layout and netlist, runs the layout check and `signoff run` on each configuration, prints signoff/pending
+make          # builds every layout, netlist and generated deck, runs the layout check and `signoff run` on each configuration, prints signoff/pending
 make test     # pytest, then make
 ```
 
-CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`, installs `requirements.txt` into it and calls `make test`. Every package of the stack installs from PyPI at the pinned version, so none has a stand-in.
+CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`, installs `requirements.txt` into it and calls `make test`. It takes `python3.11` where one is on the PATH, or else `python3` if that is 3.11, and stops with a message where neither is. Every package of the stack installs from PyPI at the pinned version, so none has a stand-in.
 
 ## Tools
 
@@ -32,7 +32,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | mirscap/primitives | layer and rule table, the generators, and the list of cells built at every size |
 | mirscap/checks | the layout check for closed rings and complete dummy rings |
-| benches | ngspice decks and their post-processing scripts |
+| benches | ngspice decks, their post-processing scripts, and the generator of the mim deck |
 | signoff | configurations, the locked limits and the pending list |
 | tests | pytest, with cases/, fixtures/ and faults/ |
 | doc | design notes and the design review table |
+
+benches/mim.sp is written by benches/mim_deck.py from the integrator array's group list, and sign-off compares the committed deck with a fresh one.
