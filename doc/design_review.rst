@@ -6,18 +6,22 @@ digital MEMS microphone readout, drawn on sky130 with our own layout
 primitives. The gain that a PGA would give is embedded in the integrator by
 triple sampling, following the thesis "A Low-Power Digital Capacitive MEMS
 Microphone Based on a Triple-Sampling Delta-Sigma ADC with Embedded Gain"
-(sections 4.2.3 to 4.2.5). The design review of the plan lists ten findings
-against the mirscap architecture, each with a failing case from ordinary
-operation, from limits and mode changes, or from the budgets. Every fix below
-is already part of the mirscap architecture. We keep this table to track the
-test or run in this repository that covers each finding.
+(sections 4.2.3 to 4.2.5). The design review of the plan lists eighteen
+findings against the mirscap architecture, each with a failing case. DR1 to
+DR10 came from three reviewers who had the requirements and the plan. DR11 to
+DR14 came from a second reading of the plan and the specification, with no
+simulation. DR15 to DR18 came from one reviewer who read the changed plan and
+made ngspice runs on the kit's combined models. The plan has been fixed as
+listed, and DR11 later replaced part of the fix of DR2. We keep this table to
+track the test or run in this repository that covers each finding.
 
 The repository holds the MiM capacitor array and p-tap guard ring generators,
 the layout check for closed rings and complete dummy rings, and the ``mim``
 bench, which measures each active unit of the integrator's MiM array on the
 extracted netlist at tt, ss_cold and ff_hot. Only DR9 is covered so far. Every
 other entry in the last column reads "not yet written", followed by the
-coverage that the design review of the plan asks for.
+coverage that the design review asks for. For DR11 to DR18 the entry also
+names the row of ``signoff/pending`` that stands for the missing coverage.
 
 Findings
 --------
@@ -54,7 +58,8 @@ Findings
      - Input and cross sampling use bootstrapped constant-Vgs NMOS switches
        in a deep n-well. Trim is done on the top-plate side at VCMI. Every
        switch is sized by a bench that settles its real load to 0.1 % within
-       its phase at ss_cold, sf_cold and fs_cold. See the mirscap
+       its phase at ss_cold, sf_cold and fs_cold. DR11 later moved these
+       switches into the p-substrate with their body at VSS. See the mirscap
        architecture, sections Switches and Capacitors and trim.
      - not yet written; planned: switch bench at the cold corners and
        ``tran`` at all 11 corners
@@ -157,6 +162,136 @@ Findings
        See the mirscap architecture, section OTA.
      - not yet written; planned: ``noise`` for the stretch row, and its
        comparison with ``.noise`` on a static case
+   * - DR11
+     - high
+     - At code 0 with INP = 1.3 V and INN = 0.5 V, the P-side C_S bus sits at
+       INN in P2D. Its P1D switch is off, and with a p-well tied to its
+       source that p-well is at INP. The junction is then forward biased by
+       0.8 V, INP drives INN and the parasitic NPN to the deep n-well turns
+       on. A well tied to the capacitor side fails on the other half-wave.
+       No row sees this, because settling runs at M = 1.5 (0.2 V between the
+       inputs) and SNR runs at M = 1.
+     - The bootstrapped switches are placed in the p-substrate with their
+       body at VSS, and no deep n-well is used. With bottom-plate sampling
+       the body effect only costs tracking time (under 1 ns). See the
+       mirscap architecture, section Switches.
+     - not yet written; planned: the switch bench at code 0 with
+       INP − INN = +0.8 V and −0.8 V, printing the input current in every
+       phase and the gain for each sign (pending row
+       ``review:dr11_body_diode``)
+   * - DR12
+     - high
+     - C_DAC holds the input in P1 and a reference in P2. An input common
+       mode of 0.7 V therefore settles the summing node at
+       VCMI + 0.2 V = 0.4 V at code 0. At sf_cold the 40/1 µm pair then
+       needs its source at 1.64 V, above the 1.62 V supply, and the OTA
+       stops. The only common-mode row checks the output.
+     - The port table sets the input common mode to 0.9 V ± 0.1 V, so the
+       summing node stays within VCMI ± 0.1 V at code 0. A wide, short pair
+       of 100/0.5 µm needs \|Vgs\| = 1.14 V at 19 µA at sf_cold, and with
+       VCMI at about 0.15 V the tail keeps 0.23 V. This \|Vgs\| comes from
+       diode-connected ``pfet_01v8`` runs at 19 µA on the kit's combined
+       models. See the mirscap architecture, sections Ports and OTA
+       (Headroom).
+     - not yet written; planned: ``tran`` for gain, settling and the
+       common-mode step at VIN_cm = 0.8 V and 1.0 V, and the common-mode
+       range of the hand model at every corner (pending row
+       ``review:dr12_input_cm``)
+   * - DR13
+     - medium
+     - The port table promised 0.9 V ± 0.35 V at the outputs, but the OTA
+       reaches 0.45 V to 1.2 V at sf_cold. Every row steps the outputs by
+       only 0.2 V from VCM, so a block that passes sign-off could still clip
+       in a modulator scaled to its port table.
+     - The output range is 0.9 V ± 0.25 V on each side, in the port table
+       and in the datasheet. See the mirscap architecture, section Ports.
+     - not yet written; planned: the integrator stepped from both ends of
+       the range (0.65 V and 1.15 V on one side), with gain and settling
+       checked there (pending row ``review:dr13_output_range``)
+   * - DR14
+     - medium
+     - A noise record of 1200 periods is 0.39 ms long. Its lowest usable bin
+       is near 2.6 kHz, and 70 % of the in-band flicker power lies below
+       that bin, so the record holds only about 30 % of it. With 7.5 µV of
+       kT/C, 5.5 µV of OTA thermal noise and 8 µV of flicker noise, a true
+       12.3 µV reads about 9.7 µV and passes the 10 µV row.
+     - The noise figure takes its flicker part from ``.noise``, in the way
+       DR17 sets out, and its white part from the record. Both parts are
+       printed. See the mirscap architecture, section OTA (Noise).
+     - not yet written; planned: ``noise``, with the test of DR17 on a
+       synthetic record (pending row ``review:dr14_noise_low_bins``)
+   * - DR15
+     - high
+     - RST ties the summing nodes to VCMI, but they no longer settle there
+       once the input common mode is away from 0.9 V. After release each
+       period scales the remaining error by only 0.81 to 0.83 at code 0,
+       and 11 to 13 periods pass before the 10 mV stop is met. With a reset
+       before every packet, the gain runs at VIN_cm = 0.8 V and 1.0 V take
+       about 300 periods at each corner, which is 22 of the 60 CI minutes on
+       2 cores. A shorter wait trips the stop of the bench.
+     - RST is asserted once at t = 0 and followed by one wait. Between
+       packets RSTD shorts the outputs together and the summing nodes
+       together, which keeps the common-mode charge. The CI table counts the
+       runs of DR12 and DR13. See the mirscap architecture, sections
+       Integrator, Capacitors and trim, and Sign-off and CI.
+     - not yet written; planned: ``tran``, with a test that the summing-node
+       common mode after RSTD is within 10 mV of its settled value (pending
+       row ``review:dr15_rstd``)
+   * - DR16
+     - high
+     - At code 0 and VIN_cm = 1.0 V, with INP = 1.4 V against VREFN and OUTP
+       at 1.15 V, the summing node dips to about −0.28 V at the start of P2.
+       An off ``nfet_01v8`` with its gate at 0 V then conducts 10.5 nA/µm
+       (ff) to 15.1 nA/µm (sf) at 85 °C, against 11 pA/µm through its
+       junction. A check for forward bias therefore watches the wrong
+       current. About 13 µm of off switches pass some 4 fC over the dip,
+       which is 0.8 % of C_DAC × 0.8 V on one side. The gain ratio cancels
+       it at code 0.
+     - A leakage bench integrates the charge through every off device on
+       the summing nodes and top-plate buses. It runs at code 0, full scale,
+       VIN_cm = 1.0 V, both output extremes, ff_hot and sf_hot, and holds
+       the charge to 0.1 % of C_DAC × 0.8 V. Stacked or longer off switches
+       are the first remedy. See the mirscap architecture, section OTA
+       (Headroom).
+     - not yet written; planned: ``leakage`` (pending row
+       ``review:dr16_leakage``)
+   * - DR17
+     - high
+     - The low-frequency part added for DR14, referred through
+       a1(2M + 1)/\|1 − z⁻¹\|, is 170 times too small at 1 kHz and code 6
+       (0.0037 v_n against 0.625 v_n), so the false pass of DR14 returns.
+       The in-band bins of a 0.39 ms record carry about 14 degrees of
+       freedom, and a design truly at 12.3 µV reads below 10 µV in 12 % of
+       runs. The ``.noise`` part also lacks kT/C and folded thermal noise,
+       and the band from 1.28 kHz to 2.56 kHz is counted twice.
+     - The flicker part is the input-referred ``.noise`` density of the OTA
+       times ((4 + k)/(4 + 2k))². The white part comes from the
+       first-differenced record over the whole Nyquist band (about 600 bins,
+       ±6 %), scaled to the audio band. The in-band bins, integrated to bin
+       edges, serve only as a chi-square check. See the mirscap
+       architecture, section OTA (Noise).
+     - not yet written; planned: ``noise``, with a test on a synthetic
+       record of known white and flicker parts (pending row
+       ``review:dr17_noise_parts``)
+   * - DR18
+     - medium
+     - A ``trnoise`` source is white only up to 1/(2·NT). The bootstrapped
+       switch has a τ of 0.3 ns to 0.45 ns at the cold corners. With
+       NT = 1 ns the record captures 48 % to 61 % of kT/C, and with
+       NT = 2 ns it captures 28 % to 39 %. Audio-band ``.noise`` on a static
+       circuit cannot show this.
+     - The set-up is validated on a sampled case, whose held variance must
+       equal kT/C within 5 %. NT is at most τ/2, and the run time enters the
+       CI table. See the mirscap architecture, sections OTA (Noise) and
+       Sign-off and CI.
+     - not yet written; planned: the sampled-case test of the noise set-up
+       (pending row ``review:dr18_noise_setup``)
+
+The reviewer of DR15 to DR18 also measured the 100/0.5 µm pair in that
+reading. The reading gives \|Vgs\| = 1.146 V at sf_cold, Cgg of 0.21 pF to
+0.24 pF, gm of 282 µS at 85 °C and an offset sigma of 1.16 mV in a 40-sample
+Monte Carlo. These figures belong to the review and were not measured in this
+repository.
 
 Parts found sound
 -----------------
