@@ -150,18 +150,15 @@ def test_generated_test_cell_passes(tmp_path, size):
     ]
 
 
-def test_test_cell_ring_cut_beside_the_transistor_metal_fails(tmp_path):
+@pytest.mark.parametrize("layer, window", [
+    ("met1", (4.5, -1, 5.5, DEFAULT_RING)),     # beside the transistor's own metal 1
+    ("tap", (-1, 4.5, DEFAULT_RING, 5.5)),
+])
+def test_test_cell_ring_cut_fails(tmp_path, layer, window):
     cell = ptap_ring_test(10, 10)
-    carve(cell, "met1", 4.5, -1, 5.5, DEFAULT_RING)
+    carve(cell, layer, *window)
     assert failures(check_files([written(tmp_path, cell)])) == [
-        "FAIL test_ptap_ring_10x10: ring met1 open (1 polygon, 0 holes)"]
-
-
-def test_test_cell_tap_cut_fails(tmp_path):
-    cell = ptap_ring_test(10, 10)
-    carve(cell, "tap", -1, 4.5, DEFAULT_RING, 5.5)
-    assert failures(check_files([written(tmp_path, cell)])) == [
-        "FAIL test_ptap_ring_10x10: ring tap open (1 polygon, 0 holes)"]
+        f"FAIL test_ptap_ring_10x10: ring {layer} open (1 polygon, 0 holes)"]
 
 
 def test_test_cell_without_its_transistor_fails(tmp_path):

@@ -52,7 +52,7 @@ def _layout(width, length, design):
     # The gate contact sits above the diff, far enough that its li and metal 1 keep their
     # spacing to the source and drain straps, which reach just past the diff edge.
     rows = cut_row(end, width - end, contact, design["licon.2"])
-    strap_low = rows[0] - design["li.5"] if rows[0] - design["li.5"] < 0 else 0.0
+    strap_low = min(rows[0] - design["li.5"], 0.0)
     strap_high = max(rows[-1] + contact + design["li.5"], width)
     mcon = design["ct.1"]
     metal_rows = cut_row(strap_low, strap_high, mcon, design["ct.2"])

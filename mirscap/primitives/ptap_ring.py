@@ -138,7 +138,8 @@ def draw_ptap_ring(drawing, left, bottom, right, top, width, net="VSS", kit="sky
 
 # STAND-ALONE CELL
 
-def ptap_ring(width_um, height_um, ring=DEFAULT_RING, name=None, kit="sky130"):
+def _cell_name(width_um, height_um, ring, name, kit):
+    """Check a stand-alone ring's arguments and return its cell name."""
     rules.rules_for(kit)
     for label, value in (("width", width_um), ("height", height_um)):
         if not _number(value) or value <= 0:
@@ -147,7 +148,11 @@ def ptap_ring(width_um, height_um, ring=DEFAULT_RING, name=None, kit="sky130"):
     if not isinstance(cell_name, str) or not NET_PATTERN.match(cell_name):
         raise GeneratorError(f"ptap_ring: cell name {cell_name!r} must be letters, digits and underscores")
     _check(0, 0, width_um, height_um, ring, "VSS", kit)
+    return cell_name
 
+
+def ptap_ring(width_um, height_um, ring=DEFAULT_RING, name=None, kit="sky130"):
+    cell_name = _cell_name(width_um, height_um, ring, name, kit)
     drawing = Drawing(cell_name)
     draw_ptap_ring(drawing, 0, 0, width_um, height_um, ring, net="VSS", kit=kit)
     ports = ["VSS"]
@@ -164,25 +169,9 @@ TEST_DEVICE = (1.0, 0.15)   # nfet width and length, um
 TEST_CLEARANCE = 1.0        # ring's inner edge to the transistor's implant
 
 
-@dataclass
-class RingTestCell:
-    name: str
-    width: float
-    height: float
-    ring: float
-    device: tuple
-    ports: list = field(default_factory=list)
-    netlist: str = ""
-    drawing: Drawing = None
-
-    def write(self, gds_path, spice_path):
-        write(self.drawing, self.netlist, gds_path, spice_path)
-
-
 def ptap_ring_test(width_um, height_um, ring=DEFAULT_RING, kit="sky130"):
     """A p-tap ring of the given outer size around one nfet whose body it is."""
-    rules.rules_for(kit)
-    plain = ptap_ring(width_um, height_um, ring=ring, kit=kit)
+    cell_name = "test_" + _cell_name(width_um, height_um, ring, None, kit)
     device_width, device_length = TEST_DEVICE
     left, bottom, right, top = outline(device_width, device_length, kit=kit)
     size = (rules.snap(right - left), rules.snap(top - bottom))
@@ -194,7 +183,6 @@ def ptap_ring_test(width_um, height_um, ring=DEFAULT_RING, kit="sky130"):
 
     # The transistor goes in the lower left corner of the opening, so that every ring size
     # keeps its diff well inside the 15 um latch-up distance to the tap.
-    cell_name = f"test_{plain.name}"
     drawing = Drawing(cell_name)
     draw_ptap_ring(drawing, 0, 0, width_um, height_um, ring, net="VSS", kit=kit)
     corner = ring + TEST_CLEARANCE
@@ -207,4 +195,4 @@ def ptap_ring_test(width_um, height_um, ring=DEFAULT_RING, kit="sky130"):
     netlist = subcircuit(cell_name, ports,
                          [netlist_line("XM1", "D", "G", "S", "VSS", device_width, device_length)],
                          comment="written by mirscap.primitives.ptap_ring from its arguments")
-    return RingTestCell(cell_name, width_um, height_um, ring, TEST_DEVICE, ports, netlist, drawing)
+    return PtapRing(cell_name, width_um, height_um, ring, ports, netlist, drawing)
