@@ -49,6 +49,14 @@ class Drawing:
         return self.top.dbbox()
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def on_grid(value):
+    return abs(rules.snap(value) - value) < 1e-9
+
+
 def cut_row(start, stop, size, space):
     """Lower edges of contacts or vias that fit between start and stop, centred on the grid."""
     count = int(math.floor((stop - start - size) / (size + space) + 1e-9)) + 1

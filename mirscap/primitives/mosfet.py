@@ -1,10 +1,9 @@
 """One nfet_01v8 with contacted source, drain and gate, for test structures."""
 
-import math
 from dataclasses import dataclass
 
 from mirscap.primitives import rules
-from mirscap.primitives.cell import GeneratorError, cut_row
+from mirscap.primitives.cell import GeneratorError, cut_row, is_number, on_grid
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 SMALLEST_WIDTH = 0.42   # diff/tap.2, the transistor width outside standard cells
@@ -20,15 +19,11 @@ class Terminals:
     outline: tuple
 
 
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _check(width, length, design):
     for label, value in (("width", width), ("length", length)):
-        if not _number(value):
+        if not is_number(value):
             raise GeneratorError(f"nfet: {label} must be a number of um, not {value!r}")
-        if abs(rules.snap(value) - value) > 1e-9:
+        if not on_grid(value):
             raise GeneratorError(f"nfet: {label} {value} um is off the {rules.GRID} um grid")
     if width < SMALLEST_WIDTH - 1e-9:
         raise GeneratorError(f"nfet: width {width} um is under {SMALLEST_WIDTH} um (diff/tap.2)")

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
-from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, subcircuit, write
+from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, is_number, on_grid, subcircuit, write
 from mirscap.primitives.mosfet import draw_nfet, netlist_line, outline
 
 NET_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -54,20 +54,12 @@ def minimum_opening(kit="sky130"):
     ))
 
 
-def _on_grid(value):
-    return abs(rules.snap(value) - value) < 1e-9
-
-
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _check(left, bottom, right, top, width, net, kit):
     design = rules.rules_for(kit)
     for label, value in (("left", left), ("bottom", bottom), ("right", right), ("top", top), ("ring width", width)):
-        if not _number(value):
+        if not is_number(value):
             raise GeneratorError(f"ptap_ring: {label} must be a number, not {value!r}")
-        if not _on_grid(value):
+        if not on_grid(value):
             raise GeneratorError(f"ptap_ring: {label} {value} um is off the {rules.GRID} um grid")
     if not isinstance(net, str) or not NET_PATTERN.match(net):
         raise GeneratorError(f"ptap_ring: net name {net!r} must be letters, digits and underscores")
@@ -142,7 +134,7 @@ def _cell_name(width_um, height_um, ring, name, kit):
     """Check a stand-alone ring's arguments and return its cell name."""
     rules.rules_for(kit)
     for label, value in (("width", width_um), ("height", height_um)):
-        if not _number(value) or value <= 0:
+        if not is_number(value) or value <= 0:
             raise GeneratorError(f"ptap_ring: {label} must be a positive number of um, not {value!r}")
     cell_name = name if name is not None else f"ptap_ring_{width_um:g}x{height_um:g}".replace(".", "p")
     if not isinstance(cell_name, str) or not NET_PATTERN.match(cell_name):
