@@ -8,7 +8,11 @@ import pytest
 
 from mirscap.checks.layout import Reader, check_array, check_files, main, merged, ring_state
 from mirscap.primitives import rules
+from mirscap.primitives import library
+from mirscap.primitives.current_mirror import current_mirror
+from mirscap.primitives.diff_pair import diff_pair
 from mirscap.primitives.library import integrating_array, integrator_array, small_array
+from mirscap.primitives.mos_row import Finger, row_cell
 from mirscap.primitives.mim_array import GUARD_WIDTH, mim_array
 from mirscap.primitives.ptap_ring import DEFAULT_RING, draw_ptap_ring, ptap_ring, ptap_ring_test
 
@@ -266,6 +270,91 @@ def test_guard_ring_cut_on_shared_metal_fails(tmp_path):
         "FAIL mim_array_2x3: ring met1 open (1 polygon, 0 holes)"]
 
 
+# PAIRS AND MIRRORS
+
+def pair_row(name, order, left=True, right=True):
+    """A pair cell drawn from an explicit gate order, such as BAAB, with or without its end dummies."""
+    net = "D" + order[0]
+    row = [Finger("DUMMYL", "B", net, net)] if left else []
+    for index, side in enumerate(order):
+        following = "S" if net == "D" + side else "D" + side
+        row.append(Finger(f"{side}{index}", "G" + side, net, following))
+        net = following
+    if right:
+        row.append(Finger("DUMMYR", "B", net, net))
+    return row_cell(name, "nfet", 1, 0.5, row, body="B", source="S", bottom_nets=["S", "DA", "DB"],
+                    top_nets=["GA", "GB"], ports=["DA", "DB", "GA", "GB", "S", "B"], generator="test", kit="sky130")
+
+
+@pytest.mark.parametrize("make, size", [(diff_pair, size) for size in library.PAIRS]
+                         + [(current_mirror, size) for size in library.MIRRORS], ids=str)
+def test_generated_pairs_and_mirrors_pass(tmp_path, make, size):
+    findings = check_files([written(tmp_path, make(*size))])
+    assert failures(findings) == []
+    texts = [finding.text for finding in findings]
+    assert "dummies at both ends of the row" in texts
+    assert any(text.startswith("fingers ") for text in texts)
+    assert ("n-well covers the ring and its opening" in texts) == (size[0] == "pfet")
+
+
+@pytest.mark.parametrize("left, right, message", [
+    (False, True, "dummy missing at the left end"),
+    (True, False, "dummy missing at the right end"),
+    (False, False, "dummy missing at the left and right end"),
+])
+def test_pair_without_an_end_dummy_fails(tmp_path, left, right, message):
+    cell = pair_row("diff_pair_nfet_w2_l0p5_f2", "ABBA", left=left, right=right)
+    assert failures(check_files([written(tmp_path, cell)])) == [f"FAIL diff_pair_nfet_w2_l0p5_f2: {message}"]
+
+
+def test_pair_in_baab_order_fails(tmp_path):
+    cell = pair_row("diff_pair_nfet_w2_l0p5_f2", "BAAB")
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        "FAIL diff_pair_nfet_w2_l0p5_f2: finger order BAAB is not the ABBA that the name calls for"]
+
+
+def test_pair_with_fewer_fingers_than_its_name_fails(tmp_path):
+    cell = pair_row("diff_pair_nfet_w4_l0p5_f4", "ABBA")
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        "FAIL diff_pair_nfet_w4_l0p5_f4: finger order ABBA is not the ABBAABBA that the name calls for"]
+
+
+@pytest.mark.parametrize("drawn, named", [(2, 4), (4, 2)])
+def test_mirror_with_another_ratio_than_its_name_fails(tmp_path, drawn, named):
+    cell = current_mirror("nfet", drawn, 2, 0.5)
+    cell.drawing.top.name = cell.name = f"current_mirror_nfet_r{named}_w2_l0p5"
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        f"FAIL {cell.name}: fingers 2 reference and {2 * drawn} output of {2 * drawn + 2}, "
+        f"the name calls for 2 and {2 * named}"]
+
+
+def test_pfet_row_outside_its_n_well_fails(tmp_path):
+    cell = diff_pair("pfet", 8, 0.5, 2)
+    box = cell.drawing.bbox()
+    carve(cell, "nwell", box.left - 1, box.bottom - 1, box.left + 2, box.top + 1)
+    assert "n-well leaves part of the ring or its opening uncovered" in " ".join(
+        failures(check_files([written(tmp_path, cell)])))
+
+
+def test_pair_ring_cut_on_metal_1_fails(tmp_path):
+    cell = diff_pair("nfet", 2, 0.15, 2)
+    box = cell.drawing.bbox()
+    carve(cell, "met1", box.left - 1, box.bottom + 2, box.left + 1, box.bottom + 2.2)
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        "FAIL diff_pair_nfet_w2_l0p15_f2: ring met1 open (1 polygon, 0 holes)"]
+
+
+def test_row_with_an_unlabelled_bus_fails(tmp_path):
+    cell = diff_pair("nfet", 2, 0.15, 2)
+    texts = shapes(cell, "met2_label")
+    kept = [shape.text for shape in texts.each() if shape.text.string != "GB"]
+    texts.clear()
+    for text in kept:
+        texts.insert(text)
+    found = failures(check_files([written(tmp_path, cell)]))
+    assert len(found) == 1 and "fingers unreadable" in found[0] and "no label" in found[0]
+
+
 # FILES AND ARGUMENTS
 
 @pytest.mark.parametrize("content", [
@@ -300,7 +389,8 @@ def test_no_arguments_fail(capsys):
 def test_unknown_cell_name_fails(tmp_path):
     path = written(tmp_path, ptap_ring(10, 10, name="guard_ring"))
     assert failures(check_files([path])) == [
-        "FAIL guard_ring: unknown cell name, the check knows ptap_ring_*, test_ptap_ring_*, mim_array_* only"]
+        "FAIL guard_ring: unknown cell name, the check knows ptap_ring_*, test_ptap_ring_*, mim_array_*, "
+        "diff_pair_*, current_mirror_* only"]
 
 
 def test_two_top_cells_fail(tmp_path):

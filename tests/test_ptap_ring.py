@@ -36,7 +36,7 @@ def nm(value):
 
 def test_limits_follow_the_rules():
     assert NARROWEST == pytest.approx(RULES["licon.1"] + 2 * RULES["licon.7"])
-    assert SMALLEST == pytest.approx(RULES["psd.1"] + 2 * RULES["psd.5a"])
+    assert SMALLEST == pytest.approx(RULES["psd.1"] + 2 * RULES["psd.5b"])
 
 
 # GEOMETRY
@@ -54,7 +54,7 @@ def test_layers_close_and_contacts_keep_apart(tmp_path, width, height, ring):
     for layer in ("tap", "li", "met1"):
         assert ring_state(merged(region(layer))) == (True, "closed"), layer
     assert tap.bbox() == kdb.Box(0, 0, nm(width), nm(height))
-    assert (tap.sized(nm(RULES["psd.5a"])) - region("psdm")).is_empty()
+    assert (tap.sized(nm(RULES["psd.5b"])) - region("psdm")).is_empty()
 
     licon, mcon = region("licon"), region("mcon")
     assert (licon - tap).is_empty() and (mcon - region("met1")).is_empty()

@@ -7,9 +7,9 @@ from typing import Callable
 
 import klayout.db as kdb
 
+from mirscap.checks import GDS_HEADER, fingers
 from mirscap.primitives import rules
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 SMALLEST_GRID = 3
 
 
@@ -67,6 +67,12 @@ class RingKind:
 
 PTAP = RingKind("p-tap", (
     RingLayer("tap", lambda read: read("tap") - read("nsdm")),
+    RingLayer("li", lambda read: read("li")),
+    RingLayer("met1", lambda read: read("met1")),
+))
+
+NTAP = RingKind("n-tap", (
+    RingLayer("tap", lambda read: read("tap") & read("nsdm")),
     RingLayer("li", lambda read: read("li")),
     RingLayer("met1", lambda read: read("met1")),
 ))
@@ -199,10 +205,89 @@ def _mim_array_cell(cell, read, match):
     return findings
 
 
+def _row_cell(cell, read, match):
+    """A pair or mirror: its body ring closed around the row, dummies at both ends, fingers as named."""
+    device = match.group(2)
+    kind = PTAP if device == "nfet" else NTAP
+    findings, anchor = check_ring(cell, read, kind, shared=True)
+    if not all(finding.passed for finding in findings):
+        return findings
+    inside = opening(anchor)
+    strips = merged(read("diff")) - read("tap")
+    if strips.is_empty():
+        findings.append(Finding(cell, "no transistor inside the ring", False))
+        return findings
+    outside = strips - inside
+    if outside.is_empty():
+        findings.append(Finding(cell, f"ring tap encloses {_plural(strips.count(), 'diff strip')}", True))
+    else:
+        findings.append(Finding(cell, f"ring tap leaves {_plural(outside.count(), 'diff shape')} outside", False))
+    if device == "pfet":
+        uncovered = (inside + merged(anchor)) - read("nwell")
+        if uncovered.is_empty():
+            findings.append(Finding(cell, "n-well covers the ring and its opening", True))
+        else:
+            findings.append(Finding(cell, "n-well leaves part of the ring or its opening uncovered", False))
+
+    try:
+        rows = fingers.rows_of(read.layout, read.top, cell)
+    except fingers.FingerError as error:
+        findings.append(Finding(cell, f"fingers unreadable ({error})", False))
+        return findings
+    if len(rows) != 1:
+        findings.append(Finding(cell, f"{_plural(len(rows), 'row')} of fingers, one was expected", False))
+        return findings
+    findings.extend(check_row(cell, rows[0], match))
+    return findings
+
+
+def check_row(cell, row, match):
+    """Dummies at both ends and nowhere else, and the active fingers in the order that the name calls for."""
+    gates = row.gates
+    places = fingers.dummies(row)
+    findings = []
+    if places == [0, len(gates) - 1] and len(gates) > 2:
+        findings.append(Finding(cell, "dummies at both ends of the row", True))
+    else:
+        missing = [end for end, place in (("left", 0), ("right", len(gates) - 1)) if place not in places]
+        inner = [place for place in places if 0 < place < len(gates) - 1]
+        text = []
+        if missing:
+            text.append(f"dummy missing at the {' and '.join(missing)} end")
+        if inner:
+            text.append(f"dummy inside the row at finger {', '.join(str(place) for place in inner)}")
+        findings.append(Finding(cell, "; ".join(text), False))
+        return findings
+
+    active = gates[1:-1]
+    if match.group(1) == "diff_pair":
+        count = int(match.group(3))
+        order = "".join(gate.gate[1:] if gate.gate in ("GA", "GB") else "?" for gate in active)
+        wanted = "ABBA" * (count // 2)
+        if order == wanted:
+            findings.append(Finding(cell, f"fingers {order[:8]}{'...' if len(order) > 8 else ''} "
+                                          f"({count} of each device)", True))
+        else:
+            findings.append(Finding(cell, f"finger order {order} is not the {wanted} that the name calls for", False))
+    else:
+        ratio = int(match.group(3))
+        drains = [{gate.left, gate.right} - {"S"} for gate in active]
+        reference = sum(1 for nets in drains if nets == {"IN"})
+        output = sum(1 for nets in drains if nets == {"OUT"})
+        if (reference, output, len(active)) == (2, 2 * ratio, 2 * ratio + 2):
+            findings.append(Finding(cell, f"fingers 2 reference and {2 * ratio} output", True))
+        else:
+            findings.append(Finding(cell, f"fingers {reference} reference and {output} output of {len(active)}, "
+                                          f"the name calls for 2 and {2 * ratio}", False))
+    return findings
+
+
 CELL_KINDS = (
     ("ptap_ring_*", re.compile(r"ptap_ring_\w+"), _ptap_ring_cell),
     ("test_ptap_ring_*", re.compile(r"test_ptap_ring_\w+"), _ring_test_cell),
     ("mim_array_*", re.compile(r"mim_array_(?:(\d+)x(\d+)|\w+)"), _mim_array_cell),
+    ("diff_pair_*", re.compile(r"(diff_pair)_(nfet|pfet)_w[0-9p]+_l[0-9p]+_f(\d+)"), _row_cell),
+    ("current_mirror_*", re.compile(r"(current_mirror)_(nfet|pfet)_r(\d+)_w[0-9p]+_l[0-9p]+"), _row_cell),
 )
 
 

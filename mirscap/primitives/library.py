@@ -5,6 +5,8 @@ import os
 import sys
 
 from mirscap.primitives.cell import GeneratorError
+from mirscap.primitives.current_mirror import current_mirror
+from mirscap.primitives.diff_pair import diff_pair
 from mirscap.primitives.mim_array import mim_array
 from mirscap.primitives.ptap_ring import ptap_ring_test
 
@@ -28,6 +30,26 @@ def small_array():
     return mim_array(2, 3, {"A": 2, "B": 2, "C0": 1, "C1": 1}, {"C0": "C", "C1": "C"})
 
 
+# The OTA's input pair is the 100/0.5 um pfet pair (DR12), its sinks the 5/2 um nfet mirror
+# at four units, and its tail the 10/2 um pfet mirror at four units.
+PAIRS = [
+    ("nfet", 2, 0.15, 2),
+    ("nfet", 10, 1, 4),
+    ("nfet", 20, 0.5, 8),
+    ("pfet", 8, 0.5, 2),
+    ("pfet", 40, 1, 8),
+    ("pfet", 100, 0.5, 20),
+]
+MIRRORS = [
+    ("nfet", 1, 2, 1),
+    ("nfet", 2, 1, 0.5),
+    ("nfet", 4, 5, 2),
+    ("pfet", 1, 4, 1),
+    ("pfet", 2, 2, 0.5),
+    ("pfet", 4, 10, 2),
+]
+
+
 def cells():
     return [
         integrator_array(),
@@ -36,6 +58,8 @@ def cells():
         ptap_ring_test(10, 10),
         ptap_ring_test(20, 8),
         ptap_ring_test(40, 30),
+        *(diff_pair(*size) for size in PAIRS),
+        *(current_mirror(*size) for size in MIRRORS),
     ]
 
 

@@ -45,7 +45,7 @@ def minimum_opening(kit="sky130"):
     """Smallest inner opening: the psdm hole must keep psd.1, and each side must hold one contact of each kind."""
     design = rules.rules_for(kit)
     return rules.snap_up(max(
-        design["psd.1"] + 2 * design["psd.5a"],
+        design["psd.1"] + 2 * design["psd.5b"],
         design["licon.1"] + 2 * design["licon.2"],
         design["ct.1"] + 2 * design["ct.2"],
         design["difftap.3"],
@@ -88,6 +88,18 @@ def _centred(low, width, size):
 
 def draw_ptap_ring(drawing, left, bottom, right, top, width, net="VSS", kit="sky130"):
     """Draw a closed p-tap ring whose outer edge is the given box; returns the inner opening."""
+    return _draw_tap_ring(drawing, left, bottom, right, top, width, net, "psdm", kit)
+
+
+def draw_ntap_ring(drawing, left, bottom, right, top, width, net="VDD", kit="sky130"):
+    """Draw a closed n-tap ring and the n-well under it and its opening; returns the inner opening."""
+    inner = _draw_tap_ring(drawing, left, bottom, right, top, width, net, "nsdm", kit)
+    grow = rules.rules_for(kit)["diff/tap.10"]
+    drawing.box("nwell", left - grow, bottom - grow, right + grow, top + grow)
+    return inner
+
+
+def _draw_tap_ring(drawing, left, bottom, right, top, width, net, implant, kit):
     design = _check(left, bottom, right, top, width, net, kit)
     inner = (rules.snap(left + width), rules.snap(bottom + width),
              rules.snap(right - width), rules.snap(top - width))
@@ -102,11 +114,11 @@ def draw_ptap_ring(drawing, left, bottom, right, top, width, net="VSS", kit="sky
     for layer in ("tap", "li", "met1"):
         for side in sides:
             drawing.box(layer, *side)
-    grow = design["psd.5a"]
-    drawing.box("psdm", left - grow, bottom - grow, right + grow, inner[1] + grow)
-    drawing.box("psdm", left - grow, inner[3] - grow, right + grow, top + grow)
-    drawing.box("psdm", left - grow, inner[1], inner[0] + grow, inner[3])
-    drawing.box("psdm", inner[2] - grow, inner[1], right + grow, inner[3])
+    grow = design["psd.5b" if implant == "psdm" else "nsd.5b"]
+    drawing.box(implant, left - grow, bottom - grow, right + grow, inner[1] + grow)
+    drawing.box(implant, left - grow, inner[3] - grow, right + grow, top + grow)
+    drawing.box(implant, left - grow, inner[1], inner[0] + grow, inner[3])
+    drawing.box(implant, inner[2] - grow, inner[1], right + grow, inner[3])
 
     # CONTACTS
     # Rows run only between the corner squares and stop one contact space short of them,

@@ -44,14 +44,19 @@ RULES = {
     # diffusion and tap
     "difftap.1": 0.15,      # diff and tap width
     "difftap.3": 0.27,      # diff and tap spacing
-    "psd.5a": 0.125,        # psdm enclosure of tap
+    "diff/tap.8": 0.18,     # nwell enclosure of p diff
+    "diff/tap.10": 0.18,    # nwell enclosure of n tap
+    "psd.5a": 0.125,        # psdm enclosure of diff
+    "psd.5b": 0.125,        # psdm enclosure of tap
     "psd.1": 0.38,          # psdm spacing
     "psd.2": 0.38,          # psdm width
     "psd.10b": 0.07011,     # p-tap area, um2
     "nsd.5a": 0.125,        # nsdm enclosure of diff
     "nsd.2": 0.38,          # nsdm width
+    "nsd.5b": 0.125,        # nsdm enclosure of tap
     # poly
     "poly.1a": 0.15,        # poly width, the shortest gate
+    "poly.2": 0.21,         # poly spacing
     "poly.4": 0.075,        # poly on field to diff
     "poly.7": 0.25,         # diff extension beyond the gate
     "poly.8": 0.13,         # poly extension beyond the diff
@@ -64,9 +69,11 @@ RULES = {
     "licon.8": 0.05,        # poly enclosure of licon, all sides
     "licon.8a": 0.08,       # poly enclosure of licon, one direction
     "licon.11": 0.055,      # diff licon to gate
+    "licon.9": 0.11,        # poly licon to psdm, so 0.235 to p diff with psd.5a (Magic)
     "licon.14": 0.19,       # poly licon to diff
     "licon.15": 0.1,        # npc enclosure of poly licon
     "npc.1": 0.27,          # npc width
+    "npc.4": 0.09,          # npc to gate
     # local interconnect
     "li.1": 0.17,
     "li.3": 0.17,
