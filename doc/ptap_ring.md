@@ -1,6 +1,6 @@
 # P-tap guard ring
 
-The ring is a closed band of p-tap under li and metal 1, with one licon row and one mcon row along each side between the corner squares. psdm covers the tap with its psd.5a enclosure. The ring that the arrays and blocks place is the plain output of `draw_ptap_ring`, drawn into the host cell's own drawing with the host's net name (VSS in every cell so far).
+The ring is a closed band of p-tap under li and metal 1, with one licon row and one mcon row along each side between the corner squares. psdm covers the tap with its psd.5a enclosure. The ring that the arrays and blocks place is the plain output of `draw_ptap_ring`, drawn into the host cell's own drawing with the host's net name (VSS in the arrays, B in the nfet pairs and mirrors). `draw_ntap_ring` draws the same ring in n-tap under nsdm, with an n-well over the ring and its opening, for the pfet pairs and mirrors.
 
 ## Test cells
 
