@@ -28,9 +28,14 @@ def devices(cell):
     return found
 
 
-def read_back(tmp_path, cell):
+def written(tmp_path, cell):
     gds = tmp_path / f"{cell.name}.gds"
     cell.write(str(gds), str(tmp_path / f"{cell.name}.spice"))
+    return gds
+
+
+def read_back(tmp_path, cell):
+    gds = written(tmp_path, cell)
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -215,9 +220,7 @@ def test_row_refuses_fingers_that_do_not_join(fingers, message):
 @pytest.mark.parametrize("device, width, length, fingers", library.PAIRS)
 def test_pair_reads_back_abba_with_a_dummy_at_each_end(tmp_path, device, width, length, fingers):
     cell = diff_pair(device, width, length, fingers)
-    gds = tmp_path / f"{cell.name}.gds"
-    cell.write(str(gds), str(tmp_path / f"{cell.name}.spice"))
-    row = read_row(str(gds), cell.name)
+    row = read_row(str(written(tmp_path, cell)), cell.name)
 
     assert gate_nets(row) == ["B"] + ["G" + side for side in abba(fingers)] + ["B"]
     assert dummies(row) == [0, 2 * fingers + 1]
@@ -231,9 +234,7 @@ def test_pair_reads_back_abba_with_a_dummy_at_each_end(tmp_path, device, width, 
 @pytest.mark.parametrize("device, ratio, width, length", library.MIRRORS)
 def test_mirror_reads_back_with_the_reference_among_the_outputs(tmp_path, device, ratio, width, length):
     cell = current_mirror(device, ratio, width, length)
-    gds = tmp_path / f"{cell.name}.gds"
-    cell.write(str(gds), str(tmp_path / f"{cell.name}.spice"))
-    row = read_row(str(gds), cell.name)
+    row = read_row(str(written(tmp_path, cell)), cell.name)
 
     drains = "".join({"IN": "R", "OUT": "O"}[({gate.left, gate.right} - {"S"}).pop()] for gate in row.gates[1:-1])
     assert drains == "".join(unit * 2 for unit in unit_order(ratio))

@@ -213,7 +213,7 @@ def _row_cell(cell, read, match):
     if not all(finding.passed for finding in findings):
         return findings
     inside = opening(anchor)
-    strips = merged(read("diff")) - read("tap")
+    strips = merged(read("diff"))
     if strips.is_empty():
         findings.append(Finding(cell, "no transistor inside the ring", False))
         return findings

@@ -4,11 +4,11 @@ import re
 from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
-from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, is_number, on_grid, subcircuit, write
+from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, subcircuit, write
+from mirscap.primitives.mosfet import SMALLEST_WIDTH, check_size
 from mirscap.primitives.ptap_ring import draw_ntap_ring, draw_ptap_ring
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-SMALLEST_WIDTH = 0.42   # diff/tap.2, the finger width outside standard cells
 STUB = 0.26             # metal 1 stub, wide enough for a via with via.4a on both sides
 PITCH = 0.8             # gate to gate at least, so that stubs and li of neighbours never need a vertical offset
 BUS = 0.4               # metal 2 bus width
@@ -51,19 +51,9 @@ def size_name(value):
 
 
 def check_device(generator, device, finger_width, length, kit):
-    design = rules.rules_for(kit)
     if device not in DEVICES:
         raise GeneratorError(f"{generator}: device {device!r} is not one of {', '.join(DEVICES)}")
-    for label, value in (("finger width", finger_width), ("length", length)):
-        if not is_number(value):
-            raise GeneratorError(f"{generator}: {label} must be a number of um, not {value!r}")
-        if not on_grid(value):
-            raise GeneratorError(f"{generator}: {label} {value:g} um is off the {rules.GRID} um grid")
-    if finger_width < SMALLEST_WIDTH - 1e-9:
-        raise GeneratorError(f"{generator}: finger width {finger_width:g} um is under {SMALLEST_WIDTH} um (diff/tap.2)")
-    if length < design["poly.1a"] - 1e-9:
-        raise GeneratorError(f"{generator}: length {length:g} um is under {design['poly.1a']} um (poly.1a)")
-    return design
+    return check_size(generator, finger_width, length, kit, width_label="finger width")
 
 
 def _check_fingers(fingers, body, bottom_nets, top_nets):

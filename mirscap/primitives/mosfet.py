@@ -19,22 +19,24 @@ class Terminals:
     outline: tuple
 
 
-def _check(width, length, design):
-    for label, value in (("width", width), ("length", length)):
+def check_size(generator, width, length, kit="sky130", width_label="width"):
+    """Stop on a width or length that is no number, off the grid, or under the kit's smallest."""
+    design = rules.rules_for(kit)
+    for label, value in ((width_label, width), ("length", length)):
         if not is_number(value):
-            raise GeneratorError(f"nfet: {label} must be a number of um, not {value!r}")
+            raise GeneratorError(f"{generator}: {label} must be a number of um, not {value!r}")
         if not on_grid(value):
-            raise GeneratorError(f"nfet: {label} {value} um is off the {rules.GRID} um grid")
+            raise GeneratorError(f"{generator}: {label} {value:g} um is off the {rules.GRID} um grid")
     if width < SMALLEST_WIDTH - 1e-9:
-        raise GeneratorError(f"nfet: width {width} um is under {SMALLEST_WIDTH} um (diff/tap.2)")
+        raise GeneratorError(f"{generator}: {width_label} {width:g} um is under {SMALLEST_WIDTH} um (diff/tap.2)")
     if length < design["poly.1a"] - 1e-9:
-        raise GeneratorError(f"nfet: length {length} um is under {design['poly.1a']} um (poly.1a)")
+        raise GeneratorError(f"{generator}: length {length:g} um is under {design['poly.1a']} um (poly.1a)")
+    return design
 
 
 def outline(width, length, kit="sky130"):
     """Box that draw_nfet fills, implant included, relative to the diff's lower left corner."""
-    design = rules.rules_for(kit)
-    _check(width, length, design)
+    design = check_size("nfet", width, length, kit)
     return _layout(width, length, design)["outline"]
 
 
@@ -80,8 +82,7 @@ def _layout(width, length, design):
 
 def draw_nfet(drawing, x, y, width, length, kit="sky130"):
     """Draw one nfet whose diff has its lower left corner at (x, y); returns its terminals."""
-    design = rules.rules_for(kit)
-    _check(width, length, design)
+    design = check_size("nfet", width, length, kit)
     plan = _layout(width, length, design)
     contact, mcon = design["licon.1"], design["ct.1"]
     source_drain, diff_length, centre = plan["source_drain"], plan["diff_length"], plan["centre"]
