@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all cells decks layout-check signoff test clean
+.PHONY: all cells decks layout-check signoff pelgrom test clean
 
-all: layout-check signoff
+all: layout-check signoff pelgrom
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
@@ -28,6 +28,10 @@ signoff: cells decks
 	done
 	@echo "== signoff/pending"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# The pair's Monte Carlo spread against the Pelgrom estimate, on the samples of the sign-off run itself.
+pelgrom: signoff
+	$(PYTHON) benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv
 
 test:
 	$(PYTHON) -m pytest -q

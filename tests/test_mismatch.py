@@ -53,31 +53,6 @@ def test_narrow_nfet_fingers_read_higher_than_one_wide_device():
     assert many > one
 
 
-# BINNED NGSPICE LIBRARY
-
-def test_ota_finger_takes_the_plain_slope_bin():
-    name, limits, terms = mismatch.binned_terms("pfet", 5, 0.5)
-    assert name == "sky130_fd_pr__pfet_01v8__model.14"
-    assert limits == pytest.approx({"lmin": 0.5e-6, "lmax": 1e-6, "wmin": 5e-6, "wmax": 7e-6})
-    by_name = {term.name: term for term in terms}
-    assert by_name["vth0"].slope == "sky130_fd_pr__pfet_01v8__vth0_slope"
-    assert by_name["vth0"].sigma == pytest.approx(mismatch.vth_sigma("pfet", 5, 0.5), rel=1e-9)
-    assert by_name["nfactor"].sigma == pytest.approx(0.1 / math.sqrt(2.5), rel=1e-9)
-
-
-@pytest.mark.parametrize("width, length, bin_name, slope", [
-    (5, 0.4995, "model.15", "vth0_slope1"),
-    (4.995, 0.5, "model.23", "vth0_slope"),
-    (5, 0.9995, "model.14", "vth0_slope"),
-    (5, 1.0, "model.13", "vth0_slope"),
-])
-def test_bin_edges_either_side_of_the_ota_finger(width, length, bin_name, slope):
-    name, _, terms = mismatch.binned_terms("pfet", width, length)
-    assert name.endswith(bin_name)
-    vth0 = next(term for term in terms if term.name == "vth0")
-    assert vth0.slope.endswith(slope)
-
-
 # ARGUMENTS
 
 @pytest.mark.parametrize("arguments, message", [

@@ -284,16 +284,3 @@ def test_unknown_cell_fails(tmp_path, capsys, cell, message):
     values = write_run(tmp_path, CASE_SAMPLES, cell=cell)
     assert pair_pelgrom.main([str(values)]) == 2
     assert message in capsys.readouterr().err
-
-
-# SIGN-OFF RUN AGAINST THE ESTIMATE
-
-def test_signoff_samples_against_the_estimate():
-    subprocess.run([sys.executable, "-m", "mirscap.primitives.library"], cwd=ROOT, check=True, capture_output=True)
-    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "pair", "--samples", "30"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=900)
-    assert "row pair_offset, met" in result.stdout, result.stdout + result.stderr
-    values = ROOT / "build" / "signoff" / "primitives.sim.pair" / "spec" / "values.csv"
-    sigma, estimate, ratio, cell = pair_pelgrom.compare(values)
-    assert cell == CELL
-    assert pair_pelgrom.within(ratio)

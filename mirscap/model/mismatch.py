@@ -11,12 +11,10 @@ KIT = "sky130"
 KIT_FOLDER = "sky130A"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
-# The continuous models that signoff loads, and the binned ones of the ngspice library (tt_mm)
+# The continuous models that signoff loads
 CONTINUOUS = "libs.tech/combined/continuous"
 CONTINUOUS_FILES = ("parameters_fet_tt.spice", "models_global.spice")
 CONTINUOUS_DEVICES = "models_fet.spice"
-BINNED = "libs.ref/sky130_fd_pr/spice"
-BINNED_TERMS = ("vth0", "toxe", "voff", "nfactor")
 
 # Switches as signoff sets them in the header of a mismatch sample
 SAMPLE_SWITCHES = {
@@ -66,14 +64,6 @@ class Estimate:
     device_sigma_mv: float
     pair_sigma_mv: float    # gate-voltage offset, sqrt(2) times one device
     constant_mv_um: float   # finger sigma times the root of its area
-
-
-@dataclass(frozen=True)
-class BinnedTerm:
-    name: str
-    slope: str
-    slope_value: float
-    sigma: float            # one instance, in the parameter's own unit
 
 
 # KIT FILES
@@ -335,57 +325,6 @@ def cell_size(cell):
         raise KitError(f"{cell!r} is not a diff_pair_{{nfet|pfet}}_w{{W}}_l{{L}}_f{{F}} cell name")
     device, width, length, fingers = match.groups()
     return device, float(width.replace("p", ".")), float(length.replace("p", ".")), int(fingers)
-
-
-# BINNED MODELS (NGSPICE LIBRARY, TT_MM)
-
-def binned_terms(device, width, length, kit=KIT, pdk_root=None):
-    """The bin of the tt models that holds one width x length um instance, and its drawn terms.
-
-    Besides vth0, these bins draw toxe, voff and nfactor, so a tt_mm run of a pair biased near
-    threshold reads above the estimate of pair_offset, which follows the continuous models.
-    """
-    name = _device(device)
-    _check_size(width, length)
-    root = kit_root(kit, pdk_root) / BINNED
-    global_table = parameters([root / f"{name}__mismatch.corner.spice"])
-    global_table.update({key: (str(value), SWITCHES) for key, value in SAMPLE_SWITCHES.items()})
-    models = [statement for statement in read_statements(root / f"{name}__tt.pm3.spice")
-              if statement.text.lower().startswith(f".model {name.lower()}__model.")]
-    if not models:
-        raise KitError(f"{root / f'{name}__tt.pm3.spice'}: no .model {name}__model.N")
-
-    # ngspice takes a bin when min <= value < max, the sizes scaled to metres. A size on an edge
-    # goes to the bin above it, as ngspice placed the 5 x 0.5 um pfet finger.
-    size = {"w": width * 1e-6, "l": length * 1e-6}
-    chosen = []
-    for statement in models:
-        found = assignments(statement)
-        limits = {}
-        for key in ("lmin", "lmax", "wmin", "wmax"):
-            if key not in found:
-                raise KitError(f"{statement.where()}: no {key}")
-            limits[key] = _number(found[key], statement.where())
-        if all(limits[f"{side}min"] * (1 - 1e-9) <= size[side] < limits[f"{side}max"] * (1 - 1e-9) for side in "wl"):
-            chosen.append((statement, found, limits))
-    if len(chosen) != 1:
-        raise KitError(f"{name}: {len(chosen)} bins hold w={width} l={length} um, not one")
-    statement, found, limits = chosen[0]
-
-    scope = Scope({"w": float(width), "l": float(length), "mult": 1.0}, {}, global_table)
-    terms = []
-    for term in BINNED_TERMS:
-        expression = found.get(term)
-        if expression is None or not AGAUSS.search(expression):
-            continue
-        slopes = re.findall(rf"\b{re.escape(name)}__{term}_slope\d*\b", expression, re.I)
-        if len(set(slopes)) != 1:
-            raise KitError(f"{statement.where()}: {term} names {len(set(slopes))} slope parameters, not one")
-        slope = slopes[0].lower()
-        terms.append(BinnedTerm(term, slope, scope(slope), _sigma(expression, scope, statement.where())))
-    if not any(term.name == "vth0" for term in terms):
-        raise KitError(f"{statement.where()}: the bin draws no mismatch on vth0")
-    return statement.text.split()[1], limits, terms
 
 
 # ARGUMENTS

@@ -9,7 +9,7 @@ The primitive library is being built first. It holds the common-centroid MiM cap
 On a fresh machine with the tools below:
 
 ```
-make          # builds every layout, netlist and generated deck, runs the layout check and `signoff run` on each configuration, prints signoff/pending
+make          # builds every layout, netlist and generated deck, runs the layout check and `signoff run` on each configuration, prints signoff/pending, and compares the pair's Monte Carlo spread with its Pelgrom estimate
 make test     # pytest, then make
 ```
 

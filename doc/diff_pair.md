@@ -45,6 +45,6 @@ The pair bench holds the OTA's pair, diff_pair_pfet_w100_l0p5_f20, extracted wit
 | Pelgrom estimate | 1.171 mV |
 | measured over estimate | 1.064 |
 
-These figures are from `signoff run signoff/primitives.toml` and `python3 benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv` of 2026-12-20. The estimate is read from the kit's continuous models, which signoff loads. There the only mismatch term of pfet_01v8 is a threshold shift of 5.856 mV·µm/√(WL) for each instance, so each 5 × 0.5 µm finger has 3.70 mV, the 20 fingers of a device 0.83 mV, and the pair √2 times that. The comparison passes only between 2/3 and 3/2 of the estimate, which catches a factor of 2 either way. It runs in pytest on its own 30 samples (`signoff sim signoff/primitives.toml pair --samples 30`). The nfet constant, 3.356 mV·µm, carries a size factor in the kit, which is 1.16 at 5 × 0.5 µm.
+These figures are from `signoff run signoff/primitives.toml` and `python3 benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv` of 2026-12-20. The estimate is read from the kit's continuous models, which signoff loads. There the only mismatch term of pfet_01v8 is a threshold shift of 5.856 mV·µm/√(WL) for each instance, so each 5 × 0.5 µm finger has 3.70 mV, the 20 fingers of a device 0.83 mV, and the pair √2 times that. The comparison passes only between 2/3 and 3/2 of the estimate, which catches a factor of 2 either way. `make` runs it after each sign-off run, on that run's own 30 samples, and fails when the ratio is outside those bounds or a sample is missing. The nfet constant, 3.356 mV·µm, carries a size factor in the kit, which is 1.16 at 5 × 0.5 µm.
 
 Without mismatch the extracted pair's offset is −56 nV at tt, −47 nV at ss_cold and −70 nV at ff_hot (`signoff sim signoff/primitives.toml pair --samples 0 --corner CORNER`, 2026-12-20). Note that the row ends on DA at both sides, so DA carries more diffusion and wiring than DB.
