@@ -8,7 +8,7 @@ import klayout.db as kdb
 from mirscap.checks import GDS_HEADER
 from mirscap.primitives import rules
 
-METALS = ("li", "met1", "met2")     # each with its own label layer
+METALS = ("li", "met1", "met2", "met3")     # each with its own label layer
 
 
 class FingerError(ValueError):
@@ -73,7 +73,7 @@ def _open(path, cell_name):
 
 
 class _Nets:
-    """Connectivity of one flat cell, from diffusion and taps up to metal 2."""
+    """Connectivity of one flat cell, from diffusion and taps up to metal 3."""
 
     def __init__(self, layout, cell):
         self.dbu = layout.dbu
@@ -94,14 +94,14 @@ class _Nets:
         for name, region in (("diffusion", self.diffusion), ("ntap", self.ntap), ("ptap", self.ptap)):
             self.l2n.register(region, name)
 
-        licon, mcon, via = shapes("licon"), shapes("mcon"), shapes("via")
+        licon, mcon, via, via2 = shapes("licon"), shapes("mcon"), shapes("via"), shapes("via2")
         self.metals = {name: shapes(name) for name in METALS}
         self.labels = {name: self.l2n.make_text_layer(layout.layer(*rules.layer(f"{name}_label")), f"{name}_label")
                        for name in METALS}
         self.label_indexes = [self.l2n.layer_index(texts) for texts in self.labels.values()]
 
         # CONNECTIVITY
-        for layer in (self.diffusion, poly, self.ntap, self.ptap, nwell, licon, mcon, via, *self.metals.values()):
+        for layer in (self.diffusion, poly, self.ntap, self.ptap, nwell, licon, mcon, via, via2, *self.metals.values()):
             self.l2n.connect(layer)
         for lower in (self.diffusion, poly, self.ntap, self.ptap):
             self.l2n.connect(lower, licon)
@@ -111,6 +111,8 @@ class _Nets:
         self.l2n.connect(mcon, self.metals["met1"])
         self.l2n.connect(self.metals["met1"], via)
         self.l2n.connect(via, self.metals["met2"])
+        self.l2n.connect(self.metals["met2"], via2)
+        self.l2n.connect(via2, self.metals["met3"])
         for name in METALS:
             self.l2n.connect(self.metals[name], self.labels[name])
 
@@ -194,7 +196,7 @@ def _gate(nets, polygon):
 def read_rows(path, cell_name):
     """Every MOS row of a cell, bottom to top, each with its gates left to right.
 
-    Nets take their names from the texts on the li, metal 1 and metal 2 label layers.
+    Nets take their names from the texts on the li and metal 1 to metal 3 label layers.
     A text that does not sit on its own metal names nothing, as in LVS.
     """
     layout, cell = _open(path, cell_name)

@@ -77,6 +77,20 @@ NTAP = RingKind("n-tap", (
     RingLayer("met1", lambda read: read("met1")),
 ))
 
+# A deep n-well ring has two tap rings, so their layers carry the tap's name in the findings.
+DNW_NTAP = RingKind("n-tap", (
+    RingLayer("n-tap", lambda read: read("tap") & read("nsdm")),
+    RingLayer("n-tap li", lambda read: read("li")),
+    RingLayer("n-tap met1", lambda read: read("met1")),
+    RingLayer("nwell", lambda read: read("nwell")),
+))
+
+DNW_PTAP = RingKind("p-tap", (
+    RingLayer("p-tap", lambda read: read("tap") - read("nsdm")),
+    RingLayer("p-tap li", lambda read: read("li")),
+    RingLayer("p-tap met1", lambda read: read("met1")),
+))
+
 
 # RINGS
 
@@ -282,12 +296,183 @@ def check_row(cell, row, match):
     return findings
 
 
+# DEEP N-WELL RINGS
+
+def check_dnw_ring(cell, read):
+    """Check both rings of a deep n-well ring and the deep n-well between them.
+
+    Returns the findings and the p-tap ring's anchor.
+    """
+    findings, outer = check_ring(cell, read, DNW_NTAP, shared=True)
+    well = _ring_well(read, outer)
+    if all(finding.passed for finding in findings):
+        findings.extend(check_deep_nwell(cell, read, well))
+
+    inner_findings, inner = check_ring(cell, read, DNW_PTAP, shared=True)
+    findings.extend(inner_findings)
+    if all(finding.passed for finding in findings):
+        outside = inner - opening(well)
+        if outside.is_empty():
+            findings.append(Finding(cell, "p-tap ring inside the n-well ring's opening", True))
+        else:
+            findings.append(Finding(cell, "p-tap ring reaches outside the n-well ring's opening", False))
+    return findings, inner
+
+
+def _ring_well(read, anchor):
+    """The merged n-well polygons that hold the n-tap ring."""
+    well = merged(read("nwell"))
+    well.merged_semantics = False
+    return well.interacting(anchor)
+
+
+def check_deep_nwell(cell, read, well):
+    """The deep n-well must cover the n-well ring's opening and nwell.6 beyond it, and stop nwell.5
+    short of the ring's outer edge."""
+    closed, text = ring_state(well)
+    if not closed:
+        return [Finding(cell, f"deep n-well not checked, the n-well is {text}", False)]
+    deep = merged(read("dnwell"))
+    if deep.is_empty():
+        return [Finding(cell, "deep n-well absent (no dnwell shapes)", False)]
+    scale = read.layout.dbu
+    reach, margin = rules.RULES["nwell.6"], rules.RULES["nwell.5"]
+
+    findings = []
+    needed = opening(well).sized(round(reach / scale))
+    uncovered = needed - deep
+    if uncovered.is_empty():
+        findings.append(Finding(cell, f"deep n-well covers the n-well ring's opening and {reach:g} um beyond it", True))
+    else:
+        findings.append(Finding(cell, f"deep n-well leaves {uncovered.area() * scale * scale:.4g} um2 of the n-well "
+                                      f"ring's opening and its {reach:g} um border uncovered", False))
+
+    outline = kdb.Region(kdb.Polygon(list(next(well.each()).each_point_hull())))
+    beyond = deep - outline.sized(-round(margin / scale))
+    if beyond.is_empty():
+        findings.append(Finding(cell, f"deep n-well stays {margin:g} um inside the n-well ring's outer edge", True))
+    else:
+        findings.append(Finding(cell, f"deep n-well reaches within {margin:g} um of the n-well ring's outer edge "
+                                      f"or past it", False))
+    return findings
+
+
+def _dnw_ring_cell(cell, read, match):
+    findings, _ = check_dnw_ring(cell, read)
+    return findings
+
+
+def _dnw_ring_test_cell(cell, read, match):
+    findings, inner = check_dnw_ring(cell, read)
+    if not all(finding.passed for finding in findings):
+        return findings
+    gates = read("diff") & read("poly")
+    if gates.is_empty():
+        findings.append(Finding(cell, "no transistor inside the p-tap ring", False))
+        return findings
+    outside = merged(read("diff")) - opening(inner)
+    if outside.is_empty():
+        findings.append(Finding(cell, f"p-tap ring encloses {_plural(merged(gates).count(), 'transistor')}", True))
+    else:
+        findings.append(Finding(cell, f"p-tap ring leaves {_plural(outside.count(), 'diff shape')} outside", False))
+    return findings
+
+
+# SWITCHES
+
+SWITCH_GATES = {"nfet": ("CLK", "CLKB"), "pfet": ("CLKB", "CLK")}     # switch gate, dummy gate
+
+
+def _tgate_cell(cell, read, match):
+    """A transmission gate: each row in its own closed body ring, half-size dummies on the hold side."""
+    findings = []
+    anchors = {}
+    for kind, device in ((PTAP, "nfet"), (NTAP, "pfet")):
+        ring, anchors[device] = check_ring(cell, read, kind, shared=True)
+        findings.extend(Finding(cell, f"{device} {finding.text}", finding.passed) for finding in ring)
+    if not all(finding.passed for finding in findings):
+        return findings
+    uncovered = (opening(anchors["pfet"]) + merged(anchors["pfet"])) - read("nwell")
+    if uncovered.is_empty():
+        findings.append(Finding(cell, "n-well covers the pfet ring and its opening", True))
+    else:
+        findings.append(Finding(cell, "n-well leaves part of the pfet ring or its opening uncovered", False))
+
+    try:
+        rows = fingers.rows_of(read.layout, read.top, cell)
+    except fingers.FingerError as error:
+        findings.append(Finding(cell, f"fingers unreadable ({error})", False))
+        return findings
+    kinds = sorted(gate.kind for row in rows for gate in row.gates[:1])
+    if kinds != ["nfet", "pfet"]:
+        findings.append(Finding(cell, f"rows {', '.join(kinds) or 'none'}, one nfet and one pfet row were expected",
+                                False))
+        return findings
+    for row in rows:
+        device = row.gates[0].kind
+        inside = opening(anchors[device])
+        strip = kdb.Region(kdb.DBox(*row.box).to_itype(read.layout.dbu))
+        if not (strip - inside).is_empty():
+            findings.append(Finding(cell, f"{device} row lies outside its own ring", False))
+        findings.extend(check_switch_row(cell, row, float(match.group(1).replace("p", "."))))
+    return findings
+
+
+def check_switch_row(cell, row, width):
+    """Switch fingers between A and B on one clock, dummies of half their width on B on the other."""
+    device = row.gates[0].kind
+    gate, dummy_gate = SWITCH_GATES[device]
+    switch = [finger for finger in row.gates if not fingers.is_dummy(finger)]
+    dummies = [finger for finger in row.gates if fingers.is_dummy(finger)]
+    problems = []
+    if any(finger.kind != device for finger in row.gates):
+        problems.append("nfet and pfet fingers share the row")
+    if not switch:
+        problems.append("no switch finger")
+    for finger in switch:
+        if {finger.left, finger.right} != {"A", "B"} or finger.gate != gate:
+            problems.append(f"finger at x = {finger.x:g} um joins {finger.left} and {finger.right} on {finger.gate}, "
+                            f"a switch finger joins A and B on {gate}")
+            break
+    for finger in dummies:
+        if (finger.left, finger.right, finger.gate) != ("B", "B", dummy_gate):
+            problems.append(f"dummy at x = {finger.x:g} um sits on {finger.left} with its gate on {finger.gate}, "
+                            f"the hold side B and {dummy_gate} were expected")
+            break
+    lengths = {finger.length for finger in row.gates}
+    if len(lengths) > 1:
+        problems.append(f"gate lengths {', '.join(f'{value:g}' for value in sorted(lengths))} um differ")
+    if problems:
+        return [Finding(cell, f"{device} row: {'; '.join(problems)}", False)]
+
+    switch_width = round(sum(finger.width for finger in switch), 6)
+    dummy_width = round(sum(finger.width for finger in dummies), 6)
+    wanted = width if device == "nfet" else 2 * width
+    findings = []
+    if abs(switch_width - wanted) < 1e-6:
+        findings.append(Finding(cell, f"{device} switch {switch_width:g} um in {_plural(len(switch), 'finger')}", True))
+    else:
+        findings.append(Finding(cell, f"{device} switch {switch_width:g} um wide, the name calls for {wanted:g} um",
+                                False))
+    if not dummies:
+        findings.append(Finding(cell, f"{device} dummies missing on the hold side", False))
+    elif abs(2 * dummy_width - switch_width) < 1e-6:
+        findings.append(Finding(cell, f"{device} dummies {dummy_width:g} um on B, half the switch", True))
+    else:
+        findings.append(Finding(cell, f"{device} dummies {dummy_width:g} um on B, half the switch is "
+                                      f"{switch_width / 2:g} um", False))
+    return findings
+
+
 CELL_KINDS = (
     ("ptap_ring_*", re.compile(r"ptap_ring_\w+"), _ptap_ring_cell),
     ("test_ptap_ring_*", re.compile(r"test_ptap_ring_\w+"), _ring_test_cell),
     ("mim_array_*", re.compile(r"mim_array_(?:(\d+)x(\d+)|\w+)"), _mim_array_cell),
     ("diff_pair_*", re.compile(r"(diff_pair)_(nfet|pfet)_w[0-9p]+_l[0-9p]+_f(\d+)"), _row_cell),
     ("current_mirror_*", re.compile(r"(current_mirror)_(nfet|pfet)_r(\d+)_w[0-9p]+_l[0-9p]+"), _row_cell),
+    ("dnw_ring_*", re.compile(r"dnw_ring_\w+"), _dnw_ring_cell),
+    ("test_dnw_ring_*", re.compile(r"test_dnw_ring_\w+"), _dnw_ring_test_cell),
+    ("tgate_*", re.compile(r"tgate_w([0-9]+(?:p[0-9]+)?)"), _tgate_cell),
 )
 
 

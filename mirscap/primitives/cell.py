@@ -48,6 +48,12 @@ class Drawing:
     def bbox(self):
         return self.top.dbbox()
 
+    def paste(self, other, dx, dy):
+        """Copy every shape and label of another drawing, moved by (dx, dy) um."""
+        shift = kdb.Trans(round(rules.snap(dx) / DBU), round(rules.snap(dy) / DBU))
+        for name, index in other._layers.items():
+            self.top.shapes(self._index(name)).insert(other.top.shapes(index), shift)
+
 
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)

@@ -7,8 +7,10 @@ import sys
 from mirscap.primitives.cell import GeneratorError
 from mirscap.primitives.current_mirror import current_mirror
 from mirscap.primitives.diff_pair import diff_pair
+from mirscap.primitives.dnw_ring import dnw_ring_test
 from mirscap.primitives.mim_array import mim_array
 from mirscap.primitives.ptap_ring import ptap_ring_test
+from mirscap.primitives.tgate import tgate
 
 
 def integrator_array():
@@ -49,6 +51,13 @@ MIRRORS = [
     ("pfet", 4, 10, 2),
 ]
 
+# Switches by nfet width and finger count; the pfet is twice as wide.
+TGATES = [
+    (2, 2),
+    (10, 4),
+    (40, 8),
+]
+
 
 def cells():
     return [
@@ -58,8 +67,12 @@ def cells():
         ptap_ring_test(10, 10),
         ptap_ring_test(20, 8),
         ptap_ring_test(40, 30),
+        dnw_ring_test(15, 15),
+        dnw_ring_test(30, 20),
+        dnw_ring_test(60, 40),
         *(diff_pair(*size) for size in PAIRS),
         *(current_mirror(*size) for size in MIRRORS),
+        *(tgate(*size) for size in TGATES),
     ]
 
 

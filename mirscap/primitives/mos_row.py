@@ -28,6 +28,12 @@ class Finger:
     right: str
 
 
+@dataclass(frozen=True)
+class DrawnRow:
+    outer: tuple    # the ring's outer box, um
+    buses: dict     # net to the bus's (left, centre, right), um
+
+
 @dataclass
 class RowCell:
     name: str
@@ -111,7 +117,7 @@ def draw_row(drawing, device, width, length, fingers, body, bottom_nets, top_net
     """Draw the fingers left to right from x = 0 with the diff's bottom edge at y = 0, buses and ring.
 
     bottom_nets are the diffusion buses from the diff outwards, top_nets the gate buses; a gate
-    on the body net is tied straight to the ring. Returns the ring's outer box.
+    on the body net is tied straight to the ring. Returns the ring's outer box and the buses.
     """
     design = check_device("mos_row", device, width, length, kit)
     _check_fingers(fingers, body, bottom_nets, top_nets)
@@ -191,7 +197,8 @@ def draw_row(drawing, device, width, length, fingers, body, bottom_nets, top_net
         if finger.gate == body:
             drawing.box("met1", centre - half_stub, gate_contact - design["m1.5"], centre + half_stub,
                         inner[3] + RING / 2)
-    return outer
+    buses = {net: (bus_left, centre, bus_right) for net, centre in [*bottom_buses.items(), *top_buses.items()]}
+    return DrawnRow(outer, buses)
 
 
 def netlist_lines(device, width, length, fingers, source, body):

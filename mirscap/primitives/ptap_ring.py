@@ -99,6 +99,39 @@ def draw_ntap_ring(drawing, left, bottom, right, top, width, net="VDD", kit="sky
     return inner
 
 
+def draw_nwell_tap_ring(drawing, left, bottom, right, top, width, well, net="VDD", kit="sky130"):
+    """Draw an n-well ring whose outer edge is the given box, with a closed n-tap ring along its middle.
+
+    The n-well is a ring only, so that its opening stays free for an isolated p-well.
+    Returns the n-well's inner opening.
+    """
+    design = _check(left, bottom, right, top, width, net, kit)
+    if not is_number(well):
+        raise GeneratorError(f"ptap_ring: n-well ring width must be a number, not {well!r}")
+    if not on_grid(well):
+        raise GeneratorError(f"ptap_ring: n-well ring width {well} um is off the {rules.GRID} um grid")
+    narrowest = rules.snap_up(max(design["nwell.1"], width + 2 * design["diff/tap.10"]))
+    if well < narrowest - 1e-9:
+        raise GeneratorError(
+            f"ptap_ring: n-well ring width {well} um is under {narrowest} um, the {width} um n-tap "
+            f"with diff/tap.10 ({design['diff/tap.10']} um) on both sides, or nwell.1")
+    hole = min(right - left, top - bottom) - 2 * well
+    if hole < design["nwell.2a"] - 1e-9:
+        raise GeneratorError(
+            f"ptap_ring: a {well} um n-well ring leaves a {rules.snap(hole)} um opening, "
+            f"under its nwell.2a spacing ({design['nwell.2a']} um)")
+
+    offset = rules.snap(math.floor((well - width) / 2 / rules.GRID + 1e-9) * rules.GRID)
+    _draw_tap_ring(drawing, rules.snap(left + offset), rules.snap(bottom + offset), rules.snap(right - offset),
+                   rules.snap(top - offset), width, net, "nsdm", kit)
+    inner = (rules.snap(left + well), rules.snap(bottom + well), rules.snap(right - well), rules.snap(top - well))
+    drawing.box("nwell", left, bottom, right, inner[1])
+    drawing.box("nwell", left, inner[3], right, top)
+    drawing.box("nwell", left, inner[1], inner[0], inner[3])
+    drawing.box("nwell", inner[2], inner[1], right, inner[3])
+    return inner
+
+
 def _draw_tap_ring(drawing, left, bottom, right, top, width, net, implant, kit):
     design = _check(left, bottom, right, top, width, net, kit)
     inner = (rules.snap(left + width), rules.snap(bottom + width),

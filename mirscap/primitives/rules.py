@@ -136,6 +136,13 @@ RULES = {
     "capm.5": 0.14,         # capm spacing to via3 outside it
     "capm.8": 0.14,         # capm spacing to via2 (Magic: 0.1 beyond the via2 enclosure)
     "capm.11": 1.34,        # capm to unrelated metal 3; Magic checks 1.34, the KLayout deck 0.5
+    # deep n-well and n-well
+    "dnwell.1": 3.0,        # dnwell width (dnwell.2 in Magic's deck)
+    "nwell.1": 0.84,        # nwell width
+    "nwell.2a": 1.27,       # nwell spacing, so also the narrowest hole in an n-well ring
+    "nwell.5": 0.4,         # nwell enclosure of dnwell, Magic only (nwell.5a there)
+    "nwell.6": 1.03,        # dnwell enclosure of a hole in the nwell
+    "diff/tap.11": 0.13,    # p-tap spacing to nwell (Magic)
 }
 
 

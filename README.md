@@ -2,7 +2,7 @@
 
 mirscap is the first integrator of the audio delta-sigma modulator in a digital MEMS microphone readout, on sky130. Its gain against the DAC is set by triple sampling (2M + 1 with C_S = M·C_DAC), so the readout needs no PGA. Every layout is drawn by the project's own klayout.db generators, and each generator writes the GDS and the SPICE netlist for LVS from the same arguments.
 
-The primitive library is being built first. It holds the common-centroid MiM capacitor array, the p-tap guard ring, the interdigitated differential pair and the ratioed current mirror today, the pair and the mirror in both nfet_01v8 and pfet_01v8, with their design notes in doc. A ring alone holds no device, so each ring size is signed off as a test cell (test_ptap_ring_{w}x{h}) that draws the ring around one nfet whose body it is. The transmission gate, deep n-well ring, the OTA and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
+The primitive library is being built first. It holds the common-centroid MiM capacitor array, the p-tap guard ring, the deep n-well ring, the interdigitated differential pair, the ratioed current mirror and the transmission gate with half-size dummies, the pair and the mirror in both nfet_01v8 and pfet_01v8, with their design notes in doc. A ring alone holds no device, so each ring size is signed off as a test cell (test_ptap_ring_{w}x{h}, test_dnw_ring_{w}x{h}) that draws the ring around one nfet whose body it is. The OTA and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | folder | contents |
 |---|---|
 | mirscap/primitives | layer and rule table, the generators, and the list of cells built at every size |
-| mirscap/checks | the layout check for closed rings, complete dummy rings and the finger order of pairs and mirrors |
+| mirscap/checks | the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors and the dummies of the transmission gate |
 | mirscap/model | the Pelgrom estimate of a pair's offset from the kit's mismatch model |
 | benches | ngspice decks, their post-processing scripts, and the generator of the mim deck |
 | signoff | configurations, the locked limits and the pending list |

@@ -17,4 +17,4 @@ The transistor sits 1 µm inside the lower left corner of the ring's opening, so
 
 LVS only sees that the body of the transistor reaches the VSS label. A ring cut into pieces still passes LVS where the substrate joins the pieces, and so does a ring whose tap is cut under whole metal 1. Closure is proved by the layout check alone. It merges tap, li and metal 1 each on its own, needs one polygon with one hole on every layer, and for a test cell it also needs a transistor inside the ring and no diff outside it. The ring_gap and tap_gap faults cut a ring on every layer and on the tap only, and the layout check must fail on each.
 
-The deep n-well ring is not built yet. Its stand-alone sizes will meet the same refusal, and they get the same kind of test cell.
+The deep n-well ring (doc/dnw_ring.md) meets the same refusal, and its sizes are signed off as the same kind of test cell.
