@@ -110,6 +110,32 @@ def test_rows_are_apart_and_joined_by_metal_3(tmp_path):
     assert not kdb.Region(shapes(cell, "met3")).is_empty()
 
 
+def strap_nets(cell):
+    """Net of each metal 3 strap, left to right, from the labelled metal 2 bus under its vias."""
+    layout = cell.drawing.layout
+    buses = kdb.Region(shapes(cell, "met2")).merged()
+    texts = [(shape.text.string, kdb.Point(shape.text.x, shape.text.y)) for shape in shapes(cell, "met2_label").each()]
+    vias = kdb.Region(shapes(cell, "via2"))
+    found = []
+    for strap in sorted(kdb.Region(shapes(cell, "met3")).merged().each(), key=lambda polygon: polygon.bbox().left):
+        nets = set()
+        for via in vias.interacting(kdb.Region(strap)).each():
+            bus = next(bus for bus in buses.each() if bus.bbox().contains(via.bbox().center()))
+            nets.update(text for text, point in texts if bus.bbox().contains(point))
+        assert len(nets) == 1, (strap.bbox().to_dtype(layout.dbu), nets)
+        found.append(nets.pop())
+    return found
+
+
+@pytest.mark.parametrize("width, fingers", library.TGATES)
+def test_b_straps_sit_between_a_straps_and_clocks_come_in_pairs(width, fingers):
+    nets = strap_nets(tgate(width, fingers))
+    assert nets.count("CLK") == nets.count("CLKB") >= 1
+    for index, net in enumerate(nets):
+        if net == "B":
+            assert nets[index - 1] == "A" and nets[index + 1] == "A", nets
+
+
 # LAYOUT FAULTS
 
 def dummy_gate_box(cell, device, index):

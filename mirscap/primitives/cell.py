@@ -48,9 +48,10 @@ class Drawing:
     def bbox(self):
         return self.top.dbbox()
 
-    def paste(self, other, dx, dy):
-        """Copy every shape and label of another drawing, moved by (dx, dy) um."""
-        shift = kdb.Trans(round(rules.snap(dx) / DBU), round(rules.snap(dy) / DBU))
+    def paste(self, other, dx, dy, flip=False):
+        """Copy every shape and label of another drawing, flipped upside down if asked, then moved by (dx, dy) um."""
+        shift = kdb.Trans(kdb.Trans.M0 if flip else kdb.Trans.R0, round(rules.snap(dx) / DBU),
+                          round(rules.snap(dy) / DBU))
         for name, index in other._layers.items():
             self.top.shapes(self._index(name)).insert(other.top.shapes(index), shift)
 

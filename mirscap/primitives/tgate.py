@@ -13,6 +13,10 @@ ROW_GAP = 1.0           # p-tap ring to n-tap ring, outer edges
 STRAP = 0.4             # metal 3 strap between the rows' buses
 STRAP_SPACE = 0.3
 
+# A clock strap beside a B strap would couple the falling CLK or the rising CLKB into the
+# hold node unevenly, so B straps only ever sit between A straps.
+STRAP_ORDER = ("A", "B", "A", "CLK", "CLKB")
+
 # Gate nets of the switch and of its dummies in each row.
 GATES = {"nfet": ("CLK", "CLKB"), "pfet": ("CLKB", "CLK")}
 BODIES = {"nfet": "VSS", "pfet": "VDD"}
@@ -64,22 +68,25 @@ def _check(width, fingers, length, kit):
 
 # STRAPS
 
-def _straps(drawing, lower, upper, nets, design):
+def _straps(drawing, lower, upper, design):
     """Join each net's bus in the lower row to its bus in the upper row with metal 3 straps.
 
-    The straps share the row's length in turn, net after net, so that every net gets
-    as many straps as fit.
+    The straps repeat in groups of STRAP_ORDER along the row, whole groups only, so that
+    CLK and CLKB get as many straps as each other and every B strap has A on both sides.
     """
-    left = max(lower.buses[net][0] for net in nets)
-    right = min(lower.buses[net][2] for net in nets)
+    left = max(lower.buses[net][0] for net in STRAP_ORDER)
+    right = min(lower.buses[net][2] for net in STRAP_ORDER)
     slots = cut_row(left, right, STRAP, STRAP_SPACE)
-    if len(slots) < len(nets):
-        raise GeneratorError(f"tgate: the row holds {len(slots)} metal 3 straps, {len(nets)} are needed")
+    groups = len(slots) // len(STRAP_ORDER)
+    if not groups:
+        raise GeneratorError(f"tgate: the row holds {len(slots)} metal 3 straps, {len(STRAP_ORDER)} are needed")
+    first = (len(slots) - groups * len(STRAP_ORDER)) // 2
     via = design["via2.1a"]
-    for index, x in enumerate(slots):
-        net = nets[index % len(nets)]
+    reach = via / 2 + design["m3.4"]
+    for index in range(groups * len(STRAP_ORDER)):
+        x = slots[first + index]
+        net = STRAP_ORDER[index % len(STRAP_ORDER)]
         low, high = lower.buses[net][1], upper.buses[net][1]
-        reach = via / 2 + design["m3.4"]
         drawing.box("met3", x, low - reach, x + STRAP, high + reach)
         for y in (low, high):
             centre = x + STRAP / 2
@@ -108,15 +115,16 @@ def tgate(width, fingers, length=LENGTH, kit="sky130"):
                                  bottom_nets=["B", "A"], top_nets=list(GATES[device]), kit=kit)
         pieces[device] = piece
 
-    # The pfet row goes above the nfet row, with its ring's lower edge ROW_GAP over the nfet ring.
-    lift = rules.snap(drawn["nfet"].outer[3] + ROW_GAP - drawn["pfet"].outer[1])
+    # The pfet row goes upside down above the nfet row, so that the clock buses of both rows
+    # face each other and the clock straps between them never cross a B bus.
+    lift = rules.snap(drawn["nfet"].outer[3] + ROW_GAP + drawn["pfet"].outer[3])
     drawing = Drawing(name)
     drawing.paste(pieces["nfet"], 0, 0)
-    drawing.paste(pieces["pfet"], 0, lift)
-    upper_buses = {net: (left, rules.snap(centre + lift), right)
+    drawing.paste(pieces["pfet"], 0, lift, flip=True)
+    upper_buses = {net: (left, rules.snap(lift - centre), right)
                    for net, (left, centre, right) in drawn["pfet"].buses.items()}
     upper = type(drawn["pfet"])(drawn["pfet"].outer, upper_buses)
-    _straps(drawing, drawn["nfet"], upper, ["A", "B", "CLK", "CLKB"], design)
+    _straps(drawing, drawn["nfet"], upper, design)
 
     lines = []
     for device in ("nfet", "pfet"):
