@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all cells decks layout-check signoff pelgrom test clean
+.PHONY: all cells decks layout-check signoff pelgrom tgate-cold test clean
 
 all: layout-check signoff pelgrom
 
@@ -32,6 +32,10 @@ signoff: cells decks
 # The pair's Monte Carlo spread against the Pelgrom estimate, on the samples of the sign-off run itself.
 pelgrom: signoff
 	$(PYTHON) benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv
+
+# The switch bench once at the integrator's cold corners, outside CI, for the transmission gate note.
+tgate-cold: cells
+	$(SIGNOFF) sim benches/tgate_cold.toml tgate --corner ss_cold,sf_cold,fs_cold
 
 test:
 	$(PYTHON) -m pytest -q
