@@ -190,16 +190,18 @@ def _ring_test_cell(cell, read, match):
     findings, anchor = check_ring(cell, read, PTAP, shared=True)
     if not all(finding.passed for finding in findings):
         return findings
+    return findings + _transistor_inside(cell, read, anchor, "ring", "ring tap")
+
+
+def _transistor_inside(cell, read, ring, ring_name, tap_name):
+    """A test cell's transistor lies inside the ring's opening, and no diff outside it."""
     gates = read("diff") & read("poly")
     if gates.is_empty():
-        findings.append(Finding(cell, "no transistor inside the ring", False))
-        return findings
-    outside = merged(read("diff")) - opening(anchor)
+        return [Finding(cell, f"no transistor inside the {ring_name}", False)]
+    outside = merged(read("diff")) - opening(ring)
     if outside.is_empty():
-        findings.append(Finding(cell, f"ring tap encloses {_plural(merged(gates).count(), 'transistor')}", True))
-    else:
-        findings.append(Finding(cell, f"ring tap leaves {_plural(outside.count(), 'diff shape')} outside", False))
-    return findings
+        return [Finding(cell, f"{tap_name} encloses {_plural(merged(gates).count(), 'transistor')}", True)]
+    return [Finding(cell, f"{tap_name} leaves {_plural(outside.count(), 'diff shape')} outside", False)]
 
 
 def _mim_array_cell(cell, read, match):
@@ -366,16 +368,7 @@ def _dnw_ring_test_cell(cell, read, match):
     findings, inner = check_dnw_ring(cell, read)
     if not all(finding.passed for finding in findings):
         return findings
-    gates = read("diff") & read("poly")
-    if gates.is_empty():
-        findings.append(Finding(cell, "no transistor inside the p-tap ring", False))
-        return findings
-    outside = merged(read("diff")) - opening(inner)
-    if outside.is_empty():
-        findings.append(Finding(cell, f"p-tap ring encloses {_plural(merged(gates).count(), 'transistor')}", True))
-    else:
-        findings.append(Finding(cell, f"p-tap ring leaves {_plural(outside.count(), 'diff shape')} outside", False))
-    return findings
+    return findings + _transistor_inside(cell, read, inner, "p-tap ring", "p-tap ring")
 
 
 # SWITCHES

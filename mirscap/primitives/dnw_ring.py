@@ -1,26 +1,10 @@
 """Deep n-well ring: an isolated p-well inside a closed n-well and n-tap ring, tapped by its own p-tap ring."""
 
-from dataclasses import dataclass, field
-
 from mirscap.primitives import rules
-from mirscap.primitives.cell import Drawing, GeneratorError, is_number, on_grid, subcircuit, write
+from mirscap.primitives.cell import Drawing, GeneratorError, is_number, on_grid, subcircuit
 from mirscap.primitives.mosfet import draw_nfet, netlist_line, outline
-from mirscap.primitives.ptap_ring import (DEFAULT_RING, NET_PATTERN, TEST_CLEARANCE, TEST_DEVICE,
+from mirscap.primitives.ptap_ring import (DEFAULT_RING, NET_PATTERN, TEST_CLEARANCE, TEST_DEVICE, RingCell,
                                           draw_nwell_tap_ring, draw_ptap_ring, minimum_opening, minimum_width)
-
-
-@dataclass
-class DnwRing:
-    name: str
-    width: float
-    height: float
-    ring: float
-    ports: list = field(default_factory=list)
-    netlist: str = ""
-    drawing: Drawing = None
-
-    def write(self, gds_path, spice_path):
-        write(self.drawing, self.netlist, gds_path, spice_path)
 
 
 # LIMITS
@@ -117,7 +101,7 @@ def dnw_ring(width_um, height_um, ring=DEFAULT_RING, name=None, kit="sky130"):
     ports = ["PW", "NW"]
     netlist = subcircuit(cell_name, ports, [],
                          comment="written by mirscap.primitives.dnw_ring from its arguments")
-    return DnwRing(cell_name, width_um, height_um, ring, ports, netlist, drawing)
+    return RingCell(cell_name, width_um, height_um, ring, ports, netlist, drawing)
 
 
 # TEST CELL
@@ -150,4 +134,4 @@ def dnw_ring_test(width_um, height_um, ring=DEFAULT_RING, kit="sky130"):
     netlist = subcircuit(cell_name, ports,
                          [netlist_line("XM1", "D", "G", "S", "PW", device_width, device_length)],
                          comment="written by mirscap.primitives.dnw_ring from its arguments")
-    return DnwRing(cell_name, width_um, height_um, ring, ports, netlist, drawing)
+    return RingCell(cell_name, width_um, height_um, ring, ports, netlist, drawing)

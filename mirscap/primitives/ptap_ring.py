@@ -13,7 +13,7 @@ DEFAULT_RING = 0.6
 
 
 @dataclass
-class PtapRing:
+class RingCell:
     name: str
     width: float
     height: float
@@ -195,7 +195,7 @@ def ptap_ring(width_um, height_um, ring=DEFAULT_RING, name=None, kit="sky130"):
     ports = ["VSS"]
     netlist = subcircuit(cell_name, ports, [],
                          comment="written by mirscap.primitives.ptap_ring from its arguments")
-    return PtapRing(cell_name, width_um, height_um, ring, ports, netlist, drawing)
+    return RingCell(cell_name, width_um, height_um, ring, ports, netlist, drawing)
 
 
 # TEST CELL
@@ -232,4 +232,4 @@ def ptap_ring_test(width_um, height_um, ring=DEFAULT_RING, kit="sky130"):
     netlist = subcircuit(cell_name, ports,
                          [netlist_line("XM1", "D", "G", "S", "VSS", device_width, device_length)],
                          comment="written by mirscap.primitives.ptap_ring from its arguments")
-    return PtapRing(cell_name, width_um, height_um, ring, ports, netlist, drawing)
+    return RingCell(cell_name, width_um, height_um, ring, ports, netlist, drawing)
