@@ -239,11 +239,7 @@ def _row_cell(cell, read, match):
     else:
         findings.append(Finding(cell, f"ring tap leaves {_plural(outside.count(), 'diff shape')} outside", False))
     if device == "pfet":
-        uncovered = (inside + merged(anchor)) - read("nwell")
-        if uncovered.is_empty():
-            findings.append(Finding(cell, "n-well covers the ring and its opening", True))
-        else:
-            findings.append(Finding(cell, "n-well leaves part of the ring or its opening uncovered", False))
+        findings.append(_nwell_covers(cell, read, anchor, "ring"))
 
     try:
         rows = fingers.rows_of(read.layout, read.top, cell)
@@ -255,6 +251,13 @@ def _row_cell(cell, read, match):
         return findings
     findings.extend(check_row(cell, rows[0], match))
     return findings
+
+
+def _nwell_covers(cell, read, ring, ring_name):
+    """A pfet's n-tap ring and its opening lie wholly in the n-well."""
+    if ((opening(ring) + merged(ring)) - read("nwell")).is_empty():
+        return Finding(cell, f"n-well covers the {ring_name} and its opening", True)
+    return Finding(cell, f"n-well leaves part of the {ring_name} or its opening uncovered", False)
 
 
 def check_row(cell, row, match):
@@ -385,11 +388,7 @@ def _tgate_cell(cell, read, match):
         findings.extend(Finding(cell, f"{device} {finding.text}", finding.passed) for finding in ring)
     if not all(finding.passed for finding in findings):
         return findings
-    uncovered = (opening(anchors["pfet"]) + merged(anchors["pfet"])) - read("nwell")
-    if uncovered.is_empty():
-        findings.append(Finding(cell, "n-well covers the pfet ring and its opening", True))
-    else:
-        findings.append(Finding(cell, "n-well leaves part of the pfet ring or its opening uncovered", False))
+    findings.append(_nwell_covers(cell, read, anchors["pfet"], "pfet ring"))
 
     try:
         rows = fingers.rows_of(read.layout, read.top, cell)

@@ -4,7 +4,7 @@ from mirscap.primitives import rules
 from mirscap.primitives.cell import Drawing, GeneratorError, is_number, on_grid, subcircuit
 from mirscap.primitives.mosfet import draw_nfet, netlist_line, outline
 from mirscap.primitives.ptap_ring import (DEFAULT_RING, NET_PATTERN, TEST_CLEARANCE, TEST_DEVICE, RingCell,
-                                          draw_nwell_tap_ring, draw_ptap_ring, minimum_opening, minimum_width)
+                                          draw_nwell_tap_ring, ring_cell_name, draw_ptap_ring, minimum_opening, minimum_width)
 
 
 # LIMITS
@@ -82,14 +82,7 @@ def draw_dnw_ring(drawing, left, bottom, right, top, ring=DEFAULT_RING, nwell_ne
 # STAND-ALONE CELL
 
 def _cell_name(width_um, height_um, ring, name, kit):
-    """Check a stand-alone ring's arguments and return its cell name."""
-    rules.rules_for(kit)
-    for label, value in (("width", width_um), ("height", height_um)):
-        if not is_number(value) or value <= 0:
-            raise GeneratorError(f"dnw_ring: {label} must be a positive number of um, not {value!r}")
-    cell_name = name if name is not None else f"dnw_ring_{width_um:g}x{height_um:g}".replace(".", "p")
-    if not isinstance(cell_name, str) or not NET_PATTERN.match(cell_name):
-        raise GeneratorError(f"dnw_ring: cell name {cell_name!r} must be letters, digits and underscores")
+    cell_name = ring_cell_name("dnw_ring", width_um, height_um, name, kit)
     _check(0, 0, width_um, height_um, ring, "NW", "PW", kit)
     return cell_name
 

@@ -175,15 +175,20 @@ def _draw_tap_ring(drawing, left, bottom, right, top, width, net, implant, kit):
 
 # STAND-ALONE CELL
 
-def _cell_name(width_um, height_um, ring, name, kit):
-    """Check a stand-alone ring's arguments and return its cell name."""
+def ring_cell_name(family, width_um, height_um, name, kit):
+    """Check a stand-alone ring's size and name; returns the given name or family_{w}x{h}."""
     rules.rules_for(kit)
     for label, value in (("width", width_um), ("height", height_um)):
         if not is_number(value) or value <= 0:
-            raise GeneratorError(f"ptap_ring: {label} must be a positive number of um, not {value!r}")
-    cell_name = name if name is not None else f"ptap_ring_{width_um:g}x{height_um:g}".replace(".", "p")
+            raise GeneratorError(f"{family}: {label} must be a positive number of um, not {value!r}")
+    cell_name = name if name is not None else f"{family}_{width_um:g}x{height_um:g}".replace(".", "p")
     if not isinstance(cell_name, str) or not NET_PATTERN.match(cell_name):
-        raise GeneratorError(f"ptap_ring: cell name {cell_name!r} must be letters, digits and underscores")
+        raise GeneratorError(f"{family}: cell name {cell_name!r} must be letters, digits and underscores")
+    return cell_name
+
+
+def _cell_name(width_um, height_um, ring, name, kit):
+    cell_name = ring_cell_name("ptap_ring", width_um, height_um, name, kit)
     _check(0, 0, width_um, height_um, ring, "VSS", kit)
     return cell_name
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
 from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, is_number, subcircuit, write
-from mirscap.primitives.mos_row import Finger, check_device, draw_row, netlist_lines, size_name
+from mirscap.primitives.mos_row import DrawnRow, Finger, check_device, draw_row, netlist_lines, size_name
 
 PORTS = ["A", "B", "CLK", "CLKB", "VDD", "VSS"]
 LENGTH = 0.15
@@ -123,7 +123,7 @@ def tgate(width, fingers, length=LENGTH, kit="sky130"):
     drawing.paste(pieces["pfet"], 0, lift, flip=True)
     upper_buses = {net: (left, rules.snap(lift - centre), right)
                    for net, (left, centre, right) in drawn["pfet"].buses.items()}
-    upper = type(drawn["pfet"])(drawn["pfet"].outer, upper_buses)
+    upper = DrawnRow(drawn["pfet"].outer, upper_buses)
     _straps(drawing, drawn["nfet"], upper, design)
 
     lines = []
