@@ -6,22 +6,43 @@ digital MEMS microphone readout, drawn on sky130 with our own layout
 primitives. The gain that a PGA would give is embedded in the integrator by
 triple sampling, following the thesis "A Low-Power Digital Capacitive MEMS
 Microphone Based on a Triple-Sampling Delta-Sigma ADC with Embedded Gain"
-(sections 4.2.3 to 4.2.5). The design review of the plan lists eighteen
+(sections 4.2.3 to 4.2.5). The design review of the plan lists twenty-seven
 findings against the mirscap architecture, each with a failing case. DR1 to
 DR10 came from three reviewers who had the requirements and the plan. DR11 to
 DR14 came from a second reading of the plan and the specification, with no
 simulation. DR15 to DR18 came from one reviewer who read the changed plan and
-made ngspice runs on the kit's combined models. The plan has been fixed as
-listed, and DR11 later replaced part of the fix of DR2. We keep this table to
-track the test or run in this repository that covers each finding.
+made ngspice runs on the kit's combined models. DR19 to DR21 came from a
+reference simulation of the integrator built on the plan, with an ideal OTA
+(280 µS, 75 dB, ±20 µA) and the kit's MiM units and switches. DR22 to DR25
+came from one reviewer who read the plan again after the fixes of DR19 to
+DR21 and reran that simulation at ss and −40 °C. DR26 and DR27 came from the
+same reference integrator with a folded cascode at transistor level and a
+switched-capacitor CMFB.
 
-The repository holds the MiM capacitor array and p-tap guard ring generators,
-the layout check for closed rings and complete dummy rings, and the ``mim``
-bench, which measures each active unit of the integrator's MiM array on the
-extracted netlist at tt, ss_cold and ff_hot. Only DR9 is covered so far. Every
-other entry in the last column reads "not yet written", followed by the
-coverage that the design review asks for. For DR11 to DR18 the entry also
-names the row of ``signoff/pending`` that stands for the missing coverage.
+The plan has been fixed as listed. DR11 later replaced part of the fix of
+DR2, and DR22 replaced the RSTD of two periods that DR20 had set with one
+period that starts just after the read at the end of P1. DR24 counted the CI
+periods again with that RSTD. We keep this table to track the test or run in
+this repository that covers each finding.
+
+The repository holds the generators of the MiM capacitor array, the p-tap
+guard ring, the deep n-well ring, the interdigitated differential pair, the
+ratioed current mirror and the transmission gate. It also holds the layout
+check for closed rings, complete dummy rings, the finger order of pairs and
+mirrors and the dummies of the transmission gate, and four benches on
+extracted cells:
+
+- ``mim`` measures each active unit of the integrator's MiM array.
+- ``pair`` measures the offset of the OTA's input pair in 30 Monte Carlo
+  samples.
+- ``mirror`` measures the current ratio of the OTA's two mirrors.
+- ``tgate`` measures the hold step and the on-resistance of the DAC
+  reference switch.
+
+Only DR9 is covered so far. Every other entry in the last column reads "not
+yet written", followed by the coverage that the design review asks for. For
+DR11 to DR27 the entry also names the row of ``signoff/pending`` that stands
+for the missing coverage.
 
 Findings
 --------
@@ -286,12 +307,170 @@ Findings
        Sign-off and CI.
      - not yet written; planned: the sampled-case test of the noise set-up
        (pending row ``review:dr18_noise_setup``)
+   * - DR19
+     - high
+     - In the reference simulation at ss, −40 °C and 1.62 V, the gain packets
+       set VREFP = VREFN = 0.9 V for the input packet, and VREFP = 0.95 V
+       with VREFN = 0.85 V for the DAC packet. The DAC reference transmission
+       gates then work at mid-rail, where a 4/8 µm gate measures 247 kΩ. The
+       DAC bottom plates do not settle in P2D, and the measured gain errs by
+       −15 % at code 0 and +19 % at code 6, while 40/80 µm gates give
+       −0.06 % to −0.09 %. A small packet misleads as well. At tt and code 0
+       a packet of 0.1 V reads +0.39 % where a full-scale packet reads
+       +0.08 %.
+     - Each coefficient is the difference of two packets of opposite sign,
+       with the references at their working levels of 1.3 V and 0.5 V. The
+       input coefficient comes from +V against −V at the same D sequence, and
+       the DAC coefficient from D high against D low at zero input, where V
+       is the full-scale input of the code. The differences cancel the drift,
+       the offset and the charge injection that does not depend on the
+       signal. See the mirscap architecture, section Capacitors and trim.
+     - not yet written; planned: the gain part of ``tran``, with packets of
+       opposite sign at the working references (pending row
+       ``review:dr19_gain_method``)
+   * - DR20
+     - high
+     - During RSTD the summing nodes are shorted together, so the OTA has no
+       differential input and only the output short can discharge C_I. That
+       transmission gate works at 0.9 V, where a 2/4 µm gate measures
+       454 kΩ at ss and −40 °C in the same simulation. One P2 of RSTD leaves
+       39 % of a 0.4 V differential output, so the packets do not start from
+       the same state. The P3 short, at 247 kΩ, does nothing in its 8 ns.
+     - RSTD is held for two whole periods, and its output short is sized at
+       ss_cold, sf_cold and fs_cold to leave under 0.5 mV of a 0.5 V output.
+       The ``tran`` bench stops with an error if the output at the end of any
+       RSTD is above 0.5 mV. Settling is judged with P3 as drawn, however
+       weak. DR22 later replaced the two periods with one period from just
+       after the read at the end of P1, sized in the clocked integrator. See
+       the mirscap architecture, section Integrator.
+     - not yet written; planned: the RSTD check of ``tran``, which stops
+       above 0.5 mV at the end of any RSTD (pending row
+       ``review:dr20_rstd_residue``)
+   * - DR21
+     - medium
+     - At every corner of the same simulation, the channel charge of the
+       bootstrapped switch moves the floating C_DAC bottom plate by −0.19 V
+       to −0.28 V when P1D opens. The top-plate bus follows to −0.08 V to
+       −0.17 V for about 1.5 ns in every period with no input applied, and
+       to −0.34 V in the dip case of DR16. The sampled charge is unaffected,
+       but the plan said that this charge went to the input, and no bench
+       looked at the bus.
+     - The plan now states the kick. The leakage bench integrates the charge
+       through off devices on the top-plate buses over whole periods, kick
+       included, and holds it to the bound of DR16. See the mirscap
+       architecture, sections Switches and OTA (Headroom).
+     - not yet written; planned: ``leakage`` over whole periods, with the
+       kick on the top-plate buses (pending row
+       ``review:dr21_bottom_plate_kick``)
+   * - DR22
+     - high
+     - With the clocks running, each P2 inside RSTD still puts ±0.24 pC of
+       DAC charge on the summing nodes, and the OTA integrates the difference
+       before the 1 µm summing-node short equalises them. In the reference
+       integrator at ss and −40 °C, an output short sized without clocks
+       (12/24 µm, 0.31 mV left) leaves 0.8 mV to 1.35 mV after two clocked
+       periods. The residue check of DR20 then stops every packet, although
+       the packets that follow are within 0.1 mV. An RSTD that starts at a
+       period boundary leaves 5 mV and swallows the settling read.
+     - RSTD lasts one period, from just after the read at the end of P1, and
+       replaces the two periods of DR20. Both shorts are sized in the clocked
+       integrator with the DAC running. In the reference simulation a
+       24/48 µm to 32/64 µm output short with an 8 µm summing-node short left
+       0.05 mV to 0.34 mV of a 0.4 V output after one period. See the
+       mirscap architecture, section Integrator.
+     - not yet written; planned: the RSTD check of ``tran`` in the clocked
+       integrator with the DAC running, with RSTD of one period from just
+       after the read (pending row ``review:dr22_rstd_clocked``)
+   * - DR23
+     - medium
+     - Every gain packet starts after RSTD at zero differential output, so no
+       packet reaches 0.65 V or 1.15 V on a side, and the ends of DR13 are
+       never measured. A D-low packet started at OUTP = 1.15 V ends at
+       1.25 V, outside the range and above the 1.2 V that the OTA reaches at
+       sf_cold.
+     - At codes 0 and 6, preset periods after RSTD walk one side to an end.
+       Each coefficient comes from packets that move the output inward, and
+       mirror-image starts are paired so that the offset still cancels. See
+       the mirscap architecture, section Capacitors and trim.
+     - not yet written; planned: the output-end packets of ``tran`` at
+       codes 0 and 6, from 0.65 V and 1.15 V inward (pending row
+       ``review:dr23_gain_at_ends``)
+   * - DR24
+     - medium
+     - At 3 s a period the CI count gives ``tran`` 1870 periods, 968 of them
+       in RSTD, ``offset`` 300, ``leakage`` 20 and the faults about 330. That
+       makes 63 minutes on 2 cores before DRC, LVS, extraction and the AC
+       benches are counted.
+     - The periods are counted again with the one-period RSTD of DR22, which
+       removes 484 of them. The input common-mode ends run only where they
+       bite, VIN_cm = 0.8 V at tt, ss_cold and sf_cold and VIN_cm = 1.0 V at
+       tt, ff_hot and sf_hot. That makes
+       about 1,800 periods in all, or 45 minutes on 2 cores. The time per
+       period on the extracted netlist is measured and recorded. See the
+       mirscap architecture, section Sign-off and CI.
+     - not yet written; planned: the timing of the integrator's CI run,
+       counted in periods and timed on the extracted netlist (pending row
+       ``review:dr24_ci_count``)
+   * - DR25
+     - medium
+     - The 10 periods that the leakage bench waits leave the summing node
+       24 mV to 44 mV above its settled level at code 0 and VIN_cm = 1.0 V,
+       because it settles by a factor of 0.816 a period from 0.1 V away. The
+       dip is then shallower, and the off current at 85 °C reads 1.7 to 3.1
+       times low (at ff, 10 nA per µm at −0.28 V against 3.5 nA per µm at
+       −0.24 V).
+     - The leakage bench waits up to 13 periods after RST and stops on the
+       same 10 mV rule as ``tran``, for about 21 periods a corner. DR26 later
+       raised the longest wait of every bench to 25 periods. See the mirscap
+       architecture, section Sign-off and CI.
+     - not yet written; planned: ``leakage`` with its settling wait and the
+       10 mV rule (pending row ``review:dr25_leakage_wait``)
+   * - DR26
+     - medium
+     - In the reference integrator at −40 °C, with the folded cascode at
+       transistor level and a switched-capacitor CMFB, the 1/2 µm output
+       gates of RST to VCM sit at 0.9 V. They are nearly off at the cold corners
+       and lose to the bias error of the CMFB, so the output common mode
+       leaves RST 125 mV low at ss_cold and 137 mV high at sf_cold. The
+       summing node follows through C_I and needs 13 periods at
+       VIN_cm = 0.9 V, where the plan expected none, and 14 at sf_cold with
+       VIN_cm = 0.8 V, one more than the 13 of the plan.
+     - The output switches of RST and the start-up switch of the CMFB are
+       sized at the cold corners. Every bench waits after RST until the
+       summing node is within 10 mV of its settled level, for at most
+       25 periods, and stops with an error past that. See the mirscap
+       architecture, sections Integrator and Sign-off and CI.
+     - not yet written; planned: the settling wait after RST in ``tran`` and
+       ``leakage`` (pending row ``review:dr26_rst_cold``)
+   * - DR27
+     - medium
+     - The switched-capacitor CMFB has no loop gain on its bias level VBIAS,
+       so the output common mode is off by exactly the error of VBIAS. In the
+       same simulation a 4 µm replica of the sink was 1.9 mV to 7.3 mV off,
+       and one of 4.2 µm held ±2.7 mV. Without dummies on the switch that
+       releases VCMC, the common mode at the end of P2 sat 7 mV above that of
+       P1 at tt, outside the ±5 mV stretch row, which is read at the end of
+       P2.
+     - VBIAS comes from a scaled replica of a folding sink at the sink's
+       current density, sized by the ``cmfb`` bench at every corner. The
+       switch on the VCMC side carries half-size dummies. See the mirscap
+       architecture, section OTA.
+     - not yet written; planned: ``cmfb`` and the ``spec:cmfb_settling`` row
+       (pending row ``review:dr27_cmfb_bias``)
 
 The reviewer of DR15 to DR18 also measured the 100/0.5 µm pair in that
 reading. The reading gives \|Vgs\| = 1.146 V at sf_cold, Cgg of 0.21 pF to
 0.24 pF, gm of 282 µS at 85 °C and an offset sigma of 1.16 mV in a 40-sample
 Monte Carlo. These figures belong to the review and were not measured in this
 repository.
+
+The reference simulation of DR19 to DR21 also found the dip of −0.28 V of
+DR16 only with the output driven to 1.35 V, outside the port range. Steps
+that end inside the range dip to −0.16 V to −0.27 V. The same simulation
+found that the unselected sampling units load the inputs at every code. The
+reruns of DR22 to DR25 found the new gain method sound at ss_cold for codes 0
+and 6 and at VIN_cm = 1.0 V. These results belong to the review and were
+not measured in this repository.
 
 Parts found sound
 -----------------
