@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all cells decks layout-check signoff pelgrom tgate-cold test clean
+.PHONY: all cells decks check-layout signoff pelgrom tgate-cold crossings fault-draw test clean
 
-all: layout-check signoff pelgrom
+all: check-layout signoff pelgrom
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
@@ -12,8 +12,20 @@ cells:
 decks:
 	$(PYTHON) benches/mim_deck.py --output build/benches/mim.sp
 
-layout-check: cells
-	$(PYTHON) -m mirscap.checks.layout build/gds/*.gds
+# The file list comes from the library, so a cell that was not written fails as a missing GDS.
+check-layout: cells
+	$(PYTHON) -m mirscap.checks.layout $$($(PYTHON) -m mirscap.primitives.library --list | sed 's|.*|build/gds/&.gds|')
+
+# A score of the layout check outside CI, never a gate. Ring gaps and dropped dummies are drawn at random
+# in copies of the built cells. The seed is checked when the Makefile is read, so nothing is built without one.
+ifneq ($(filter fault-draw,$(MAKECMDGOALS)),)
+ifeq ($(SEED),)
+$(error fault-draw needs a seed, as in make fault-draw SEED=7)
+endif
+endif
+
+fault-draw: cells
+	$(PYTHON) -m mirscap.checks.fault_draw --seed $(SEED) $$($(PYTHON) -m mirscap.primitives.library --list | sed 's|.*|build/gds/&.gds|')
 
 # OPEN exits 0 and FAIL or ERROR exit non-zero, so the loop stops on the first failing configuration.
 signoff: cells decks
@@ -36,6 +48,21 @@ pelgrom: signoff
 # The switch bench once at the integrator's cold corners, outside CI, for the transmission gate note.
 tgate-cold: cells
 	$(SIGNOFF) sim benches/tgate_cold.toml tgate --corner ss_cold,sf_cold,fs_cold
+
+# Every primitive bench once at the four crossings, outside CI, for the crossings note. signoff sim exits
+# non-zero when a run fails or a figure misses its row, and every bench runs before the target fails.
+CROSSINGS = ss_cold_typical,ff_hot_low_vdd,ss_cap_low,ff_cap_high
+CROSSING_BENCHES = mim pair mirror tgate
+
+crossings: cells decks
+	@mkdir -p build
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "== signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS)"; \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) > build/crossings.$$bench.txt 2>&1 || status=1; \
+		cat build/crossings.$$bench.txt; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "make: a crossing run failed or missed its row"; fi; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q

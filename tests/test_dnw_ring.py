@@ -1,5 +1,3 @@
-"""Tests for the deep n-well ring generator and its layout check."""
-
 import klayout.db as kdb
 import pytest
 
@@ -342,10 +340,14 @@ INNER_BAND = (WELL, 7.5, 4, 7.505)
 def test_closed_rings_pass(tmp_path, capsys):
     paths = [written(tmp_path, dnw_ring(15, 15)), written(tmp_path, dnw_ring_test(15, 15))]
     assert main([str(path) for path in paths]) == 0
-    assert capsys.readouterr().out.splitlines() == (
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:-1] == (
         [f"dnw_ring_15x15: {line}" for line in RING_LINES]
+        + [lines[len(RING_LINES)]]
         + [f"test_dnw_ring_15x15: {line}" for line in RING_LINES]
         + ["test_dnw_ring_15x15: p-tap ring encloses 1 transistor"])
+    assert lines[len(RING_LINES)].endswith("layers of a dnw_ring_* cell")
+    assert lines[-1].endswith("layers of a test_dnw_ring_* cell")
 
 
 @pytest.mark.parametrize("layer_name, band, message", [
@@ -398,7 +400,7 @@ def test_p_tap_ring_must_stay_in_the_n_well_opening(tmp_path, outside, passed):
     path = tmp_path / "dnw_ring_9x9.gds"
     drawing.layout.write(str(path))
     findings = check_files([path])
-    assert findings[-1].text == ("p-tap ring inside the n-well ring's opening" if passed
+    assert findings[-2].text == ("p-tap ring inside the n-well ring's opening" if passed
                                  else "p-tap ring reaches outside the n-well ring's opening")
     assert all(finding.passed for finding in findings) == passed
     assert len(failures(findings)) == (0 if passed else 1)

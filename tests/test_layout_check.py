@@ -1,12 +1,10 @@
-"""Tests for the layout check of closed rings and complete dummy rings."""
-
 import subprocess
 import sys
 
 import klayout.db as kdb
 import pytest
 
-from mirscap.checks.layout import Reader, check_array, check_files, main, merged, ring_state
+from mirscap.checks.layout import NTAP, PTAP, Reader, check_array, check_files, main, merged, ring_state
 from mirscap.primitives import rules
 from mirscap.primitives import library
 from mirscap.primitives.current_mirror import current_mirror
@@ -15,6 +13,7 @@ from mirscap.primitives.library import integrating_array, integrator_array, smal
 from mirscap.primitives.mos_row import Finger, row_cell
 from mirscap.primitives.mim_array import GUARD_WIDTH, mim_array
 from mirscap.primitives.ptap_ring import DEFAULT_RING, draw_ptap_ring, ptap_ring, ptap_ring_test
+from mirscap.primitives.tgate import tgate
 
 SMALL_GROUPS = ({"A": 2, "B": 2, "C0": 1, "C1": 1}, {"C0": "C", "C1": "C"})
 
@@ -43,6 +42,16 @@ def add(cell, layer_name, left, bottom, right, top):
     shapes(cell, layer_name).insert(kdb.DBox(left, bottom, right, top))
 
 
+def shape_count(cell):
+    drawing = cell.drawing
+    return sum(drawing.top.shapes(index).size() for index in drawing.layout.layer_indexes())
+
+
+def layer_count(cell):
+    drawing = cell.drawing
+    return sum(1 for index in drawing.layout.layer_indexes() if not drawing.top.shapes(index).is_empty())
+
+
 def failures(findings):
     return [finding.line for finding in findings if not finding.passed]
 
@@ -69,6 +78,7 @@ def test_closed_ring_passes(tmp_path, capsys):
         "ptap_ring_10x10: ring tap closed",
         "ptap_ring_10x10: ring li closed",
         "ptap_ring_10x10: ring met1 closed",
+        "ptap_ring_10x10: 209 shapes on 7 layers of a ptap_ring_* cell",
     ]
 
 
@@ -122,7 +132,8 @@ def test_tap_under_nsdm_is_not_part_of_a_p_tap_ring(tmp_path):
     ring = ptap_ring(10, 10)
     add(ring, "nsdm", 4, -0.5, 6, 1)
     assert failures(check_files([written(tmp_path, ring)])) == [
-        "FAIL ptap_ring_10x10: ring tap open (1 polygon, 0 holes)"]
+        "FAIL ptap_ring_10x10: ring tap open (1 polygon, 0 holes)",
+        "FAIL ptap_ring_10x10: 1 shape on nsdm, a layer that a ptap_ring_* cell never holds"]
 
 
 def test_ring_cell_without_tap_fails(tmp_path):
@@ -151,6 +162,7 @@ def test_generated_test_cell_passes(tmp_path, size):
         f"{cell.name}: ring li closed",
         f"{cell.name}: ring met1 closed",
         f"{cell.name}: ring tap encloses 1 transistor",
+        f"{cell.name}: {shape_count(cell)} shapes on 11 layers of a test_ptap_ring_* cell",
     ]
 
 
@@ -195,6 +207,7 @@ def test_generated_array_passes(tmp_path, make):
         f"{array.name}: ring li closed",
         f"{array.name}: ring met1 closed",
         f"{array.name}: ring tap encloses the array",
+        f"{array.name}: {shape_count(array)} shapes on {layer_count(array)} layers of a mim_array_* cell",
     ]
     assert merged(read(path)("met1")).count() > 1
 
@@ -413,3 +426,129 @@ def test_command_line_fails_on_one_bad_file_among_good(tmp_path):
     lines = result.stdout.splitlines()
     assert "ptap_ring_10x10: ring met1 closed" in lines
     assert "FAIL ptap_ring_20x8: ring tap open (1 polygon, 0 holes)" in lines
+
+
+# ONE GRID STEP ACROSS EVERY RING KIND
+
+STEP = rules.GRID
+
+RING_CELLS = {
+    "ptap_ring": (lambda: ptap_ring(10, 10), [("", PTAP)]),
+    "test_ptap_ring": (lambda: ptap_ring_test(10, 10), [("", PTAP)]),
+    "mim_array": (small_array, [("", PTAP)]),
+    "nfet_pair": (lambda: diff_pair("nfet", 2, 0.15, 2), [("", PTAP)]),
+    "pfet_mirror": (lambda: current_mirror("pfet", 2, 2, 0.5), [("", NTAP)]),
+    "tgate": (lambda: tgate(2, 2), [("nfet ", PTAP), ("pfet ", NTAP)]),
+}
+
+
+def ring_band(cell, kind, layer, tmp_path):
+    """A one-grid-step band across the left side of one layer of a ring, at the middle of its opening."""
+    drawn = read(written(tmp_path, cell))
+    anchor = merged(kind.layers[0].derive(drawn))
+    polygons = merged(layer.derive(drawn))
+    polygons.merged_semantics = False
+    (polygon,) = list(polygons.interacting(anchor).each())
+    scale = cell.drawing.layout.dbu
+    outer = polygon.bbox()
+    hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+    middle = round((hole.bottom + hole.top) / 2 * scale / STEP) * STEP
+    return outer.left * scale - 1, middle, hole.left * scale, middle + STEP
+
+
+RING_LAYER_CASES = [(name, prefix, kind, layer)
+                    for name, (_, rings) in RING_CELLS.items() for prefix, kind in rings for layer in kind.layers]
+
+
+@pytest.mark.parametrize("name, prefix, kind, layer", RING_LAYER_CASES,
+                         ids=[f"{name} {prefix}{layer.name}" for name, prefix, _, layer in RING_LAYER_CASES])
+def test_one_grid_step_gap_in_each_ring_layer_fails(tmp_path, name, prefix, kind, layer):
+    make, _ = RING_CELLS[name]
+    cell = make()
+    carve(cell, layer.name, *ring_band(cell, kind, layer, tmp_path / "whole"))
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        f"FAIL {cell.name}: {prefix}ring {layer.name} open (1 polygon, 0 holes)"]
+
+
+@pytest.mark.parametrize("name", RING_CELLS)
+def test_same_band_one_grid_step_short_of_the_opening_passes(tmp_path, name):
+    make, rings = RING_CELLS[name]
+    cell = make()
+    _, kind = rings[0]
+    for layer in kind.layers:
+        left, bottom, right, top = ring_band(cell, kind, layer, tmp_path / "whole")
+        carve(cell, layer.name, left, bottom, right - STEP, top)
+    assert failures(check_files([written(tmp_path, cell)])) == []
+
+
+# TWO RINGS IN ONE CELL
+
+@pytest.mark.parametrize("open_device, kind", [("nfet", PTAP), ("pfet", NTAP)], ids=["nfet", "pfet"])
+def test_switch_with_one_of_its_two_rings_open_names_that_ring(tmp_path, open_device, kind):
+    cell = tgate(10, 4)
+    layer = kind.layers[2]
+    carve(cell, "met1", *ring_band(cell, kind, layer, tmp_path / "whole"))
+    assert failures(check_files([written(tmp_path, cell)])) == [
+        f"FAIL tgate_w10: {open_device} ring met1 open (1 polygon, 0 holes)"]
+
+
+# ROW ENDS
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_mirror_without_an_end_dummy_fails(tmp_path, end):
+    cell = current_mirror("nfet", 2, 1, 0.5)
+    drawn = read(written(tmp_path / "whole", cell))
+    gates = merged(drawn("poly") & drawn("diff"))
+    boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
+    box = (boxes[0] if end == "left" else boxes[-1]).to_dtype(drawn.layout.dbu)
+    carve(cell, "poly", box.left, box.bottom - 1, box.right, box.top + 1)
+    assert failures(check_files([written(tmp_path, cell)])) == [f"FAIL {cell.name}: dummy missing at the {end} end"]
+
+
+# SHAPES THE CHECK CANNOT CLASSIFY
+
+@pytest.mark.parametrize("make, layer_name, message", [
+    (lambda: ptap_ring(10, 10), "capm", "1 shape on capm, a layer that a ptap_ring_* cell never holds"),
+    (small_array, "dnwell", "1 shape on dnwell, a layer that a mim_array_* cell never holds"),
+    (lambda: diff_pair("nfet", 2, 0.15, 2), "met3", "1 shape on met3, a layer that a diff_pair_* cell never holds"),
+    (lambda: tgate(2, 2), "met4", "1 shape on met4, a layer that a tgate_* cell never holds"),
+    (lambda: ptap_ring_test(10, 10), "nwell",
+     "1 shape on nwell, a layer that a test_ptap_ring_* cell never holds"),
+], ids=["ring capm", "array dnwell", "pair met3", "tgate met4", "test cell nwell"])
+def test_shape_on_a_layer_foreign_to_the_cell_kind_fails(tmp_path, make, layer_name, message):
+    cell = make()
+    box = cell.drawing.bbox()
+    add(cell, layer_name, box.right + 5, box.bottom, box.right + 6, box.bottom + 1)
+    assert f"FAIL {cell.name}: {message}" in failures(check_files([written(tmp_path, cell)]))
+
+
+def test_nwell_over_an_nfet_row_is_foreign_but_belongs_to_a_pfet_row(tmp_path):
+    nfet = diff_pair("nfet", 2, 0.15, 2)
+    box = nfet.drawing.bbox()
+    add(nfet, "nwell", box.right + 5, box.bottom, box.right + 6, box.bottom + 1)
+    assert failures(check_files([written(tmp_path, nfet)])) == [
+        "FAIL diff_pair_nfet_w2_l0p15_f2: 1 shape on nwell, a layer that a diff_pair_* cell never holds"]
+    pfet = diff_pair("pfet", 8, 0.5, 2)
+    assert failures(check_files([written(tmp_path, pfet)])) == []
+
+
+@pytest.mark.parametrize("text", [False, True], ids=["box", "text"])
+def test_shape_on_a_layer_outside_the_kit_table_fails(tmp_path, text):
+    ring = ptap_ring(10, 10)
+    index = ring.drawing.layout.layer(81, 4)
+    if text:
+        ring.drawing.top.shapes(index).insert(kdb.Text("X", kdb.Trans(0, 0)))
+    else:
+        ring.drawing.top.shapes(index).insert(kdb.Box(0, 0, 100, 100))
+    assert failures(check_files([written(tmp_path, ring)])) == [
+        "FAIL ptap_ring_10x10: 1 shape on 81/4, a layer outside the kit table"]
+
+
+def test_two_foreign_layers_are_each_named(tmp_path):
+    ring = ptap_ring(10, 10)
+    add(ring, "met2", 20, 0, 21, 1)
+    add(ring, "met2", 22, 0, 23, 1)
+    add(ring, "diff", 20, 3, 21, 4)
+    assert failures(check_files([written(tmp_path, ring)])) == [
+        "FAIL ptap_ring_10x10: 1 shape on diff, a layer that a ptap_ring_* cell never holds",
+        "FAIL ptap_ring_10x10: 2 shapes on met2, a layer that a ptap_ring_* cell never holds"]

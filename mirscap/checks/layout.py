@@ -1,5 +1,3 @@
-"""Layout check: every guard ring closed on each layer, every array ringed by dummies."""
-
 import re
 import sys
 from dataclasses import dataclass
@@ -456,24 +454,66 @@ def check_switch_row(cell, row, width):
     return findings
 
 
+# LAYERS OF EACH KIND
+
+RING_LAYERS = frozenset({"tap", "psdm", "licon", "li", "mcon", "met1", "met1_label"})
+DEVICE_LAYERS = RING_LAYERS | {"diff", "poly", "npc", "nsdm"}
+ROW_LAYERS = DEVICE_LAYERS | {"nwell", "via", "met2", "met2_label"}
+DNW_LAYERS = RING_LAYERS | {"nsdm", "nwell", "dnwell"}
+MIM_LAYERS = RING_LAYERS | {"capm", "via", "met2", "via2", "met3", "met3_label", "via3", "met4", "met4_label",
+                            "via4", "met5", "met5_label"}
+
+
+def _row_layers(match):
+    return ROW_LAYERS if match.group(2) == "pfet" else ROW_LAYERS - {"nwell"}
+
+
+def check_layers(cell, layout, top, allowed, family):
+    """Every shape, text included, lies on a layer that this kind of cell holds."""
+    names = {number: name for name, number in rules.LAYERS.items()}
+    counts = {}
+    for index in layout.layer_indexes():
+        count = sum(1 for _ in top.begin_shapes_rec(index))
+        if count:
+            info = layout.get_info(index)
+            counts[(info.layer, info.datatype)] = counts.get((info.layer, info.datatype), 0) + count
+
+    findings = []
+    for number, count in sorted(counts.items()):
+        name = names.get(number)
+        if name is None:
+            findings.append(Finding(cell, f"{_plural(count, 'shape')} on {number[0]}/{number[1]}, "
+                                          f"a layer outside the kit table", False))
+        elif name not in allowed:
+            findings.append(Finding(cell, f"{_plural(count, 'shape')} on {name}, a layer that a {family} cell "
+                                          f"never holds", False))
+    if not findings:
+        findings.append(Finding(cell, f"{_plural(sum(counts.values()), 'shape')} on "
+                                      f"{_plural(len(counts), 'layer')} of a {family} cell", True))
+    return findings
+
+
 CELL_KINDS = (
-    ("ptap_ring_*", re.compile(r"ptap_ring_\w+"), _ptap_ring_cell),
-    ("test_ptap_ring_*", re.compile(r"test_ptap_ring_\w+"), _ring_test_cell),
-    ("mim_array_*", re.compile(r"mim_array_(?:(\d+)x(\d+)|\w+)"), _mim_array_cell),
-    ("diff_pair_*", re.compile(r"(diff_pair)_(nfet|pfet)_w[0-9p]+_l[0-9p]+_f(\d+)"), _row_cell),
-    ("current_mirror_*", re.compile(r"(current_mirror)_(nfet|pfet)_r(\d+)_w[0-9p]+_l[0-9p]+"), _row_cell),
-    ("dnw_ring_*", re.compile(r"dnw_ring_\w+"), _dnw_ring_cell),
-    ("test_dnw_ring_*", re.compile(r"test_dnw_ring_\w+"), _dnw_ring_test_cell),
-    ("tgate_*", re.compile(r"tgate_w([0-9]+(?:p[0-9]+)?)"), _tgate_cell),
+    ("ptap_ring_*", re.compile(r"ptap_ring_\w+"), _ptap_ring_cell, RING_LAYERS),
+    ("test_ptap_ring_*", re.compile(r"test_ptap_ring_\w+"), _ring_test_cell, DEVICE_LAYERS),
+    ("mim_array_*", re.compile(r"mim_array_(?:(\d+)x(\d+)|\w+)"), _mim_array_cell, MIM_LAYERS),
+    ("diff_pair_*", re.compile(r"(diff_pair)_(nfet|pfet)_w[0-9p]+_l[0-9p]+_f(\d+)"), _row_cell, _row_layers),
+    ("current_mirror_*", re.compile(r"(current_mirror)_(nfet|pfet)_r(\d+)_w[0-9p]+_l[0-9p]+"), _row_cell,
+     _row_layers),
+    ("dnw_ring_*", re.compile(r"dnw_ring_\w+"), _dnw_ring_cell, DNW_LAYERS),
+    ("test_dnw_ring_*", re.compile(r"test_dnw_ring_\w+"), _dnw_ring_test_cell, DNW_LAYERS | DEVICE_LAYERS),
+    ("tgate_*", re.compile(r"tgate_w([0-9]+(?:p[0-9]+)?)"), _tgate_cell, ROW_LAYERS | {"via2", "met3"}),
 )
 
 
 def check_cell(layout, top):
-    for _, pattern, check in CELL_KINDS:
+    for family, pattern, check, layers in CELL_KINDS:
         match = pattern.fullmatch(top.name)
         if match:
-            return check(top.name, Reader(layout, top), match)
-    known = ", ".join(family for family, _, _ in CELL_KINDS)
+            findings = check(top.name, Reader(layout, top), match)
+            allowed = layers(match) if callable(layers) else layers
+            return findings + check_layers(top.name, layout, top, allowed, family)
+    known = ", ".join(family for family, _, _, _ in CELL_KINDS)
     return [Finding(top.name, f"unknown cell name, the check knows {known} only", False)]
 
 

@@ -11,6 +11,9 @@ On a fresh machine with the tools below:
 ```
 make          # builds every layout, netlist and generated deck, runs the layout check and `signoff run` on each configuration, prints signoff/pending, and compares the pair's Monte Carlo spread with its Pelgrom estimate
 make test     # pytest, then make
+make crossings      # each primitive bench once at the four crossing corners, outside CI (crossings note)
+make check-layout   # the layout check alone, on every cell of the library (doc/layout_check.md)
+make fault-draw SEED=7   # ring gaps and dropped dummies drawn at random in copies of the cells, scored by the layout check, outside CI
 ```
 
 CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`, installs `requirements.txt` into it and calls `make test`. It takes `python3.11` where one is on the PATH, or else `python3` if that is 3.11, and stops with a message where neither is. Every package of the stack installs from PyPI at the pinned version, so none has a stand-in.
@@ -31,7 +34,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | folder | contents |
 |---|---|
 | mirscap/primitives | layer and rule table, the generators, and the list of cells built at every size |
-| mirscap/checks | the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors and the dummies of the transmission gate |
+| mirscap/checks | the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors, the dummies of the transmission gate and shapes on layers that a cell kind never holds |
 | mirscap/model | the Pelgrom estimate of a pair's offset from the kit's mismatch model |
 | benches | ngspice decks, their post-processing scripts, and the generator of the mim deck |
 | signoff | configurations, the locked limits and the pending list |
