@@ -13,8 +13,10 @@ decks:
 	$(PYTHON) benches/mim_deck.py --output build/benches/mim.sp
 
 # The file list comes from the library, so a cell that was not written fails as a missing GDS.
+LIBRARY_GDS = $$($(PYTHON) -m mirscap.primitives.library --list | sed 's|.*|build/gds/&.gds|')
+
 check-layout: cells
-	$(PYTHON) -m mirscap.checks.layout $$($(PYTHON) -m mirscap.primitives.library --list | sed 's|.*|build/gds/&.gds|')
+	$(PYTHON) -m mirscap.checks.layout $(LIBRARY_GDS)
 
 # A score of the layout check outside CI, never a gate. Ring gaps and dropped dummies are drawn at random
 # in copies of the built cells. The seed is checked when the Makefile is read, so nothing is built without one.
@@ -25,7 +27,7 @@ endif
 endif
 
 fault-draw: cells
-	$(PYTHON) -m mirscap.checks.fault_draw --seed $(SEED) $$($(PYTHON) -m mirscap.primitives.library --list | sed 's|.*|build/gds/&.gds|')
+	$(PYTHON) -m mirscap.checks.fault_draw --seed $(SEED) $(LIBRARY_GDS)
 
 # OPEN exits 0 and FAIL or ERROR exit non-zero, so the loop stops on the first failing configuration.
 signoff: cells decks

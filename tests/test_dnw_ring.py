@@ -9,6 +9,7 @@ from mirscap.primitives.dnw_ring import (dnw_ring, dnw_ring_test, draw_dnw_ring,
 from mirscap.primitives.mosfet import outline
 from mirscap.primitives.ptap_ring import (DEFAULT_RING, TEST_CLEARANCE, TEST_DEVICE, draw_nwell_tap_ring,
                                           draw_ptap_ring, minimum_opening, minimum_width)
+from tests.layouts import failures, written
 
 RULES = rules.RULES
 STEP = rules.GRID
@@ -293,12 +294,6 @@ def test_nwell_tap_ring_limits():
 
 # LAYOUT CHECK
 
-def written(tmp_path, cell):
-    path = tmp_path / f"{cell.name}.gds"
-    cell.write(str(path), str(tmp_path / f"{cell.name}.spice"))
-    return path
-
-
 def faulty(tmp_path, cell, cuts=(), adds=()):
     """Write a copy of a generated cell with windows cut out of some layers and boxes added to others."""
     layout = cell.drawing.layout.dup()
@@ -313,10 +308,6 @@ def faulty(tmp_path, cell, cuts=(), adds=()):
     path = tmp_path / f"{cell.name}.gds"
     layout.write(str(path))
     return path
-
-
-def failures(findings):
-    return [finding.line for finding in findings if not finding.passed]
 
 
 RING_LINES = [

@@ -1,17 +1,10 @@
-import klayout.db as kdb
 import pytest
 
 from mirscap.checks.fault_draw import Cut, Draw, DrawError, main, mutate, plan, score, survey
-from mirscap.primitives import rules
 from mirscap.primitives.diff_pair import diff_pair
 from mirscap.primitives.library import small_array
 from mirscap.primitives.ptap_ring import DEFAULT_RING, ptap_ring_test
-
-
-def written(folder, cell):
-    path = folder / f"{cell.name}.gds"
-    cell.write(str(path), str(folder / f"{cell.name}.spice"))
-    return path
+from tests.layouts import carve, written
 
 
 @pytest.fixture(scope="module")
@@ -103,11 +96,7 @@ def test_garbled_file_fails(tmp_path, capsys):
 
 def test_file_failing_unmutated_fails(tmp_path, capsys):
     cell = ptap_ring_test(10, 10)
-    shapes = cell.drawing.top.shapes(cell.drawing.layout.layer(*rules.layer("met1")))
-    window = kdb.Region(kdb.DBox(4.5, -1, 5.5, DEFAULT_RING).to_itype(cell.drawing.layout.dbu))
-    kept = kdb.Region(shapes) - window
-    shapes.clear()
-    shapes.insert(kept)
+    carve(cell, "met1", 4.5, -1, 5.5, DEFAULT_RING)
     path = written(tmp_path, cell)
 
     assert main(["--seed", "1", str(path)]) != 0

@@ -4,7 +4,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from mirscap.checks.layout import NTAP, PTAP, Reader, check_array, check_files, main, merged, ring_state
+from mirscap.checks.layout import (NTAP, PTAP, Reader, check_array, check_files, main, merged, opening,
+                                   ring_state)
 from mirscap.primitives import rules
 from mirscap.primitives import library
 from mirscap.primitives.current_mirror import current_mirror
@@ -14,32 +15,9 @@ from mirscap.primitives.mos_row import Finger, row_cell
 from mirscap.primitives.mim_array import GUARD_WIDTH, mim_array
 from mirscap.primitives.ptap_ring import DEFAULT_RING, draw_ptap_ring, ptap_ring, ptap_ring_test
 from mirscap.primitives.tgate import tgate
+from tests.layouts import add, carve, failures, shapes, written
 
 SMALL_GROUPS = ({"A": 2, "B": 2, "C0": 1, "C1": 1}, {"C0": "C", "C1": "C"})
-
-
-def written(tmp_path, cell):
-    path = tmp_path / f"{cell.name}.gds"
-    cell.write(str(path), str(tmp_path / f"{cell.name}.spice"))
-    return path
-
-
-def shapes(cell, layer_name):
-    drawing = cell.drawing
-    return drawing.top.shapes(drawing.layout.layer(*rules.layer(layer_name)))
-
-
-def carve(cell, layer_name, left, bottom, right, top):
-    """Cut a window out of one layer of a generated cell."""
-    target = shapes(cell, layer_name)
-    window = kdb.Region(kdb.DBox(left, bottom, right, top).to_itype(cell.drawing.layout.dbu))
-    kept = kdb.Region(target) - window
-    target.clear()
-    target.insert(kept)
-
-
-def add(cell, layer_name, left, bottom, right, top):
-    shapes(cell, layer_name).insert(kdb.DBox(left, bottom, right, top))
 
 
 def shape_count(cell):
@@ -50,10 +28,6 @@ def shape_count(cell):
 def layer_count(cell):
     drawing = cell.drawing
     return sum(1 for index in drawing.layout.layer_indexes() if not drawing.top.shapes(index).is_empty())
-
-
-def failures(findings):
-    return [finding.line for finding in findings if not finding.passed]
 
 
 def unit_box(array, row, col):
@@ -448,10 +422,11 @@ def ring_band(cell, kind, layer, tmp_path):
     anchor = merged(kind.layers[0].derive(drawn))
     polygons = merged(layer.derive(drawn))
     polygons.merged_semantics = False
-    (polygon,) = list(polygons.interacting(anchor).each())
+    ring = polygons.interacting(anchor)
+    assert ring.count() == 1
     scale = cell.drawing.layout.dbu
-    outer = polygon.bbox()
-    hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+    outer = ring.bbox()
+    hole = opening(ring).bbox()
     middle = round((hole.bottom + hole.top) / 2 * scale / STEP) * STEP
     return outer.left * scale - 1, middle, hole.left * scale, middle + STEP
 

@@ -11,6 +11,7 @@ from mirscap.primitives.cell import Drawing, GeneratorError
 from mirscap.primitives.current_mirror import current_mirror, unit_order
 from mirscap.primitives.diff_pair import abba, diff_pair
 from mirscap.primitives.mos_row import PITCH, SMALLEST_WIDTH, Finger, draw_row
+from tests.layouts import written
 
 RULES = rules.RULES
 LINE = re.compile(r"^X(\w+) (\w+) (\w+) (\w+) (\w+) (sky130_fd_pr__[np]fet_01v8) w=([\d.]+) l=([\d.]+)$")
@@ -26,12 +27,6 @@ def devices(cell):
             name, drain, gate, source, body, model, width, length = match.groups()
             found.append((name, drain, gate, source, body, model, float(width), float(length)))
     return found
-
-
-def written(tmp_path, cell):
-    gds = tmp_path / f"{cell.name}.gds"
-    cell.write(str(gds), str(tmp_path / f"{cell.name}.spice"))
-    return gds
 
 
 def read_back(tmp_path, cell):

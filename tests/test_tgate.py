@@ -11,6 +11,7 @@ from mirscap.primitives import library, rules, tgate as tgate_module
 from mirscap.primitives.cell import GeneratorError
 from mirscap.primitives.mos_row import Finger
 from mirscap.primitives.tgate import PORTS, row_fingers, tgate
+from tests.layouts import carve, failures, shapes, written
 
 LINE = re.compile(r"^X(\w+) (\w+) (\w+) (\w+) (\w+) sky130_fd_pr__([np]fet)_01v8 w=([\d.]+) l=([\d.]+)$")
 
@@ -24,28 +25,6 @@ def devices(cell):
             name, drain, gate, source, body, kind, width, length = match.groups()
             found.append((name, drain, gate, source, body, kind, float(width), float(length)))
     return found
-
-
-def written(tmp_path, cell):
-    path = tmp_path / f"{cell.name}.gds"
-    cell.write(str(path), str(tmp_path / f"{cell.name}.spice"))
-    return path
-
-
-def failures(findings):
-    return [finding.line for finding in findings if not finding.passed]
-
-
-def shapes(cell, layer_name):
-    drawing = cell.drawing
-    return drawing.top.shapes(drawing.layout.layer(*rules.layer(layer_name)))
-
-
-def carve(cell, layer_name, box):
-    target = shapes(cell, layer_name)
-    kept = kdb.Region(target) - kdb.Region(kdb.DBox(*box).to_itype(cell.drawing.layout.dbu))
-    target.clear()
-    target.insert(kept)
 
 
 # NETLIST
@@ -152,7 +131,7 @@ def dummy_gate_box(cell, device, index):
 def test_switch_with_one_dummy_gate_removed_fails(tmp_path):
     cell = tgate(10, 4)
     box = dummy_gate_box(cell, "nfet", 0)
-    carve(cell, "poly", (box.left, box.bottom, box.right, box.top))
+    carve(cell, "poly", box.left, box.bottom, box.right, box.top)
     assert failures(check_files([written(tmp_path, cell)])) == [
         "FAIL tgate_w10: nfet dummies 2.5 um on B, half the switch is 5 um"]
 
@@ -179,7 +158,7 @@ def test_switch_whose_width_differs_from_its_name_fails(tmp_path):
 def test_switch_with_its_pfet_ring_cut_fails(tmp_path):
     cell = tgate(2, 2)
     box = cell.drawing.bbox()
-    carve(cell, "tap", (box.left - 1, box.top - 3, box.left + 1, box.top - 2.995))
+    carve(cell, "tap", box.left - 1, box.top - 3, box.left + 1, box.top - 2.995)
     assert failures(check_files([written(tmp_path, cell)])) == [
         "FAIL tgate_w2: pfet ring tap open (1 polygon, 0 holes)"]
 

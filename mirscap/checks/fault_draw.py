@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from mirscap.checks import fingers
-from mirscap.checks.layout import Reader, check_file, merged
+from mirscap.checks.layout import Reader, check_file, merged, opening
 from mirscap.primitives import rules
 
 DRAWS = 40
@@ -88,7 +88,7 @@ def _ring_polygon(polygons):
 
 
 def _ring_layer(ring, layer, polygon):
-    hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+    hole = opening(kdb.Region(polygon)).bbox()
     return RingLayer(ring, layer, _box(polygon.bbox()), _box(hole))
 
 
