@@ -1,0 +1,124 @@
+import pytest
+
+from mirscap.model import tables
+from mirscap.model.corners import CornerError
+from mirscap.model.tables import COLUMNS, TableError
+
+COMMITTED = tables.FOLDER / "tt.tsv"
+REVIEW_VGS = 1.146     # V, 100/0.5 um pfet at 19 uA and sf_cold, from the design review's ngspice run
+REVIEW_GM = 282e-6     # S, the same device at 85 C
+
+
+@pytest.fixture(scope="module")
+def table():
+    return tables.load("tt")
+
+
+def broken_copy(folder, line_number, edit):
+    """tt.tsv with one line of the file replaced by edit(line)."""
+    lines = COMMITTED.read_text().splitlines()
+    lines[line_number - 1] = edit(lines[line_number - 1])
+    (folder / "tt.tsv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def replace_word(index, word):
+    def edit(line):
+        words = line.split("\t")
+        words[index] = word
+        return "\t".join(words)
+    return edit
+
+
+# REBUILD
+
+def test_rebuilt_table_matches_the_committed_one(tmp_path):
+    path = tables.build("tt", tmp_path, workers=2)
+    assert path.read_bytes() == COMMITTED.read_bytes()
+
+
+# BROKEN TABLES
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="cannot read"):
+        tables.load("tt", folder=tmp_path)
+
+
+@pytest.mark.parametrize("line_number, edit, message", [
+    (200, lambda line: line.rsplit("\t", 1)[0], ":200: garbled"),
+    (200, replace_word(7, "0.1.2"), ":200: garbled"),
+    (200, replace_word(7, "nan"), ":200: a value is not finite"),
+    (4, replace_word(6, "gmb_id"), ":4: the column line"),
+])
+def test_broken_table_fails(tmp_path, line_number, edit, message):
+    folder = broken_copy(tmp_path, line_number, edit)
+    with pytest.raises(TableError, match=message):
+        tables.load("tt", folder=folder)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(CornerError, match="unknown corner 'nokit'"):
+        tables.load("nokit")
+    with pytest.raises(CornerError, match="unknown corner 'nokit'"):
+        tables.build("nokit", tmp_path)
+
+
+# GRID EDGES
+
+TOP_VDS = tables.VDS[-1]
+TOP_VGS = tables.VGS[-1]
+
+
+@pytest.mark.parametrize("length, vds, vsb, message", [
+    (0.5, TOP_VDS + 0.001, 0.0, "Vds = .* lies outside"),
+    (0.5, 1.0, -0.001, "Vsb = -0.001 V lies outside"),
+    (0.6, 1.0, 0.0, "not a table length"),
+])
+def test_lookup_outside_the_grid_fails(table, length, vds, vsb, message):
+    with pytest.raises(TableError, match=message):
+        table.point("pfet", 100, length, 19e-6, vds, vsb)
+
+
+@pytest.mark.parametrize("length, vds, vsb", [(0.5, TOP_VDS - 0.001, 0.0), (0.5, 1.0, 0.001), (1.0, 1.0, 0.0)])
+def test_lookup_inside_the_grid_passes(table, length, vds, vsb):
+    assert tables.VGS[0] < table.point("pfet", 100, length, 19e-6, vds, vsb).vgs < TOP_VGS
+
+
+def test_current_past_the_top_of_the_vgs_range_fails(table):
+    top = table.current("pfet", 100, 0.5, TOP_VGS, 1.0, 0.0)
+    with pytest.raises(TableError, match="needs a Vgs outside"):
+        table.point("pfet", 100, 0.5, 1.001 * top, 1.0, 0.0)
+
+    # Vgs comes back through a second pchip, of Vgs against the current, so it is not the exact inverse.
+    inside = table.current("pfet", 100, 0.5, TOP_VGS - 0.01, 1.0, 0.0)
+    assert table.point("pfet", 100, 0.5, inside, 1.0, 0.0).vgs == pytest.approx(TOP_VGS - 0.01, abs=1e-3)
+
+
+# GRID POINTS
+
+@pytest.mark.parametrize("key", [("nfet", 2.0, 0.35, 0.6, 0.75), ("pfet", 0.5, 0.8, 0.0, 1.0)])
+def test_grid_point_returns_its_own_row(table, key):
+    rows = [line.split("\t") for line in COMMITTED.read_text().splitlines()[4:]]
+    matches = [row for row in rows if row[0] == key[0] and tuple(map(float, row[1:5])) == key[1:]]
+    assert len(matches) == 1, f"no single row {key} in tt.tsv"
+    values = table.at_vgs(*key)
+    for column, word in zip(COLUMNS[5:], matches[0][5:]):
+        assert values[column] == pytest.approx(float(word), rel=1e-6), column
+
+
+# HAND CHECK AGAINST THE REVIEW
+
+def input_device(corner):
+    """The 100/0.5 um pfet of the pair at 19 uA, diode connected."""
+    table = tables.load(corner)
+    vgs = 1.0
+    for _ in range(2):
+        point = table.point("pfet", 100, 0.5, 19e-6, vgs, 0.0)
+        vgs = point.vgs
+    assert point.vds == pytest.approx(point.vgs, abs=5e-3)
+    return point
+
+
+def test_input_device_against_the_review():
+    assert input_device("sf_cold").vgs == pytest.approx(REVIEW_VGS, rel=0.02)
+    assert input_device("tt_hot").gm == pytest.approx(REVIEW_GM, rel=0.05)
