@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all cells decks check-layout signoff pelgrom tgate-cold crossings fault-draw test clean
+.PHONY: all cells decks check-layout signoff pelgrom ota-model tgate-cold crossings fault-draw tables test clean
 
-all: check-layout signoff pelgrom
+all: check-layout signoff pelgrom ota-model
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
@@ -47,6 +47,11 @@ signoff: cells decks
 pelgrom: signoff
 	$(PYTHON) benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv
 
+# The OTA hand model of the committed sizes at every corner of the integrator limits. It exits non-zero
+# when a locked row or a headroom check misses at any corner.
+ota-model:
+	$(PYTHON) -m mirscap.model.ota
+
 # The switch bench once at the integrator's cold corners, outside CI, for the transmission gate note.
 tgate-cold: cells
 	$(SIGNOFF) sim benches/tgate_cold.toml tgate --corner ss_cold,sf_cold,fs_cold
@@ -65,6 +70,10 @@ crossings: cells decks
 	done; \
 	if [ $$status -ne 0 ]; then echo "make: a crossing run failed or missed its row"; fi; \
 	exit $$status
+
+# Every committed device table of mirscap/model/tables, one ngspice run a device and length.
+tables:
+	$(PYTHON) -m mirscap.model.tables
 
 test:
 	$(PYTHON) -m pytest -q

@@ -39,10 +39,14 @@ extracted cells:
 - ``tgate`` measures the hold step and the on-resistance of the DAC
   reference switch.
 
-Only DR9 is covered so far. Every other entry in the last column reads "not
-yet written", followed by the coverage that the design review asks for. For
-DR11 to DR27 the entry also names the row of ``signoff/pending`` that stands
-for the missing coverage.
+The OTA hand model (``mirscap/model/ota.py``, see the OTA hand model note)
+runs the cases of DR1, DR4, DR6, DR10 and DR12 through its device tables in
+``tests/test_ota_model.py``. These cover the finding at the level of the
+hand model only, so each of those entries also names the bench that is still
+to come. DR9 is covered in full. Every other entry in the last column reads
+"not yet written", followed by the coverage that the design review asks for.
+For DR11 to DR27 the entry also names the row of ``signoff/pending`` that
+stands for the missing coverage.
 
 Findings
 --------
@@ -67,7 +71,13 @@ Findings
        source, and the top-plate switches are NMOS. The hand model takes Vgs
        from the kit models at each corner. See the mirscap architecture,
        section OTA.
-     - not yet written; planned: DC operating point of the OTA at all 11
+     - in part: ``test_dr1_vcmi_of_0v6_leaves_the_tail_no_headroom`` in
+       ``tests/test_ota_model.py`` (at VCMI = 0.6 V the hand model finds no
+       operating point at ss_cold, sf_cold and fs_cold and 28 mV of tail
+       margin at sf_hot; with the chosen wide pair the tail keeps 61 mV at
+       ss_hot and 128 mV at fs_hot, both listed misses) and the model's
+       saturation check of every device at all 11 corners;
+       not yet written: DC operating point of the schematic OTA at all 11
        corners, with every device saturated and the tail current within
        10 % of design
    * - DR2
@@ -107,8 +117,12 @@ Findings
        The gm is sized at 85 °C with the capacitance high, and the hand model
        covers both slew directions. See the mirscap architecture, section
        OTA.
-     - not yet written; planned: ``tran`` settling at all 11 corners, and a
-       hand-model test against one ngspice run
+     - in part: ``test_dr4_10ua_sources_settle_slower`` (112.6 ns at
+       tt_hot and 124.0 ns at ss_hot with 10 µA branches), the model's slew
+       time in both directions at all 11 corners, and
+       ``test_cascoded_branch_gain_against_ngspice``, the hand-model test
+       against an ngspice run; not yet written: ``tran`` settling at all 11
+       corners
    * - DR5
      - medium
      - A reset that shorts each C_I leaves the OTA inputs at 0.9 V with the
@@ -135,7 +149,9 @@ Findings
        integrator at code 0 and at code 6, and the OTA target is 3.5 mV at
        3 sigma. See the mirscap architecture, sections Capacitors and trim
        and OTA.
-     - not yet written; planned: ``offset`` with 30 samples in CI and 300 in
+     - in part: the hand model's offset at codes 0 and 6 from the kit's
+       mismatch constants, 3 sigma (3.48 mV at code 0 and 2.17 mV at code 6
+       at tt); not yet written: ``offset`` with 30 samples in CI and 300 in
        ``make mc``
    * - DR7
      - medium
@@ -181,8 +197,10 @@ Findings
      - The noise study budgets every device and weighs long sinks at low
        gm/Id against chopping the OTA. The binding rows do not depend on it.
        See the mirscap architecture, section OTA.
-     - not yet written; planned: ``noise`` for the stretch row, and its
-       comparison with ``.noise`` on a static case
+     - in part: the hand model's in-band noise from the tables' thermal and
+       flicker densities (17.8 µV of flicker at the OTA input at tt, 92 % of
+       it from the sinks); not yet written: ``noise`` for the stretch row,
+       and its comparison with ``.noise`` on a static case
    * - DR11
      - high
      - At code 0 with INP = 1.3 V and INN = 0.5 V, the P-side C_S bus sits at
@@ -214,9 +232,11 @@ Findings
        diode-connected ``pfet_01v8`` runs at 19 µA on the kit's combined
        models. See the mirscap architecture, sections Ports and OTA
        (Headroom).
-     - not yet written; planned: ``tran`` for gain, settling and the
-       common-mode step at VIN_cm = 0.8 V and 1.0 V, and the common-mode
-       range of the hand model at every corner (pending row
+     - in part: the hand model's input common-mode range at every corner,
+       which must hold VCMI ± 0.1 V, and
+       ``test_dr12_long_pair_keeps_less_tail_margin`` (80.8 mV against
+       180.6 mV at sf_cold); not yet written: ``tran`` for gain, settling
+       and the common-mode step at VIN_cm = 0.8 V and 1.0 V (pending row
        ``review:dr12_input_cm``)
    * - DR13
      - medium

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from mirscap.model import tables
@@ -122,3 +123,18 @@ def input_device(corner):
 def test_input_device_against_the_review():
     assert input_device("sf_cold").vgs == pytest.approx(REVIEW_VGS, rel=0.02)
     assert input_device("tt_hot").gm == pytest.approx(REVIEW_GM, rel=0.05)
+
+
+# PCHIP
+
+@pytest.mark.parametrize("points", [2, 3, 7])
+def test_pchip_equals_scipys(points):
+    from scipy.interpolate import PchipInterpolator
+
+    generator = np.random.default_rng(points)
+    x = np.cumsum(generator.uniform(0.1, 1.0, points))
+    y = generator.normal(size=(points, 4))
+    y[1, 0] = y[0, 0]                    # a flat step
+    y[:, 1] = np.exp(x)                  # a rising column
+    for at in np.linspace(x[0], x[-1], 23):
+        assert tables.pchip(x, y, at) == pytest.approx(PchipInterpolator(x, y, axis=0)(at), rel=1e-12, abs=1e-14)

@@ -28,15 +28,19 @@ class Corner:
     cap: str | None
 
 
+def read_toml(path, what, error_class):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise error_class(f"{path}: cannot read {what} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise error_class(f"{path}: {what} is not TOML ({error})") from None
+
+
 def corners(limits=LIMITS):
     """Every corner of the limits file, in its order."""
     path = Path(limits)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CornerError(f"{path}: cannot read the limits ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: not TOML ({error})") from None
+    data = read_toml(path, "the limits", CornerError)
     found = []
     for entry in data.get("corner", []):
         try:

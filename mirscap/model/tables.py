@@ -190,40 +190,45 @@ def build(corner_name, output_folder=FOLDER, workers=None, pdk_root=None):
 
 # READER
 
-def _slopes(x, y, index):
-    """Fritsch-Carlson derivative of the pchip through x, y at node index, as scipy's PchipInterpolator
-    takes it (y may carry columns)."""
-    last = len(x) - 1
+def _edge(h0, h1, d0, d1):
+    slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+    slope = np.where(np.sign(slope) != np.sign(d0), 0.0, slope)
+    return np.where((np.sign(d0) != np.sign(d1)) & (np.abs(slope) > np.abs(3 * d0)), 3 * d0, slope)
 
-    def secant(k):
-        return (y[k + 1] - y[k]) / (x[k + 1] - x[k])
 
-    if 0 < index < last:
-        h0, h1 = x[index] - x[index - 1], x[index + 1] - x[index]
-        d0, d1 = secant(index - 1), secant(index)
-        w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+class Pchip:
+    """The pchip through x (rising) and y, with the Fritsch-Carlson derivatives that scipy's
+    PchipInterpolator takes (y may carry columns), built cheaply for one or two evaluations."""
+
+    def __init__(self, x, y):
+        self.x = np.asarray(x, dtype=float)
+        self.y = np.asarray(y, dtype=float)
+        h = np.diff(self.x).reshape((-1,) + (1,) * (self.y.ndim - 1))
+        secant = np.diff(self.y, axis=0) / h
+        self.slopes = np.empty_like(self.y)
+        if len(self.x) == 2:
+            self.slopes[:] = secant[0]
+            return
+        w1, w2 = 2 * h[1:] + h[:-1], h[1:] + 2 * h[:-1]
         with np.errstate(divide="ignore", invalid="ignore"):
-            mean = (w1 + w2) / (w1 / d0 + w2 / d1)
-        return np.where((np.sign(d0) != np.sign(d1)) | (d0 == 0) | (d1 == 0), 0.0, mean)
-    if index == 0:
-        h0, h1, d0, d1 = x[1] - x[0], x[2] - x[1], secant(0), secant(1)
-    else:
-        h0, h1, d0, d1 = x[last] - x[last - 1], x[last - 1] - x[last - 2], secant(last - 1), secant(last - 2)
-    edge = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
-    edge = np.where(np.sign(edge) != np.sign(d0), 0.0, edge)
-    return np.where((np.sign(d0) != np.sign(d1)) & (np.abs(edge) > np.abs(3 * d0)), 3 * d0, edge)
+            mean = (w1 + w2) / (w1 / secant[:-1] + w2 / secant[1:])
+        flat = (np.sign(secant[:-1]) != np.sign(secant[1:])) | (secant[:-1] == 0) | (secant[1:] == 0)
+        self.slopes[1:-1] = np.where(flat, 0.0, mean)
+        self.slopes[0] = _edge(h[0], h[1], secant[0], secant[1])
+        self.slopes[-1] = _edge(h[-1], h[-2], secant[-1], secant[-2])
+
+    def __call__(self, at):
+        x = self.x
+        index = min(max(int(np.searchsorted(x, at, side="right")) - 1, 0), len(x) - 2)
+        h = x[index + 1] - x[index]
+        t = (at - x[index]) / h
+        return ((2 * t ** 3 - 3 * t ** 2 + 1) * self.y[index] + (t ** 3 - 2 * t ** 2 + t) * h * self.slopes[index]
+                + (-2 * t ** 3 + 3 * t ** 2) * self.y[index + 1] + (t ** 3 - t ** 2) * h * self.slopes[index + 1])
 
 
 def pchip(x, y, at):
-    """Value at one abscissa of the pchip through x (rising) and y, without building the whole curve."""
-    x = np.asarray(x, dtype=float)
-    index = int(np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2))
-    h = x[index + 1] - x[index]
-    t = (at - x[index]) / h
-    y0, y1 = y[index], y[index + 1]
-    m0, m1 = _slopes(x, y, index), _slopes(x, y, index + 1)
-    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y0 + (t ** 3 - 2 * t ** 2 + t) * h * m0
-            + (-2 * t ** 3 + 3 * t ** 2) * y1 + (t ** 3 - t ** 2) * h * m1)
+    """Value at one abscissa of the pchip through x (rising) and y."""
+    return Pchip(x, y)(at)
 
 
 @dataclass(frozen=True)
@@ -343,6 +348,8 @@ class Table:
         length_index = self._check(device, length, vds, vsb)
         axes, along_vds = self.grids[device]
         plane = along_vds[length_index](vds)               # Vsb x Vgs x column
+        if vsb in axes[2]:
+            return np.array(axes[3]), plane[axes[2].index(vsb)]
         if len(axes[2]) > 2:
             return np.array(axes[3]), pchip(axes[2], plane, vsb)
         weight = (vsb - axes[2][0]) / (axes[2][1] - axes[2][0])
