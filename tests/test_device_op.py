@@ -84,6 +84,7 @@ def test_table_against_ngspice_op(tmp_path, name, corner):
     point = tables.load(corner).point(device, width, length, current, vds, vsb)
     model = {"vgs": point.vgs, "gm": point.gm, "gds": point.gds}
     errors = {quantity: model[quantity] / reference[quantity] - 1 for quantity in model}
+    print(f"{name} at {corner}: " + ", ".join(f"{quantity} {error:+.2%}" for quantity, error in errors.items()))
     assert all(abs(error) < TOLERANCE for error in errors.values()), \
         ", ".join(f"{quantity} {model[quantity]:.4g} against {reference[quantity]:.4g} ({error:+.2%})"
                   for quantity, error in errors.items())

@@ -24,7 +24,7 @@ The OTA is a fully differential folded cascode with a pfet input pair in its own
 
 Every pfet current source and mirror shares the tail's length, and both nfet mirrors share the reference's, so the bias currents follow the finger ratios. The CMFB's replica of a sink runs at the sink's current density, so its Vgs is VCMC and only its current enters the model. Every device is a whole number of 5 µm fingers, the width of the primitives' fingers and of the table's unit device.
 
-The nfet cascode bias needs a stack. At the currents of this OTA every device runs in weak or moderate inversion, so a diode at a higher current density than the cascode sits only 60 mV to 120 mV above the cascode's Vgs (at tt a 5/2 µm diode at 5 µA needs 0.675 V and an 80/0.15 µm cascode at 15 µA 0.613 V), too little to keep the sink in saturation. A device in triode under the replica would need a W/L far below one 5 µm finger at the table's longest length of 2 µm. The wide diode `level_vbnc` under the replica therefore sets the folding node near its own Vgs, and `diode_vbnc` at the cascode's current density cancels the cascode's Vgs. The pfet side needs no stack, because a short pfet has a much lower |Vth| than a long one (0.79 V against 1.12 V at 15 µA for 20 µm at tt), so a single long diode leaves 0.3 V to 0.5 V across the pfet sources.
+The nfet cascode bias needs a stack. At the currents of this OTA every device runs in weak or moderate inversion, so a diode at a higher current density than the cascode sits only a few tens of mV above the cascode's Vgs, too little to keep the sink in saturation. Read from the tt table, a 5/2 µm diode at 5 µA needs 0.676 V and an 80/0.15 µm cascode at 15 µA (Vds 0.5 V, Vsb 0.3 V) 0.615 V. A device in triode under the replica would need a W/L far below one 5 µm finger at the table's longest length of 2 µm. The wide diode `level_vbnc` under the replica therefore lifts the folding node by its own Vgs, less the difference between the cascode's Vgs and the replica's. The pfet side needs no stack, because a short pfet has a much lower |Vth| than a long one (0.792 V against 1.118 V for 20 µm at 15 µA, Vds 0.5 V and Vsb 0.3 V, in the tt table), so a single long diode leaves enough voltage across the pfet sources.
 
 ## Device tables
 
@@ -50,7 +50,7 @@ Two drain voltages, as first planned, cannot carry gds. In the tt table gds/Id o
 
 The reader is the project's own. pygmid (the Python port of the gm/ID starter kit) was read for this purpose and does not serve, for three reasons. Its sweep writes a Spectre netlist and calls `spectre`, which this machine does not have, and reads PSF files, so it cannot make the tables. Its `Lookup` reads only MATLAB or pickle files and interpolates linearly over the grid, and a straight line between the 0.25 V and 0.35 V rows reads the gds of the folding sink 22 % high where pchip is within 1.5 % (`test_pchip_carries_gds_where_a_straight_line_does_not`). It also extrapolates past the grid without a word and prints a warning with NaN where it cannot interpolate, while the project's reader stops with an error on any point outside the table.
 
-The reader agrees with an ngspice `.op` of the same device within 5 % for Vgs, gm and gds at tt and sf_cold, for the chosen pair and nfet cascode at their operating points and for four devices between grid points (`tests/test_device_op.py`). The largest error is −3.2 % on a cascode's gm between Vsb grid points.
+The reader agrees with an ngspice `.op` of the same device within 5 % for Vgs, gm and gds at tt and sf_cold, for the chosen pair and nfet cascode at their operating points and for four devices between grid points (`tests/test_device_op.py`). The largest error is +1.4 % on the gds of a 20/2 µm sink at tt at Vds = 0.3 V, between two drain voltages of the table (`pytest -s tests/test_device_op.py` prints every error).
 
 ## Model
 
