@@ -1,7 +1,3 @@
-import os
-import shutil
-import subprocess
-
 import pytest
 
 from mirscap.model import corners, ota, tables
@@ -12,8 +8,6 @@ GATE_STEP = 1e-3       # V, of the gate sweep that finds the bias
 
 def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
     """|Vgs|, gm and gds of width x length um drawn as 5 um fingers, from ngspice at the gate that carries current."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
     fingers = round(width / tables.UNIT_WIDTH)
     assert fingers * tables.UNIT_WIDTH == pytest.approx(width), "width is not a whole number of fingers"
 
@@ -21,8 +15,6 @@ def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
     sign = 1 if device == "nfet" else -1
     model = tables.DEVICES[device]
     instance = f"m.xm1.m{model}"
-    area = tables.UNIT_WIDTH * tables.DIFFUSION
-    perimeter = 2 * (tables.UNIT_WIDTH + tables.DIFFUSION)
     label = f"{device} {width:g}/{length:g} um at {current * 1e6:g} uA, {corner_name}"
     lines = [
         f"* {label}",
@@ -30,8 +22,7 @@ def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
         f"VD d 0 {sign * vds:g}",
         f"VB b 0 {-sign * vsb:g}",
         "VG g 0 0",
-        *(f"XM{index} d g 0 b {model} w={tables.UNIT_WIDTH:g} l={length:g} ad={area:g} as={area:g} "
-          f"pd={perimeter:g} ps={perimeter:g}" for index in range(1, fingers + 1)),
+        *tables.fingers("M", fingers, "d", "g", "0", "b", device, length),
         ".control",
         "set num_threads=1",
         f"dc VG 0 {sign * 1.8:g} {sign * GATE_STEP:g}",
@@ -48,19 +39,16 @@ def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
         ".endc",
         ".end",
     ]
-    (folder / "op.sp").write_text("\n".join(lines) + "\n")
 
     # RUN
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
+    output = tables.run("\n".join(lines) + "\n", folder, "op", timeout=120)
     # ngspice exits 0 after a failed meas, so the log is searched for it.
     failed = [line.strip() for line in output.splitlines() if line.lstrip().startswith("meas") and "failed" in line]
     if failed:
         pytest.fail(f"{label}: {failed[0]}")
     results = [line.split() for line in output.splitlines() if line.startswith("result ")]
-    if result.returncode != 0 or len(results) != 1 or len(results[0]) != 5:
-        pytest.fail(f"{label}: no result line from ngspice (exit {result.returncode})\n{output[-2000:]}")
+    if len(results) != 1 or len(results[0]) != 5:
+        pytest.fail(f"{label}: no result line from ngspice\n{output[-2000:]}")
     gate, drain_current, gm, gds = (float(word) for word in results[0][1:])
     assert drain_current == pytest.approx(current, rel=1e-3), f"{label}: op current {drain_current:.4g} A"
     return {"vgs": abs(gate), "gm": fingers * gm, "gds": fingers * gds}

@@ -1,7 +1,4 @@
 import math
-import os
-import shutil
-import subprocess
 from dataclasses import replace
 
 import numpy as np
@@ -217,14 +214,9 @@ GAIN_TOLERANCE = 1.0           # dB
 
 
 def branch_deck(sizes, corner_name, nodes):
-    area = tables.UNIT_WIDTH * tables.DIFFUSION
-    perimeter = 2 * (tables.UNIT_WIDTH + tables.DIFFUSION)
-
     def fingers(label, name, drain, gate, source, body):
         device = getattr(sizes, name)
-        return [f"X{label}{index} {drain} {gate} {source} {body} {tables.DEVICES[device.kind]} "
-                f"w={tables.UNIT_WIDTH:g} l={device.length:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-                for index in range(1, device.fingers + 1)]
+        return tables.fingers(label, device.fingers, drain, gate, source, body, device.kind, device.length)
 
     # The inductor holds the output at 0.9 V for the op and leaves it open at 1 Hz.
     lines = [
@@ -255,20 +247,14 @@ def branch_deck(sizes, corner_name, nodes):
 
 
 def ngspice_branch(folder, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    (folder / "branch.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "branch.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
+    output = tables.run(deck, folder, "branch", timeout=120)
     found = {}
     for line in output.splitlines():
         words = line.split()
         if len(words) == 2 and words[0] in ("op", "ac"):
             found[words[0]] = float(words[1])
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors or set(found) != {"op", "ac"}:
-        pytest.fail(f"no op and ac lines from ngspice (exit {result.returncode})\n{output[-2000:]}")
+    if set(found) != {"op", "ac"}:
+        pytest.fail(f"no op and ac lines from ngspice\n{output[-2000:]}")
     return found["op"], found["ac"]
 
 

@@ -1,13 +1,13 @@
 """Corners of the locked integrator limits and the kit header that signoff writes for each."""
 
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from mirscap.model import mismatch
+
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
-KIT_FOLDER = "sky130A"
 COMBINED = "libs.tech/combined"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_FILES = {"low": "low", "high": "high", None: "nom"}
@@ -67,19 +67,12 @@ def corner(name, limits=LIMITS):
     raise CornerError(f"unknown corner {name!r}: the integrator limits name {known}")
 
 
-def kit_root(pdk_root=None):
-    base = pdk_root or os.environ.get("PDK_ROOT")
-    if not base:
-        raise CornerError("PDK_ROOT is not set, so the kit's models cannot be read")
-    root = Path(base) / KIT_FOLDER
-    if not (root / COMBINED).is_dir():
-        raise CornerError(f"{root}: no {KIT_FOLDER} combined models there (PDK_ROOT)")
-    return root
-
-
 def header(corner, pdk_root=None):
     """Model lines of a deck at the corner, as signoff writes them for a run without mismatch."""
-    combined = kit_root(pdk_root) / COMBINED
+    try:
+        combined = mismatch.kit_root(pdk_root=pdk_root) / COMBINED
+    except mismatch.KitError as error:
+        raise CornerError(str(error)) from None
     continuous = combined / "continuous"
     rescap = f"res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}"
     lines = [

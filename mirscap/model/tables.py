@@ -40,12 +40,18 @@ class TableError(ValueError):
 
 # DECKS
 
+def fingers(label, count, drain, gate, source, body, device, length):
+    """Instance lines of count parallel unit fingers, with the diffusion of the table's unit device."""
+    area, perimeter = UNIT_WIDTH * DIFFUSION, 2 * (UNIT_WIDTH + DIFFUSION)
+    return [f"X{label}{index} {drain} {gate} {source} {body} {DEVICES[device]} w={UNIT_WIDTH:g} l={length:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}" for index in range(1, count + 1)]
+
+
 def _device_deck(corner, device, length, pdk_root=None):
     """Deck that echoes one op row and one noise row for every grid point of one device and length."""
     sign = 1 if device == "nfet" else -1
     name = f"m.xm1.m{DEVICES[device]}"
     values = lambda grid, factor: " ".join(f"{factor * value:g}" for value in grid)
-    area, perimeter = UNIT_WIDTH * DIFFUSION, 2 * (UNIT_WIDTH + DIFFUSION)
     lines = [
         f"* {device} table sweep at {corner.name}, L = {length:g} um",
         corner_table.header(corner, pdk_root),
@@ -54,8 +60,7 @@ def _device_deck(corner, device, length, pdk_root=None):
         "HN n 0 VS 1",
         "VG g 0 dc 0 ac 1",
         "VB b 0 0",
-        f"XM1 d g 0 b {DEVICES[device]} w={UNIT_WIDTH:g} l={length:g} ad={area:g} as={area:g} "
-        f"pd={perimeter:g} ps={perimeter:g}",
+        *fingers("M", 1, "d", "g", "0", "b", device, length),
         ".control",
         "set num_threads=1",
         f"foreach vds {values(VDS, sign)}",
@@ -104,22 +109,23 @@ def _mim_deck(corner, pdk_root=None):
     ]) + "\n"
 
 
-def _run(deck, folder, label):
+def run(deck, folder, label, timeout=TIMEOUT):
+    """Output of batch ngspice on the deck; an error line, a non-zero exit or a time-out fails."""
     path = Path(folder) / f"{label}.sp"
     path.write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
-        raise TableError("ngspice is not on the PATH, so no table can be made") from None
+        raise TableError(f"{label}: ngspice is not on the PATH") from None
     except subprocess.TimeoutExpired:
-        raise TableError(f"{label}: ngspice ran past {TIMEOUT} s") from None
+        raise TableError(f"{label}: ngspice ran past {timeout} s") from None
     errors = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
               if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise TableError(f"{label}: ngspice failed ({detail})")
-    return result.stdout
+    return result.stdout + result.stderr
 
 
 def _number(text, label):
@@ -161,8 +167,8 @@ def build(corner_name, output_folder=FOLDER, workers=None, pdk_root=None):
     jobs = [(device, length) for device in DEVICES for length in LENGTHS]
     with tempfile.TemporaryDirectory(prefix=f"tables_{corner.name}_") as folder:
         with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-            mim = pool.submit(_run, _mim_deck(corner, pdk_root), folder, "mim")
-            sweeps = [pool.submit(_run, _device_deck(corner, device, length, pdk_root), folder,
+            mim = pool.submit(run, _mim_deck(corner, pdk_root), folder, "mim")
+            sweeps = [pool.submit(run, _device_deck(corner, device, length, pdk_root), folder,
                                   f"{device}_l{length:g}") for device, length in jobs]
             outputs = [future.result() for future in sweeps]
             mim_lines = [line.split() for line in mim.result().splitlines() if line.startswith("mim ")]
@@ -350,10 +356,7 @@ class Table:
         plane = along_vds[length_index](vds)               # Vsb x Vgs x column
         if vsb in axes[2]:
             return np.array(axes[3]), plane[axes[2].index(vsb)]
-        if len(axes[2]) > 2:
-            return np.array(axes[3]), pchip(axes[2], plane, vsb)
-        weight = (vsb - axes[2][0]) / (axes[2][1] - axes[2][0])
-        return np.array(axes[3]), (1 - weight) * plane[0] + weight * plane[1]
+        return np.array(axes[3]), pchip(axes[2], plane, vsb)
 
     def _values(self, row):
         return {column: (math.exp(value) if column in self.LOG else float(value))
