@@ -1,13 +1,28 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/integrator.toml
 
-.PHONY: all cells decks check-layout signoff pelgrom ota-model tgate-cold crossings fault-draw tables test clean
+.PHONY: all cells netlists decks check-layout signoff pelgrom ota-model ota-compare ota-op tgate-cold crossings fault-draw tables test clean mc
 
-all: check-layout signoff pelgrom ota-model
+all: check-layout signoff pelgrom ota-model ota-compare
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
+
+# xschem waits on its prompt without -q and needs a writable HOME, so each run gets a fresh one.
+XSCHEM = HOME=$$(mktemp -d) xschem -n -x -q -s --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+	--tcl "source xschem/sizes.tcl; set top_is_subckt 1" --netlist_path build/spice
+SCHEMATICS = ota cmfb
+
+netlists:
+	@mkdir -p build/spice
+	@for cell in $(SCHEMATICS); do \
+		rm -f build/spice/$$cell.spice; \
+		$(XSCHEM) --netlist_filename $$cell.spice xschem/$$cell.sch </dev/null || exit 1; \
+		test -s build/spice/$$cell.spice || { echo "make: xschem wrote no netlist of $$cell"; exit 1; }; \
+	done
+	$(PYTHON) -m mirscap.checks.netlist build/spice $(SCHEMATICS)
+	$(PYTHON) -m mirscap.model.ota --params build/spice/ota_bias.spice
 
 decks:
 	$(PYTHON) benches/mim_deck.py --output build/benches/mim.sp
@@ -30,7 +45,7 @@ fault-draw: cells
 	$(PYTHON) -m mirscap.checks.fault_draw --seed $(SEED) $(LIBRARY_GDS)
 
 # OPEN exits 0 and FAIL or ERROR exit non-zero, so the loop stops on the first failing configuration.
-signoff: cells decks
+signoff: cells netlists decks
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -41,7 +56,7 @@ signoff: cells decks
 		tail -n 1 build/$$name.signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "make: no verdict line from $$config"; exit 1; }; \
 	done
 	@echo "== signoff/pending"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+	@grep -vE '^\s*$$' signoff/pending
 
 # The pair's Monte Carlo spread against the Pelgrom estimate, on the samples of the sign-off run itself.
 pelgrom: signoff
@@ -51,6 +66,14 @@ pelgrom: signoff
 # when a locked row or a headroom check misses at any corner.
 ota-model:
 	$(PYTHON) -m mirscap.model.ota
+
+# The OTA's simulated figures of the sign-off run beside the hand model's, at every corner (doc/ota.md).
+ota-compare: signoff
+	$(PYTHON) benches/ota_compare.py build/signoff/integrator/spec
+
+# The OTA's operating point at every corner with the summing nodes at VCMI - 0.1 V and VCMI + 0.1 V.
+ota-op: netlists
+	$(PYTHON) -m mirscap.model.ota_op
 
 # The switch bench once at the integrator's cold corners, outside CI, for the transmission gate note.
 tgate-cold: cells
@@ -81,3 +104,11 @@ test:
 
 clean:
 	rm -rf build
+
+# The ota_offset bench at 300 Monte Carlo samples at tt, outside CI, and doc/ota_offset_mc.md from its runs:
+# samples, mean, sigma, 3 sigma, the seeds and the hand model's sigma. The writer fails on a missing file,
+# an unreadable line or a sample count other than 300, and then leaves the report as it was.
+mc: netlists
+	$(SIGNOFF) sim signoff/integrator.toml ota_offset --samples 300
+	$(PYTHON) benches/offset_report.py build/signoff/integrator.sim.ota_offset --samples 300 --hand-model \
+		--output doc/ota_offset_mc.md --command "make mc: $(SIGNOFF) sim signoff/integrator.toml ota_offset --samples 300"

@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mirscap.model.mismatch import KitError, cell_size, pair_offset
+from mirscap.numbers import finite
 
 ROW = "pair_offset"
 CORNER = "tt"
@@ -67,13 +68,7 @@ def read_row(path):
 
 
 def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise RunError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise RunError(f"{what} is {text!r}")
-    return value
+    return finite(text, what, RunError)
 
 
 # SAMPLE RUNS

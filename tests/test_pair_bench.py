@@ -238,7 +238,7 @@ def edit_log(values, number, text):
     (lambda values: values.write_text(re.sub(r"(pair_offset,[^\n]*?,)(-?[\d.]+)(,mV)", r"\g<1>\g<2>x\3",
                                              values.read_text(), count=1)), "is not a number"),
     (lambda values: values.write_text(re.sub(r"(pair_offset,[^\n]*?,)(-?[\d.]+)(,mV)", r"\1nan\3",
-                                             values.read_text(), count=1)), "is 'nan'"),
+                                             values.read_text(), count=1)), "'nan' is not finite"),
     (lambda values: values.write_text(re.sub(r"(pair_offset,[^\n]*?,)(-?[\d.]+)(,mV)", r"\g<1>9.0\3",
                                              values.read_text(), count=1)), "not of one run"),
     (lambda values: shutil.rmtree(values.parent / "pair" / "tt_sample_30"), "29 tt sample runs"),

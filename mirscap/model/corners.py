@@ -96,3 +96,17 @@ def header(corner, pdk_root=None):
         if not Path(path).is_file():
             raise CornerError(f"{path}: the kit file of corner {corner.name} is missing")
     return "\n".join(lines) + "\n"
+
+
+def bench_deck(corner, deck, cells, root=ROOT):
+    """A bench deck made runnable without signoff: the corner's models, vdd, the cells' netlists, and
+    $ROOT replaced by the project's folder. The deck's title line stays first."""
+    title, _, body = Path(deck).read_text().partition("\n") if isinstance(deck, Path) else deck.partition("\n")
+    includes = []
+    for cell in cells:
+        path = Path(cell)
+        if not path.is_file():
+            raise CornerError(f"{path}: the netlist is missing (make netlists)")
+        includes.append(f".include {path.resolve()}")
+    return "\n".join([title, header(corner).rstrip("\n"), f".param vdd={corner.vdd:g}", *includes,
+                      body.replace("$ROOT", str(Path(root).resolve()))])

@@ -15,6 +15,7 @@ from scipy.interpolate import PchipInterpolator
 
 from mirscap.model import corners as corner_table
 from mirscap.model.corners import CornerError
+from mirscap.numbers import finite
 
 FOLDER = Path(__file__).resolve().parent / "tables"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -129,13 +130,7 @@ def run(deck, folder, label, timeout=TIMEOUT):
 
 
 def _number(text, label):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{label}: {text!r} is not a number in the ngspice output") from None
-    if not math.isfinite(value):
-        raise TableError(f"{label}: ngspice printed {text}")
-    return value
+    return finite(text, label, TableError)
 
 
 def _device_rows(output, device, length, label):
