@@ -41,10 +41,14 @@ extracted cells:
 
 The OTA hand model (``mirscap/model/ota.py``, see the OTA hand model note)
 runs the cases of DR1, DR4, DR6, DR10 and DR12 through its device tables in
-``tests/test_ota_model.py``. These cover the finding at the level of the
-hand model only, so each of those entries also names the bench that is still
-to come. DR9 is covered in full. Every other entry in the last column reads
-"not yet written", followed by the coverage that the design review asks for.
+``tests/test_ota_model.py``. The OTA and CMFB schematics (see the OTA and
+CMFB note) add the ``loop``, ``cmfb``, ``ota_offset`` and ``ota_noise``
+benches and the OTA's operating-point test, which cover DR1, DR4, DR6, DR8,
+DR10, DR12 and DR27 on the schematic at the level of the OTA. None of these
+covers a finding in full, so each of those entries also names the integrator
+bench or the extraction that is still to come. DR9 is covered in full. Every
+other entry in the last column reads "not yet written", followed by the
+coverage that the design review asks for.
 For DR11 to DR27 the entry also names the row of ``signoff/pending`` that
 stands for the missing coverage.
 
@@ -76,10 +80,12 @@ Findings
        operating point at ss_cold, sf_cold and fs_cold and 28 mV of tail
        margin at sf_hot; with the chosen wide pair the tail keeps 61 mV at
        ss_hot and 128 mV at fs_hot, both listed misses) and the model's
-       saturation check of every device at all 11 corners;
-       not yet written: DC operating point of the schematic OTA at all 11
-       corners, with every device saturated and the tail current within
-       10 % of design
+       saturation check of every device at all 11 corners; on the
+       schematic: ``tests/test_ota_op.py`` (``python -m mirscap.model.ota_op``)
+       at all 11 corners with the summing nodes at VCMI − 0.1 V and
+       VCMI + 0.1 V, every device at least 139 mV above Vdsat and the tail
+       within −6.1 % to +7.2 % of its 28.64 µA design value; not yet
+       written: the same on the extracted OTA
    * - DR2
      - high
      - At ss, −40 °C and 1.62 V a 10/20 µm transmission gate measures
@@ -121,7 +127,9 @@ Findings
        tt_hot and 124.0 ns at ss_hot with 10 µA branches), the model's slew
        time in both directions at all 11 corners, and
        ``test_cascoded_branch_gain_against_ngspice``, the hand-model test
-       against an ngspice run; not yet written: ``tran`` settling at all 11
+       against an ngspice run; the ``cmfb`` bench's slew of a 0.4 V
+       differential step at all 11 corners on the schematic, both directions
+       (doc/ota.md); not yet written: ``tran`` settling at all 11
        corners
    * - DR5
      - medium
@@ -151,8 +159,10 @@ Findings
        and OTA.
      - in part: the hand model's offset at codes 0 and 6 from the kit's
        mismatch constants, 3 sigma (3.48 mV at code 0 and 2.17 mV at code 6
-       at tt); not yet written: ``offset`` with 30 samples in CI and 300 in
-       ``make mc``
+       at tt); the OTA's own offset in the ``ota_offset`` bench, 30 samples
+       in CI and 300 in ``make mc`` (sigma 1.153 mV against the model's
+       1.160 mV, doc/ota_offset_mc.md); not yet written: ``offset`` on the
+       integrator at codes 0 and 6
    * - DR7
      - medium
      - ``p3_stuck_on`` scales both packets alike, so the gain ratio cannot
@@ -176,8 +186,13 @@ Findings
        settled P2 voltage and closes the output common mode through an ideal
        sense into VCMC. It prints both operating points. See the mirscap
        architecture, section OTA.
-     - not yet written; planned: ``loop``, and a test that the printed
-       operating point matches the transient within 10 mV
+     - in part: ``loop`` holds each summing node at VCMI through a 1e12 H
+       inductor and the output common mode through an ideal sense into VCMC
+       behind another, and prints the operating point that it used; the
+       probe agrees with a cut loop in ``tests/test_loop_probe.py``; not yet
+       written: the settled P2 level of the integrator's transient as the
+       summing node's DC level, and the test that the printed operating
+       point matches the transient within 10 mV
    * - DR9
      - medium
      - A ring check that merges tap and metal 1 together passes a p-tap ring
@@ -199,8 +214,11 @@ Findings
        See the mirscap architecture, section OTA.
      - in part: the hand model's in-band noise from the tables' thermal and
        flicker densities (17.8 µV of flicker at the OTA input at tt, 92 % of
-       it from the sinks); not yet written: ``noise`` for the stretch row,
-       and its comparison with ``.noise`` on a static case
+       it from the sinks); the ``ota_noise`` bench's ``.noise`` of the
+       schematic OTA at all 11 corners (16.5 µV to 18.5 µV at the OTA input,
+       91 % from the sinks at tt, within 1 % of the model); not yet written:
+       ``noise`` for the stretch row, and its comparison with ``.noise`` on a
+       static case
    * - DR11
      - high
      - At code 0 with INP = 1.3 V and INN = 0.5 V, the P-side C_S bus sits at
@@ -235,7 +253,9 @@ Findings
      - in part: the hand model's input common-mode range at every corner,
        which must hold VCMI ± 0.1 V, and
        ``test_dr12_long_pair_keeps_less_tail_margin`` (80.8 mV against
-       180.6 mV at sf_cold); not yet written: ``tran`` for gain, settling
+       180.6 mV at sf_cold); ``tests/test_ota_op.py`` with the schematic's
+       summing nodes at VCMI ± 0.1 V at all 11 corners; not yet written:
+       ``tran`` for gain, settling
        and the common-mode step at VIN_cm = 0.8 V and 1.0 V (pending row
        ``review:dr12_input_cm``)
    * - DR13
@@ -475,8 +495,11 @@ Findings
        current density, sized by the ``cmfb`` bench at every corner. The
        switch on the VCMC side carries half-size dummies. See the mirscap
        architecture, section OTA.
-     - not yet written; planned: ``cmfb`` and the ``spec:cmfb_settling`` row
-       (pending row ``review:dr27_cmfb_bias``)
+     - in part: the ``cmfb`` bench on the schematic OTA and CMFB at all 11
+       corners (−1.9 mV to +3.6 mV at the end of P2 ten periods after a
+       100 mV step, with the replica at 4.7 µm, doc/ota.md); not yet
+       written: the ``spec:cmfb_settling`` row on the integrator (pending
+       row ``review:dr27_cmfb_bias``)
 
 The reviewer of DR15 to DR18 also measured the 100/0.5 µm pair in that
 reading. The reading gives \|Vgs\| = 1.146 V at sf_cold, Cgg of 0.21 pF to

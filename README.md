@@ -2,7 +2,7 @@
 
 mirscap is the first integrator of the audio delta-sigma modulator in a digital MEMS microphone readout, on sky130. Its gain against the DAC is set by triple sampling (2M + 1 with C_S = M·C_DAC), so the readout needs no PGA. Every layout is drawn by the project's own klayout.db generators, and each generator writes the GDS and the SPICE netlist for LVS from the same arguments.
 
-The primitive library is being built first. It holds the common-centroid MiM capacitor array, the p-tap guard ring, the deep n-well ring, the interdigitated differential pair, the ratioed current mirror and the transmission gate with half-size dummies, the pair and the mirror in both nfet_01v8 and pfet_01v8, with their design notes in doc. A ring alone holds no device, so each ring size is signed off as a test cell (test_ptap_ring_{w}x{h}, test_dnw_ring_{w}x{h}) that draws the ring around one nfet whose body it is. The OTA has a hand model (doc/ota_hand_model.md) that reads device tables made by ngspice from the kit's models at every corner of the integrator limits, and a sizing search over it. The OTA's schematic and layout and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
+The primitive library is being built first. It holds the common-centroid MiM capacitor array, the p-tap guard ring, the deep n-well ring, the interdigitated differential pair, the ratioed current mirror and the transmission gate with half-size dummies, the pair and the mirror in both nfet_01v8 and pfet_01v8, with their design notes in doc. A ring alone holds no device, so each ring size is signed off as a test cell (test_ptap_ring_{w}x{h}, test_dnw_ring_{w}x{h}) that draws the ring around one nfet whose body it is. The OTA has a hand model (doc/ota_hand_model.md) that reads device tables made by ngspice from the kit's models at every corner of the integrator limits, and a sizing search over it. The OTA and its switched-capacitor CMFB are xschem schematics whose sizes come from the hand model's sizes file, and `signoff run signoff/integrator.toml` judges the OTA's locked rows on them at every corner (doc/ota.md). Their layouts and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
@@ -16,6 +16,10 @@ make check-layout   # the layout check alone, on every cell of the library (doc/
 make fault-draw SEED=7   # ring gaps and dropped dummies drawn at random in copies of the cells, scored by the layout check, outside CI
 make tables   # rebuilds the committed device tables of mirscap/model/tables at every integrator corner
 make ota-model   # the OTA hand model of mirscap/model/ota_sizes.toml at every integrator corner (part of make)
+make netlists    # the xschem netlists of the ota and cmfb schematics, checked against their symbols
+make ota-compare # the OTA's simulated figures of the last sign-off run beside the hand model's (part of make)
+make ota-op      # the OTA's operating point at every corner with the summing nodes at VCMI -/+ 0.1 V
+make mc          # the OTA offset bench at 300 Monte Carlo samples, outside CI, written to doc/ota_offset_mc.md
 ```
 
 CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`, installs `requirements.txt` into it and calls `make test`. It takes `python3.11` where one is on the PATH, or else `python3` if that is 3.11, and stops with a message where neither is. Every package of the stack installs from PyPI at the pinned version, so none has a stand-in.
@@ -26,6 +30,7 @@ CI runs `.ci/run`, which makes a Python 3.11 virtual environment in `build/venv`
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows over corners, and the faults |
 | ngspice, Magic, Netgen, KLayout | called by `signoff` and by the benches |
+| xschem | netlists the schematics in batch |
 | sky130A under `$PDK_ROOT` | layers, rules and models |
 | Python 3.11 | generators, checks and post-processing (numpy, scipy, optuna, spicelib, klayout, gdstk, pytest, pinned in `requirements.txt`) |
 
@@ -36,7 +41,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | folder | contents |
 |---|---|
 | mirscap/primitives | layer and rule table, the generators, and the list of cells built at every size |
-| mirscap/checks | the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors, the dummies of the transmission gate and shapes on layers that a cell kind never holds |
+| mirscap/checks | the netlist check of the xschem netlists, and the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors, the dummies of the transmission gate and shapes on layers that a cell kind never holds |
+| xschem | schematics and symbols of the ota and cmfb, and the Tcl that reads their sizes |
 | mirscap/model | the Pelgrom estimate of a pair's offset from the kit's mismatch model, the device tables at every integrator corner and their generator, and the OTA hand model with its sizing search and chosen sizes |
 | benches | ngspice decks, their post-processing scripts, and the generator of the mim deck |
 | signoff | configurations, the locked limits and the pending list |
