@@ -9,13 +9,13 @@ all: check-layout signoff pelgrom ota-model ota-compare
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
 
-# xschem waits on its prompt without -q and needs a writable HOME, so each run gets a fresh one.
-XSCHEM = HOME=$$(mktemp -d) xschem -n -x -q -s --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+# xschem waits on its prompt without -q and needs a writable HOME, so it gets one under build.
+XSCHEM = HOME=$(CURDIR)/build/xschem_home xschem -n -x -q -s --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 	--tcl "source xschem/sizes.tcl; set top_is_subckt 1" --netlist_path build/spice
 SCHEMATICS = ota cmfb
 
 netlists:
-	@mkdir -p build/spice
+	@mkdir -p build/spice build/xschem_home
 	@for cell in $(SCHEMATICS); do \
 		rm -f build/spice/$$cell.spice; \
 		$(XSCHEM) --netlist_filename $$cell.spice xschem/$$cell.sch </dev/null || exit 1; \

@@ -146,7 +146,8 @@ def write_sizes(sizes, path, command):
         lines += [f"[device.{name}]", f'kind = "{device.kind}"', f"fingers = {device.fingers}",
                   f"length = {device.length:g}", ""]
     for name, table in kept.items():
-        if not isinstance(table, dict) or any(isinstance(value, (dict, list)) for value in table.values()):
+        if not isinstance(table, dict) or any(isinstance(value, bool) or not isinstance(value, (int, float, str))
+                                              for value in table.values()):
             raise ModelError(f"{path}: table {name} must hold plain values")
         lines += [f"[{name}]", *(f"{key} = {value!r}" if not isinstance(value, str) else f'{key} = "{value}"'
                                  for key, value in table.items()), ""]
