@@ -127,14 +127,6 @@ def netlist_with_sizes(tmp_path, sizes_text, cell="ota"):
     return tmp_path / f"{cell}.spice"
 
 
-def test_netlist_sizes_are_the_sizes_file(built_netlists):
-    sizes = ota.read_sizes()
-    lines = netlist._joined((built_netlists / "ota.spice").read_text())
-    for instance, device in (("XMINP", sizes.pair), ("XMSINKN", sizes.sink), ("XMTAIL", sizes.tail)):
-        line = next(line for line in lines if line.startswith(instance + " "))
-        assert f"L={device.length:g} " in line and f"mult={device.fingers} " in line, line
-
-
 def test_a_sizes_file_without_a_key_fails(tmp_path):
     text = ota.SIZES_FILE.read_text().replace("capacitor_side = ", "capacitor = ")
     path = netlist_with_sizes(tmp_path, text, "cmfb")

@@ -24,7 +24,7 @@ def symbol_pins(path):
     return pins
 
 
-def _joined(text):
+def joined(text):
     """SPICE lines with their + continuations joined."""
     lines = []
     for raw in text.splitlines():
@@ -42,7 +42,7 @@ def check(netlist, symbol, cell):
     except OSError as error:
         return [f"{netlist}: cannot read the netlist ({error.strerror})"]
     problems = []
-    lines = _joined(text)
+    lines = joined(text)
     headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
     ends = [line for line in lines if line.lower().startswith(".ends")]
     if len(headers) != 1 or len(ends) != 1:

@@ -8,6 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from mirscap.checks.netlist import joined
 from mirscap.model import corners as corner_table
 from mirscap.model import ota, tables
 from mirscap.model.corners import CornerError
@@ -71,7 +72,7 @@ def read_netlist(path=NETLIST):
         text = path.read_text()
     except OSError as error:
         raise OpError(f"{path}: cannot read the netlist ({error.strerror}); make netlists writes it") from None
-    lines = re.sub(r"\n\+", " ", text).splitlines()
+    lines = joined(text)
     headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
     if len(headers) != 1 or headers[0][1:2] != [CELL]:
         raise OpError(f"{path}: not one .subckt {CELL}")
@@ -90,10 +91,7 @@ def read_netlist(path=NETLIST):
 
 
 def _number(params, key, where):
-    try:
-        return float(params[key])
-    except (KeyError, ValueError):
-        raise OpError(f"{where}: {key} is {params.get(key, 'missing')}, not a number") from None
+    return finite(params.get(key), f"{where}: {key}", OpError)
 
 
 def check_sizes(instances, sizes, path=NETLIST):
