@@ -106,9 +106,10 @@ clean:
 	rm -rf build
 
 # The ota_offset bench at 300 Monte Carlo samples at tt, outside CI, and doc/ota_offset_mc.md from its runs:
-# samples, mean, sigma, 3 sigma, the seeds and the hand model's sigma. The writer fails on a missing file,
+# samples, mean, sigma, both 3 sigma ends, the seeds and the hand model's sigma, for all 300 and for
+# samples 1 to 30, the seeds of the sign-off run. The writer fails on a missing file,
 # an unreadable line or a sample count other than 300, and then leaves the report as it was.
 mc: netlists
 	$(SIGNOFF) sim signoff/integrator.toml ota_offset --samples 300
-	$(PYTHON) benches/offset_report.py build/signoff/integrator.sim.ota_offset --samples 300 --hand-model \
+	$(PYTHON) benches/offset_report.py build/signoff/integrator.sim.ota_offset --samples 300 --first 30 --hand-model \
 		--output doc/ota_offset_mc.md --command "make mc: $(SIGNOFF) sim signoff/integrator.toml ota_offset --samples 300"

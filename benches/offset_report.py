@@ -6,12 +6,12 @@ import math
 import re
 import statistics
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from mirscap.numbers import finite
+from mirscap.numbers import finite, worse_end
 
 # values.csv keeps only the row's two bounds, so the samples come from each run's log and the seeds from
 # each run's deck, and the bounds must follow from the samples.
@@ -47,6 +47,17 @@ class Run:
     @property
     def sigma(self):
         return statistics.stdev(self.samples)
+
+    @property
+    def ends(self):
+        return self.mean - 3 * self.sigma, self.mean + 3 * self.sigma
+
+    def first(self, count):
+        """Samples 1 to count of this run, with the bounds of those samples alone."""
+        if not 2 <= count <= len(self.samples):
+            raise ReportError(f"samples 1 to {count} asked for, of a run of {len(self.samples)}")
+        part = replace(self, samples=self.samples[:count], seeds=self.seeds[:count])
+        return replace(part, bounds=part.ends)
 
 
 def _number(text, what):
@@ -151,7 +162,7 @@ def read_run(folder, samples):
     run = Run(values, seeds, bounds, netlist)
     if run.sigma <= 0:
         raise ReportError(f"{folder}: every sample gives {run.mean} {UNIT}, so mismatch was off")
-    for bound, expected in zip(bounds, (run.mean - 3 * run.sigma, run.mean + 3 * run.sigma)):
+    for bound, expected in zip(bounds, run.ends):
         if not math.isclose(bound, expected, rel_tol=1e-9, abs_tol=1e-9):
             raise ReportError(f"{folder}: bound {bound} {UNIT} of values.csv does not follow from the sample runs "
                               f"({expected:.10g} {UNIT}), so they are not of one run")
@@ -179,9 +190,10 @@ def hand_model_sigma():
     return ota.evaluate(ota.read_sizes(), CORNER).offset_mv[0] / 3
 
 
-def report(run, folder, command, model_sigma=None):
-    mean, sigma = run.mean, run.sigma
-    low, high = run.bounds
+def report(run, folder, command, model_sigma=None, first=None):
+    """The note of a run; first adds a line for samples 1 to first, which are a shorter run's samples
+    wherever that run drew the same seeds."""
+    parts = [run] if first is None else [run.first(first), run]
     lines = [
         "# OTA input-referred offset, long Monte Carlo",
         "",
@@ -192,24 +204,36 @@ def report(run, folder, command, model_sigma=None):
         "",
         f"Command: `{command}`",
         "",
-        f"| corner | netlist | samples | mean ({UNIT}) | sigma ({UNIT}) | 3 sigma ({UNIT}) | mean - 3 sigma | mean + 3 sigma "
-        f"| least | greatest |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-        f"| {CORNER} | {run.netlist} | {len(run.samples)} | {mean:.4f} | {sigma:.4f} | {3 * sigma:.4f} | {low:.4f} "
-        f"| {high:.4f} | {min(run.samples):.4f} | {max(run.samples):.4f} |",
+        f"| corner | netlist | samples | seeds | mean ({UNIT}) | sigma ({UNIT}) | 3 sigma ({UNIT}) | mean - 3 sigma "
+        f"| mean + 3 sigma | worse end | least | greatest |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for part in parts:
+        low, high = part.bounds
+        lines.append(f"| {CORNER} | {part.netlist} | {len(part.samples)} | {ranges(part.seeds)} | {part.mean:.4f} "
+                     f"| {part.sigma:.4f} | {3 * part.sigma:.4f} | {low:.4f} | {high:.4f} | {worse_end(part.bounds):+.4f} "
+                     f"| {min(part.samples):.4f} | {max(part.samples):.4f} |")
+    lines += [
         "",
         f"Seeds: `.option seed=` {ranges(run.seeds)}, one a sample, as signoff wrote them in each run's deck",
         "(spec/ota_offset/tt_sample_K/run.sp). signoff sim draws seed K for sample K unless it is given --seed.",
+    ]
+    if first is not None:
+        lines += [
+            f"The line of {first} samples is samples 1 to {first} of this run, seeds 1 to {first}, which are the seeds",
+            f"that a run of {first} samples draws.",
+        ]
+    lines += [
         "",
-        f"Sigma is the sample standard deviation (n - 1), as signoff takes it. The row ota_offset judges",
-        f"mean - 3 sigma and mean + 3 sigma against its bound; the larger magnitude here is {max(abs(low), abs(high)):.4f} {UNIT}.",
+        "Sigma is the sample standard deviation (n - 1), as signoff takes it. The row ota_offset bounds both",
+        "ends, mean - 3 sigma and mean + 3 sigma, and its figure is the end of larger magnitude (worse end).",
     ]
     if model_sigma is not None:
         lines += [
             "",
             f"Hand model (mirscap.model.ota at {CORNER}, pair, sinks and pfet sources): sigma {model_sigma:.4f} {UNIT}, "
             f"3 sigma {3 * model_sigma:.4f} {UNIT};",
-            f"the simulated sigma is {sigma / model_sigma:.3f} of it.",
+            f"the simulated sigma of {len(run.samples)} samples is {run.sigma / model_sigma:.3f} of it.",
         ]
     return "\n".join(lines) + "\n"
 
@@ -221,9 +245,12 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, required=True, help="the report to write")
     parser.add_argument("--command", required=True, help="the command that made the run, for the report")
     parser.add_argument("--hand-model", action="store_true", help="add the hand model's sigma at tt")
+    parser.add_argument("--first", type=int, help="add a line for samples 1 to N, the draws of a run of N samples")
     arguments = parser.parse_args(argv)
     try:
         run = read_run(arguments.folder, arguments.samples)
+        if arguments.first is not None:
+            run.first(arguments.first)
     except ReportError as error:
         print(f"offset_report: {error}", file=sys.stderr)
         return 2
@@ -232,7 +259,7 @@ def main(argv=None):
     except ValueError as error:     # the model's, the tables' and the kit reader's errors
         print(f"offset_report: hand model: {error}", file=sys.stderr)
         return 2
-    text = report(run, arguments.folder, arguments.command, model_sigma)
+    text = report(run, arguments.folder, arguments.command, model_sigma, arguments.first)
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
     print(text, end="")

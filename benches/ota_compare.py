@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from mirscap.model import ota
 from mirscap.model.corners import CornerError
 from mirscap.model.tables import TableError
-from mirscap.numbers import finite
+from mirscap.numbers import finite, worse_end
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -64,13 +64,13 @@ def simulated(folder, corner_names):
     return found
 
 
-def offset_sigma(folder, corner="tt"):
-    """Sample standard deviation of the Monte Carlo offsets and the sample count."""
+def offset_samples(folder, corner="tt"):
+    """The Monte Carlo offsets of every sample run."""
     logs = sorted(Path(folder, "ota_offset").glob(f"{corner}_sample_*/run.log"))
     samples = [figure(read_figures(log), "offset_mv", log) for log in logs]
     if len(samples) < 2:
         raise CompareError(f"{folder}/ota_offset: {len(samples)} Monte Carlo samples at {corner}, at least 2 needed")
-    return statistics.stdev(samples), len(samples)
+    return samples
 
 
 # HAND MODEL
@@ -113,8 +113,9 @@ def _format(value, kind):
     return f"{value:+.2f}" if kind == "difference" else f"{value:+.1f} %"
 
 
-def tables(simulation, model, sigma=None):
-    """One row a corner with each figure as simulated / hand model, then the least and greatest difference."""
+def tables(simulation, model, offset=None):
+    """One row a corner with each figure as simulated / hand model, then the least and greatest difference,
+    and the offset's spread from its samples beside the hand model's sigma."""
     titles = [title for title, _, _ in COLUMNS]
     lines = ["| corner | " + " | ".join(titles) + " | common-mode margin (deg) |",
              "| --- " * (len(COLUMNS) + 2) + "|"]
@@ -128,12 +129,16 @@ def tables(simulation, model, sigma=None):
         greatest = max(found, key=found.get)
         lines.append(f"| {title} | {_format(found[least], kind)} | {_format(found[greatest], kind)} | "
                      f"{least}, {greatest} |")
-    if sigma is not None:
-        value, count, model_sigma = sigma
-        lines += ["", "| offset sigma at tt | samples | simulated (mV) | hand model (mV) | simulated against model |",
-                  "| --- | --- | --- | --- | --- |",
-                  f"| ota_offset | {count} | {value:.3f} | {model_sigma:.3f} | "
-                  f"{_format(_compared(value, model_sigma, 'ratio'), 'ratio')} |"]
+    if offset is not None:
+        samples, model_sigma = offset
+        mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+        ends = (mean - 3 * sigma, mean + 3 * sigma)
+        lines += ["", "| offset at tt | samples | sigma, simulated (mV) | sigma, hand model (mV) | simulated against model "
+                  "| mean (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | worse end (mV) |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+                  f"| ota_offset | {len(samples)} | {sigma:.3f} | {model_sigma:.3f} | "
+                  f"{_format(_compared(sigma, model_sigma, 'ratio'), 'ratio')} | {mean:+.3f} | {ends[0]:+.3f} "
+                  f"| {ends[1]:+.3f} | {worse_end(ends):+.3f} |"]
     return "\n".join(lines) + "\n"
 
 
@@ -147,12 +152,12 @@ def main(argv=None):
         sizes = ota.read_sizes()
         simulation = simulated(arguments.folder, names)
         model = modelled(names, sizes)
-        value, count = offset_sigma(arguments.folder)
+        samples = offset_samples(arguments.folder)
         model_sigma = ota.evaluate(sizes, "tt").offset_mv[0] / 3
     except (CompareError, ota.ModelError, TableError, CornerError) as error:
         print(f"ota_compare: {error}", file=sys.stderr)
         return 1
-    print(tables(simulation, model, (value, count, model_sigma)), end="")
+    print(tables(simulation, model, (samples, model_sigma)), end="")
     return 0
 
 

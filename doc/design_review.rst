@@ -6,7 +6,7 @@ digital MEMS microphone readout, drawn on sky130 with our own layout
 primitives. The gain that a PGA would give is embedded in the integrator by
 triple sampling, following the thesis "A Low-Power Digital Capacitive MEMS
 Microphone Based on a Triple-Sampling Delta-Sigma ADC with Embedded Gain"
-(sections 4.2.3 to 4.2.5). The design review of the plan lists twenty-seven
+(sections 4.2.3 to 4.2.5). The design review of the plan lists thirty-one
 findings against the mirscap architecture, each with a failing case. DR1 to
 DR10 came from three reviewers who had the requirements and the plan. DR11 to
 DR14 came from a second reading of the plan and the specification, with no
@@ -17,7 +17,10 @@ reference simulation of the integrator built on the plan, with an ideal OTA
 came from one reviewer who read the plan again after the fixes of DR19 to
 DR21 and reran that simulation at ss and −40 °C. DR26 and DR27 came from the
 same reference integrator with a folded cascode at transistor level and a
-switched-capacitor CMFB.
+switched-capacitor CMFB. DR28 to DR31 came from one reviewer of the plan's
+noise sizing and of the two-sided offset rows, with short ngspice runs of the
+OTA at three sink sizes and a trial run of signoff on a row with ``at`` and a
+statistic.
 
 The plan has been fixed as listed. DR11 later replaced part of the fix of
 DR2, and DR22 replaced the RSTD of two periods that DR20 had set with one
@@ -49,7 +52,7 @@ covers a finding in full, so each of those entries also names the integrator
 bench or the extraction that is still to come. DR9 is covered in full. Every
 other entry in the last column reads "not yet written", followed by the
 coverage that the design review asks for.
-For DR11 to DR27 the entry also names the row of ``signoff/pending`` that
+For DR11 to DR31 the entry also names the row of ``signoff/pending`` that
 stands for the missing coverage.
 
 Findings
@@ -500,6 +503,71 @@ Findings
        100 mV step, with the replica at 4.7 µm, doc/ota.md); not yet
        written: the ``spec:cmfb_settling`` row on the integrator (pending
        row ``review:dr27_cmfb_bias``)
+   * - DR28
+     - high
+     - The offset bench runs the integrator at code 0 and at code 6 and
+       prints offset_mv for each, but signoff refuses a row with a statistic
+       when one run prints its figure twice ("a statistic needs one value a
+       sample"), so the locked offset row cannot run. Started from RST, each
+       sample also waits up to 16 periods (11 at tt), about 17 periods a
+       sample and code.
+     - The locked offset rows carry ``at = {code = [0, 6]}``, so signoff
+       judges each code on its own, and the bench prints offset_mv once a
+       run at the code that it is given. Each sample starts from the settled
+       levels by ``.ic``, and one sample is checked against the full RST
+       wait. See the mirscap architecture, sections OTA (Offset) and
+       Sign-off and CI.
+     - not yet written; planned: the ``offset`` bench on the integrator with
+       one value a run at each code of the row's ``at`` (pending row
+       ``review:dr28_offset_codes``). The locked rows with ``at`` and both
+       ends are in ``signoff/integrator.limits.toml``, and ``signoff run``
+       reads them.
+   * - DR29
+     - medium
+     - The folding node is set by the VBNC stack and falls 210 mV from the
+       cold to the hot corners, while the Vdsat of a long sink rises with
+       temperature. A 30/6 µm sink keeps 29 mV over Vdsat at sf_hot and
+       40 mV at ff_hot (DC gain 62.6 dB at sf_hot), and a 20/10 µm sink is in
+       triode at the three hot corners, where its noise reads low. The cold
+       low output end caps the W/L of the sink near 4.
+     - The VBNC stack is sized with the sink. Saturation with 50 mV of
+       margin at all 11 corners is a constraint of every noise trial, and a
+       trial whose sink leaves saturation is infeasible whatever its noise.
+       See the mirscap architecture, section OTA (Noise).
+     - not yet written; planned: the noise sizing with the saturation
+       constraint, and the operating-point test on its sizes (pending row
+       ``review:dr29_sink_headroom``). The operating-point test holds every
+       device of today's 2 µm sinks 50 mV above Vdsat at all 11 corners,
+       which is not the case of a long sink.
+   * - DR30
+     - medium
+     - The CMFB has no loop gain on VBIAS, so the fractional current error of
+       the replica shows on the output common mode as (ΔI/I)/(gm/Id). At
+       30/6 µm the gm/Id of the sink falls from 16.5 to 22.9 V⁻¹ to 7.4 to
+       10.9 V⁻¹, and VCMC − VBIAS spreads over 14.1 mV across the corners
+       against 3.6 mV today. A width trim shifts every corner alike and
+       cannot close that spread.
+     - The common-mode error of the ``cmfb`` bench at the ends of P1 and P2
+       is a constraint of every noise trial at every corner, with the width
+       and the form of the replica among its variables (for example a
+       replica cascoded to the level of the folding node). See the mirscap
+       architecture, section OTA (Noise).
+     - not yet written; planned: the noise sizing with that constraint
+       (pending row ``review:dr30_replica_gmid``)
+   * - DR31
+     - medium
+     - Long sinks raise VCMC at ss_cold from 0.672 V to 0.782 V (30/6 µm),
+       where the 0.84/0.15 µm RST nfet measures about 200 kΩ. With 1.9 pF to
+       2.4 pF of sink gate on VCMC, the time constant of RST grows from 35 ns
+       to 0.42 µs against two periods (0.65 µs). Every bench starts from an
+       operating point with RST closed or VCMC driven ideally, so none can
+       see it.
+     - A start-up case at ss_cold and sf_cold with VCMC started away from
+       VBIAS (``.ic`` without uic), and the VCMC switch of RST sized for the
+       gate capacitance of the sinks at the cold corners. See the mirscap
+       architecture, section OTA (Noise).
+     - not yet written; planned: the start-up case of the ``cmfb`` bench
+       (pending row ``review:dr31_vcmc_startup``)
 
 The reviewer of DR15 to DR18 also measured the 100/0.5 µm pair in that
 reading. The reading gives \|Vgs\| = 1.146 V at sf_cold, Cgg of 0.21 pF to
@@ -514,6 +582,15 @@ found that the unselected sampling units load the inputs at every code. The
 reruns of DR22 to DR25 found the new gain method sound at ss_cold for codes 0
 and 6 and at VIN_cm = 1.0 V. These results belong to the review and were
 not measured in this repository.
+
+The reviewer of DR28 to DR31 found the two-sided offset rows safe for what
+passed at the time, with the lower end of the pair at −4.00 mV to −4.03 mV,
+and the ``pair_offset`` row of this repository gives −4.019 mV at tt as its
+worse end (``signoff run signoff/primitives.toml`` of 2026-12-21). The same
+reviewer found a sink starved while slewing harmless (2.1 % less current at
+sf_hot), and the share of the sinks in the offset smaller with long sinks
+(gm_sink/gm_pair from 2.2 to about 1.0). Those two results belong to the
+review and were not measured in this repository.
 
 Parts found sound
 -----------------

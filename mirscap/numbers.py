@@ -1,4 +1,4 @@
-"""Numbers read from tool output, where a garbled or infinite value stops the reader."""
+"""Numbers read from tool output, where a garbled or infinite value stops the reader, and the ends of a spread."""
 
 import math
 
@@ -12,3 +12,10 @@ def finite(text, what, error):
     if not math.isfinite(value):
         raise error(f"{what}: {text!r} is not finite")
     return value
+
+
+def worse_end(ends):
+    """Of the two ends of a two-sided figure, the one of larger magnitude, which a row on the magnitude
+    judges; the upper one where both are alike."""
+    low, high = sorted(ends)
+    return low if abs(low) > abs(high) else high

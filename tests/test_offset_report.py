@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -44,9 +45,59 @@ def test_statistics_of_the_known_set(run_folder, tmp_path):
     status, output = write(run_folder, tmp_path)
     assert status == 0
     text = output.read_text()
-    assert "| tt | schematic | 3 | 1.0000 | 2.2913 | 6.8739 | -5.8739 | 7.8739 | -1.0000 | 3.5000 |" in text
+    assert "| tt | schematic | 3 | 1-3 | 1.0000 | 2.2913 | 6.8739 | -5.8739 | 7.8739 | +7.8739 | -1.0000 | 3.5000 |" in text
     assert "`.option seed=` 1-3," in text
     assert "--samples 3`" in text
+
+
+def negate(folder):
+    """The case with every sample's sign turned, so the lower end is the one of larger magnitude."""
+    for log, value in zip(sorted((folder / "spec" / "ota_offset").glob("tt_sample_*/run.log")), CASE_SAMPLES):
+        log.write_text(re.sub(r"^offset_mv = .*$", f"offset_mv = {-value}", log.read_text(), flags=re.M))
+
+
+@pytest.mark.parametrize("order", ["lower first", "upper first"])
+def test_negative_end_of_larger_magnitude_is_the_worse(run_folder, tmp_path, order):
+    negate(run_folder)
+    values = run_folder / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    bounds = ["-7.87386354243376", "5.87386354243376"]
+    if order == "upper first":
+        bounds.reverse()
+    rows = [f'ota_offset,"tt, 3sigma of 3 samples",{bound},mV,schematic' for bound in bounds]
+    values.write_text("\n".join(lines[:2] + rows) + "\n")
+    run = offset_report.read_run(run_folder, 3)
+    assert run.bounds == pytest.approx((-7.87386354243376, 5.87386354243376))
+    assert offset_report.worse_end(run.bounds) == pytest.approx(-7.87386354243376)
+    status, output = write(run_folder, tmp_path)
+    assert status == 0
+    assert "| -7.8739 | 5.8739 | -7.8739 | -3.5000 | 1.0000 |" in output.read_text()
+
+
+def test_first_samples_of_a_longer_run(run_folder, tmp_path):
+    run = offset_report.read_run(run_folder, 3)
+    part = run.first(2)
+    assert part.samples == CASE_SAMPLES[:2] and part.seeds == [1, 2]
+    sigma = math.sqrt(1.125)                                # n - 1: (0.5625 + 0.5625) / 1
+    assert part.bounds == pytest.approx((-0.25 - 3 * sigma, -0.25 + 3 * sigma))
+    assert offset_report.worse_end(part.bounds) == pytest.approx(-0.25 - 3 * sigma)
+    output = tmp_path / "report.md"
+    status = offset_report.main([str(run_folder), "--samples", "3", "--first", "2", "--output", str(output),
+                                 "--command", "signoff sim signoff/integrator.toml ota_offset --samples 3"])
+    assert status == 0
+    text = output.read_text()
+    assert "| tt | schematic | 2 | 1-2 | -0.2500 | 1.0607 | 3.1820 | -3.4320 | 2.9320 | -3.4320 |" in text
+    assert "| tt | schematic | 3 | 1-3 | 1.0000 |" in text
+
+
+@pytest.mark.parametrize("count", [1, 4])
+def test_first_samples_past_the_run_fail(run_folder, tmp_path, count):
+    with pytest.raises(offset_report.ReportError, match=f"samples 1 to {count} asked for, of a run of 3"):
+        offset_report.read_run(run_folder, 3).first(count)
+    output = tmp_path / "report.md"
+    status = offset_report.main([str(run_folder), "--samples", "3", "--first", str(count), "--output", str(output),
+                                 "--command", "signoff sim signoff/integrator.toml ota_offset --samples 3"])
+    assert status == 2 and not output.exists()
 
 
 def test_fewer_samples_than_asked_fail(run_folder, tmp_path):

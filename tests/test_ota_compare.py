@@ -1,5 +1,4 @@
 import importlib.util
-import statistics
 from pathlib import Path
 
 import pytest
@@ -37,12 +36,20 @@ def test_every_figure_is_read_at_every_corner(spec):
     assert found["ss_cold"] == {**LOOP, **CMFB, **NOISE}
 
 
-def test_offset_sigma_is_the_sample_deviation(spec):
-    sigma, count = compare.offset_sigma(spec)
-    assert count == 4
-    assert sigma == pytest.approx(statistics.stdev(OFFSETS))
-    # by hand: mean 0.375, squares 0.015625 + 2.640625 + 2.640625 + 0.015625 = 5.3125, over 3
-    assert sigma == pytest.approx((5.3125 / 3) ** 0.5)
+def test_offset_samples_are_read_from_every_run(spec):
+    assert sorted(compare.offset_samples(spec)) == sorted(OFFSETS)
+
+
+@pytest.mark.parametrize("sign, worse", [(1, "+4.367"), (-1, "-4.367")])
+def test_offset_table_gives_both_ends_and_the_worse(sign, worse):
+    # by hand: mean 0.375, squares 0.015625 + 2.640625 + 2.640625 + 0.015625 = 5.3125 over 3, sigma 1.3307;
+    # ends 0.375 -/+ 3.9922, so the upper end is the worse one for these samples and the lower for their negatives
+    samples = [sign * value for value in OFFSETS]
+    values = {"tt": {**LOOP, **CMFB, **NOISE}}
+    text = compare.tables(values, values, (samples, 1.2))
+    low, high = sign * 0.375 - 3 * (5.3125 / 3) ** 0.5, sign * 0.375 + 3 * (5.3125 / 3) ** 0.5
+    assert (f"| ota_offset | 4 | 1.331 | 1.200 | +10.9 % | {sign * 0.375:+.3f} | {low:+.3f} | {high:+.3f} "
+            f"| {worse} |") in text
 
 
 def test_differences_are_simulated_minus_model(spec):
@@ -89,4 +96,4 @@ def test_one_offset_sample_fails(spec):
     for index in range(2, len(OFFSETS) + 1):
         (spec / "ota_offset" / f"tt_sample_{index}" / "run.log").unlink()
     with pytest.raises(compare.CompareError, match="1 Monte Carlo samples"):
-        compare.offset_sigma(spec)
+        compare.offset_samples(spec)

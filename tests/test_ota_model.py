@@ -350,6 +350,58 @@ def test_limits_come_from_the_locked_file():
                                  "offset_mv": ("max", 10.0)}
 
 
+def limits_with_offset(tmp_path, ends):
+    """The locked limits with the offset row's two bounds replaced by ends."""
+    text = corners.LIMITS.read_text()
+    row = text.index('name = "offset"')
+    head, tail = text[:row], text[row:]
+    assert tail.startswith('name = "offset"\ncell = "integrator"\nfigure = "offset.offset_mv"\nmin = -10\nmax = 10\n')
+    tail = tail.replace("min = -10\nmax = 10\n", ends, 1)
+    path = tmp_path / "limits.toml"
+    path.write_text(head + tail)
+    return path
+
+
+@pytest.mark.parametrize("ends, bound", [
+    ("min = -10\nmax = 10\n", 10.0),
+    ("min = -8\nmax = 10\n", 8.0),
+    ("min = -10\nmax = 6\n", 6.0),
+    ("max = 7\n", 7.0),
+    ("min = -7\n", 7.0),
+])
+def test_offset_row_bounds_the_magnitude_by_its_nearer_end(tmp_path, ends, bound):
+    assert ota.read_limits(limits_with_offset(tmp_path, ends))["offset_mv"] == ("max", bound)
+
+
+@pytest.mark.parametrize("ends, message", [
+    ("", "row offset has neither min nor max"),
+    ("min = 2\nmax = 10\n", "its min must be below zero and its max above it"),
+    ("min = -10\nmax = -1\n", "its min must be below zero and its max above it"),
+    ("max = 0\n", "its min must be below zero and its max above it"),
+])
+def test_offset_row_that_bounds_no_magnitude_fails(tmp_path, ends, message):
+    with pytest.raises(ModelError, match=message):
+        ota.read_limits(limits_with_offset(tmp_path, ends))
+
+
+def test_two_sided_row_other_than_the_offset_fails(tmp_path):
+    text = corners.LIMITS.read_text().replace('figure = "loop.dc_gain_db"\nmin = 60\n',
+                                              'figure = "loop.dc_gain_db"\nmin = 60\nmax = 200\n')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ModelError, match="row dc_gain needs exactly one of min and max"):
+        ota.read_limits(path)
+
+
+@pytest.mark.parametrize("offsets", [{0: -4.0, 6: 3.0}, {0: 3.0, 6: -4.0}, {0: 4.0, 6: -3.0}, {0: -3.0, 6: 4.0}])
+def test_offset_check_takes_the_code_of_larger_magnitude(chosen, offsets):
+    figures = replace(ota.evaluate(chosen, "tt"), offset_mv=offsets)
+    found = {(check.name, check.kind): check for check in ota.checks(figures)}
+    assert found[("offset_mv", "limit")].value == 4.0
+    assert found[("offset_mv", "target")].value == abs(offsets[0])
+    assert found[("offset_mv", "target")].passed is (abs(offsets[0]) <= ota.TARGETS["offset_mv"][1])
+
+
 def test_limits_without_a_row_fail(tmp_path):
     text = corners.LIMITS.read_text().replace('name = "dc_gain"', 'name = "dc_gain_renamed"')
     path = tmp_path / "limits.toml"

@@ -50,6 +50,7 @@ NOISE_CODE = 6           # M = 1.5
 # LOCKED ROWS THAT THE MODEL PREDICTS, AND THE PROJECT'S OWN TARGETS
 ROWS = {"current": "current_ua", "dc_gain": "dc_gain_db", "settling": "settling_ns",
         "phase_margin": "phase_margin_deg", "offset": "offset_mv"}
+MAGNITUDE_ROWS = {"offset"}   # an offset has no sign, so its row bounds both ends
 TARGETS = {"current_ua": ("max", 75.0), "dc_gain_db": ("min", 70.0), "settling_ns": ("max", 110.0),
            "offset_mv": ("max", 3.5)}
 
@@ -69,6 +70,9 @@ def read_limits(path=corner_table.LIMITS):
     for row in data.get("spec", []):
         if row.get("name") not in ROWS or row.get("stretch"):
             continue
+        if row["name"] in MAGNITUDE_ROWS:
+            found[ROWS[row["name"]]] = ("max", _magnitude_bound(path, row))
+            continue
         senses = [sense for sense in ("min", "max") if sense in row]
         if len(senses) != 1:
             raise ModelError(f"{path}: row {row['name']} needs exactly one of min and max for the model")
@@ -77,6 +81,18 @@ def read_limits(path=corner_table.LIMITS):
     if missing:
         raise ModelError(f"{path}: no locked row for {', '.join(missing)}")
     return found
+
+
+def _magnitude_bound(path, row):
+    """The model's offset is a 3 sigma spread about a zero mean, which reaches both ends of the row
+    alike, so the nearer end bounds it."""
+    ends = {sense: float(row[sense]) for sense in ("min", "max") if sense in row}
+    if not ends:
+        raise ModelError(f"{path}: row {row['name']} has neither min nor max")
+    if ends.get("min", -1.0) >= 0 or ends.get("max", 1.0) <= 0:
+        raise ModelError(f"{path}: row {row['name']} bounds a magnitude, so its min must be below zero "
+                         f"and its max above it")
+    return min(abs(value) for value in ends.values())
 
 
 LIMITS = read_limits()
@@ -566,11 +582,11 @@ def checks(figures):
         "dc_gain_db": figures.dc_gain_db,
         "settling_ns": figures.settling_ns,
         "phase_margin_deg": figures.phase_margin_deg,
-        "offset_mv": max(figures.offset_mv.values()),
+        "offset_mv": max(abs(value) for value in figures.offset_mv.values()),
     }
     found = [Check(name, "limit", sense, bound, values[name], figures.corner)
              for name, (sense, bound) in LIMITS.items()]
-    target_values = {**values, "offset_mv": figures.offset_mv[0]}
+    target_values = {**values, "offset_mv": abs(figures.offset_mv[0])}
     found += [Check(name, "target", sense, bound, target_values[name], figures.corner)
               for name, (sense, bound) in TARGETS.items()]
     found += [

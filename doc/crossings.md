@@ -31,7 +31,7 @@ The pair's row takes 30 Monte Carlo samples. With `--corner`, signoff runs all 3
 
 We do not use `signoff run benches/crossings.toml --only spec` for this. A row with samples and no corners of its own runs at the typical corner alone, so the offset would be taken at tt only, and the locked row cannot be given corners. A trial run on a scratch copy of the configuration showed exactly that, and it repeated tt, ss_cold and ff_hot as well. Note also that `signoff run` on this file stops with SIGNOFF ERROR, because the pending row crossings:integrator starts with the file's name and signoff reads it as a check of this configuration. `signoff sim` does not read the pending list.
 
-The figures below are from `make crossings` of 2026-12-20 on the configuration as committed, which took 113 s on 8 cores with cells and decks. Two earlier runs of the same day, whose configuration listed every cell of the library, printed the same figures. Every bench met its row at every crossing.
+The figures below are from `make crossings` of 2026-12-20 on the configuration as committed, which took 113 s on 8 cores with cells and decks. Two earlier runs of the same day, whose configuration listed every cell of the library, printed the same figures. Every bench met its row at every crossing. `make crossings` ran again on 2026-12-21, after the locked pair_offset row gained its lower bound. Every row was met, the pair figures are those below, and the worst figures of the mim, mirror and tgate rows were those of 2026-12-20.
 
 ## MiM array
 
@@ -48,16 +48,16 @@ The largest coupling from another bus is 0.67 fF at every crossing.
 
 ## Differential pair
 
-pair_offset holds the 3 sigma of the extracted diff_pair_pfet_w100_l0p5_f20's offset over 30 samples to 5 mV. The row has only a maximum, so signoff judges the upper end, the mean plus 3 sigma. The lower end is given as well and is inside 5 mV in magnitude.
+pair_offset holds both ends of the 3 sigma spread of the extracted diff_pair_pfet_w100_l0p5_f20's offset over 30 samples, the mean minus 3 sigma and the mean plus 3 sigma, to ±5 mV. Its figure is the end of larger magnitude, which is the lower end at every crossing.
 
-| corner | mean + 3σ | mean − 3σ | σ | limit |
-|---|---|---|---|---|
-| ss_cold_typical | 3.45 mV | −4.00 mV | 1.243 mV | 5 mV |
-| ff_hot_low_vdd | 3.46 mV | −4.03 mV | 1.248 mV | 5 mV |
-| ss_cap_low | 3.45 mV | −4.00 mV | 1.243 mV | 5 mV |
-| ff_cap_high | 3.46 mV | −4.03 mV | 1.248 mV | 5 mV |
+| corner | mean − 3σ | mean + 3σ | worse end | σ | limit |
+|---|---|---|---|---|---|
+| ss_cold_typical | −4.00 mV | 3.45 mV | −4.00 mV | 1.243 mV | ±5 mV |
+| ff_hot_low_vdd | −4.03 mV | 3.46 mV | −4.03 mV | 1.248 mV | ±5 mV |
+| ss_cap_low | −4.00 mV | 3.45 mV | −4.00 mV | 1.243 mV | ±5 mV |
+| ff_cap_high | −4.03 mV | 3.46 mV | −4.03 mV | 1.248 mV | ±5 mV |
 
-The ideal tail and the drains held at 0.3 V leave the supply out of the bench, so ff_hot_low_vdd and ff_cap_high give the same samples. The spread is within 0.4 % of the sign-off run's 1.247 mV at tt, because the offset is almost all threshold mismatch and the process corner shifts both devices alike.
+The ideal tail and the drains held at 0.3 V leave the supply out of the bench, so ff_hot_low_vdd and ff_cap_high give the same samples. The spread is within 0.4 % of the sign-off run's 1.247 mV at tt (worse end −4.02 mV), because the offset is almost all threshold mismatch and the process corner shifts both devices alike.
 
 ## Current mirror
 

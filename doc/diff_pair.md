@@ -36,15 +36,17 @@ The generator stops with an error, and the library writes no file, on an odd or 
 
 ## Offset bench
 
-The pair bench holds the OTA's pair, diff_pair_pfet_w100_l0p5_f20, extracted with wiring resistance, at the OTA's operating point: 38 µA from an ideal tail into S, B tied to S, gate A at VCMI = 0.15 V and both drains at 0.3 V, the folding node. A DC sweep of gate B over ±30 mV around gate A finds the gate-voltage difference at which the two drain currents are equal, and prints it as offset_mv. A sample whose currents do not cross inside the sweep fails its measure and voids the run, so an offset can never be clipped to the sweep's edge. The row pair_offset takes 30 Monte Carlo samples at tt with signoff's fixed seeds and holds their 3 sigma to 5 mV.
+The pair bench holds the OTA's pair, diff_pair_pfet_w100_l0p5_f20, extracted with wiring resistance, at the OTA's operating point: 38 µA from an ideal tail into S, B tied to S, gate A at VCMI = 0.15 V and both drains at 0.3 V, the folding node. A DC sweep of gate B over ±30 mV around gate A finds the gate-voltage difference at which the two drain currents are equal, and prints it as offset_mv. A sample whose currents do not cross inside the sweep fails its measure and voids the run, so an offset can never be clipped to the sweep's edge. The row pair_offset takes 30 Monte Carlo samples at tt with signoff's fixed seeds and holds both ends of their 3 sigma spread about the mean to ±5 mV. Its figure is the end of larger magnitude.
 
 | figure | value |
 |---|---|
-| 3 sigma about the mean, 30 samples at tt | 3.46 mV (limit 5 mV) |
+| mean − 3 sigma, 30 samples at tt | −4.019 mV |
+| mean + 3 sigma | +3.461 mV |
+| row figure, the worse end | −4.019 mV (limit ±5 mV) |
 | 1 sigma of the 30 samples | 1.247 mV |
 | Pelgrom estimate | 1.171 mV |
 | measured over estimate | 1.064 |
 
-These figures are from `signoff run signoff/primitives.toml` and `python3 benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv` of 2026-12-20. The estimate is read from the kit's continuous models, which signoff loads. There the only mismatch term of pfet_01v8 is a threshold shift of 5.856 mV·µm/√(WL) for each instance, so each 5 × 0.5 µm finger has 3.70 mV, the 20 fingers of a device 0.83 mV, and the pair √2 times that. The comparison passes only between 2/3 and 3/2 of the estimate, which catches a factor of 2 either way. `make` runs it after each sign-off run, on that run's own 30 samples, and fails when the ratio is outside those bounds or a sample is missing. The nfet constant, 3.356 mV·µm, carries a size factor in the kit, which is 1.16 at 5 × 0.5 µm.
+These figures are from `signoff run signoff/primitives.toml` and `python3 benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv` of 2026-12-21, the first run with the row's lower bound. The sigma and the Pelgrom comparison equal those of the run of 2026-12-20, because the bench did not change. The comparison is of sigma, so the row's second bound leaves it as it was. The estimate is read from the kit's continuous models, which signoff loads. There the only mismatch term of pfet_01v8 is a threshold shift of 5.856 mV·µm/√(WL) for each instance, so each 5 × 0.5 µm finger has 3.70 mV, the 20 fingers of a device 0.83 mV, and the pair √2 times that. The comparison passes only between 2/3 and 3/2 of the estimate, which catches a factor of 2 either way. `make` runs it after each sign-off run, on that run's own 30 samples, and fails when the ratio is outside those bounds or a sample is missing. The nfet constant, 3.356 mV·µm, carries a size factor in the kit, which is 1.16 at 5 × 0.5 µm.
 
 Without mismatch the extracted pair's offset is −56 nV at tt, −47 nV at ss_cold and −70 nV at ff_hot (`signoff sim signoff/primitives.toml pair --samples 0 --corner CORNER`, 2026-12-20). Note that the row ends on DA at both sides, so DA carries more diffusion and wiring than DB.

@@ -63,7 +63,7 @@ The probe was checked against a loop cut the plain way (tests/cases/loop_open.sp
 
 Every locked row that belongs to the OTA holds on the schematic at all 11 corners in `signoff run signoff/integrator.toml`: DC gain 64.5 dB to 67.2 dB against 60 dB, and phase margin at least 78.0° (ff_cold) against 60°, differential and common-mode. The rows themselves stay open until the layout is extracted.
 
-The table is the output of `make ota-compare` (`python3 benches/ota_compare.py build/signoff/integrator/spec`) after `make signoff`. Each cell reads simulated / hand model.
+The table is the output of `make ota-compare` (`python3 benches/ota_compare.py build/signoff/integrator/spec`) after `signoff run signoff/integrator.toml` of 2026-12-21, the first run with the two-sided offset rows of the lock. Each cell reads simulated / hand model.
 
 | corner | DC gain (dB) | phase margin, code 0 (deg) | unity gain, code 6 (MHz) | current (uA) | slew up, code 0 (V/us) | slew down, code 0 (V/us) | noise at 1 kHz (nV/rtHz) | noise 20 Hz to 20 kHz (uV) | common-mode margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -90,16 +90,21 @@ The table is the output of `make ota-compare` (`python3 benches/ota_compare.py b
 | noise at 1 kHz (nV/rtHz) | -0.5 % | +0.6 % | ff_cold, ss_cold |
 | noise 20 Hz to 20 kHz (uV) | -0.3 % | +0.8 % | ff_cold, ss_cold |
 
-| offset sigma at tt | samples | simulated (mV) | hand model (mV) | simulated against model |
-| --- | --- | --- | --- | --- |
-| ota_offset | 30 | 1.053 | 1.160 | -9.2 % |
+| offset at tt | samples | sigma, simulated (mV) | sigma, hand model (mV) | simulated against model | mean (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | worse end (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ota_offset | 30 | 1.053 | 1.160 | -9.2 % | +0.326 | -2.835 | +3.486 | +3.486 |
 
 The hand model states its device reader within 1.5 % of ngspice and its cascoded-branch gain within 0.2 dB. DC gain, current and noise fall inside or near that. Four figures do not, and we read them as follows.
 
 - **Phase margin.** The simulated margin is 4.5° to 6.9° below the model's. At tt the extra lag grows in proportion to frequency, 1.6° at 5 MHz, 5.6° at the 18.1 MHz crossover and 9.3° at 30 MHz, as a second non-dominant pole near 190 MHz would give, while the model has one, the folding-node pole at 203 MHz. In scratch variants of the tt loop deck (not committed), 60 fF added between each folding node and its pair gate cost another 2.3°, so the pair's own gate-drain capacitance, which the model counts only as capacitance to ground, takes roughly half of the difference. Doubling the nfet cascode made the margin 1.3° smaller rather than larger, so the rest does not come from the cascode's gm. The remainder is not identified, and the model is not mended yet. The margin is 18° above the row at every corner.
 - **Slew.** The model slews both outputs at the half tail current, 10.5 V/µs at tt on the code-0 load. The bench gives 9.46 V/µs up and 12.59 V/µs down, whose mean, 11.0 V/µs, is 5 % above the model. During the step the output common mode falls by 23 mV in 15 ns at tt (1.5 V/µs), which adds to the falling side and takes from the rising one. The common-mode loop senses through 50 fF onto the sinks' gates, which carry far more capacitance, and crosses over at only 4.2 MHz at tt (cm_crossover_mhz of the loop bench), so it is slow on this time scale. The mean of both directions lies between 0.9 % below and 11.4 % above the model over the corners.
 - **Unity-gain frequency.** The bench is 4.9 % low at ss_cold and ss_hot and 2 % high at ff_cold and ff_hot. The bench draws the next stage, the output wiring and the summing-node switches as MiM units, which move with the corner's capacitance (170.6 fF a unit with the capacitance high against 149.6 fF at tt), while the model holds them at their nominal 0.3 pF, 0.1 pF and 0.15 pF. With those three loads scaled by the corner's unit, the model's unity-gain frequency moves by −3.6 % at ss_hot, −3.5 % at ss_cold, +4.3 % at ff_cold and +0.1 % at tt, and lies 1.4 % to 2.1 % above the bench at those four corners (the model evaluated with its three load constants scaled, a scratch run that is not committed).
-- **Offset.** Thirty samples give a sigma 9 % below the model, inside the ±13 % that 30 samples allow at one sigma. `make mc` gives 1.153 mV from 300 samples, 0.6 % below the model's 1.160 mV. The sinks contribute most, because their gm is about 2.2 times the pair's.
+- **Offset.** Thirty samples give a sigma 9 % below the model, inside the ±13 % that 30 samples allow at one sigma. `make mc` gives 1.153 mV from 300 samples, 0.6 % below the model's 1.160 mV. The sinks contribute most, because their gm is about 2.2 times the pair's. An offset has no sign, so the ota_offset row and its goal bound both ends of the 3 sigma spread to ±3.5 mV, and the figure is the end of larger magnitude. Both ends are given below. The 30 samples are those of the sign-off run, and the same values came out as samples 1 to 30 of `make mc` of 2026-12-21 (doc/ota_offset_mc.md), because signoff draws seed K for sample K.
+
+| samples | run | mean − 3 sigma | mean + 3 sigma | worse end | ±3.5 mV goal |
+|---|---|---|---|---|---|
+| 30 | `signoff run signoff/integrator.toml`, 2026-12-21 | −2.835 mV | +3.486 mV | +3.486 mV | met |
+| 300 | `make mc`, 2026-12-21 | −3.410 mV | +3.507 mV | +3.507 mV | missed |
 
 The noise bench puts 91.5 % of the in-band noise in the sinks, 5.6 % in the pair and 2.8 % in the pfet sources at tt, and the hand calculation from the three devices' own noise (tests/test_ota_noise_bench.py) gives 217.7 nV/√Hz at 1 kHz against the bench's 218.4 nV/√Hz. The tail and the bias network are common mode and do not appear.
 
@@ -128,6 +133,6 @@ The tail column gives the summing nodes at VCMI − 0.1 V and at VCMI + 0.1 V. B
 - The project's own aims are missed on the schematic as in the hand model: DC gain 64.5 dB at sf_cold against 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals in signoff/integrator.toml and rows of signoff/pending, for the optimiser of the sizing issue.
 - The OTA-level settling aim of 110 ns needs the step bench of the sizing issue.
 - The in-band noise at the OTA input is 16.5 µV to 18.5 µV against the 16 µV of the project's stretch row, which is the locked 10 µV noise row referred back to the OTA at M = 1.5. The sinks' flicker noise is the lever (DR10).
-- The offset meets its 3.5 mV aim at 30 samples (3.49 mV, mean plus 3 sigma) but not at 300 (3.51 mV).
+- The offset meets its ±3.5 mV aim at 30 samples (worse end +3.49 mV, the mean plus 3 sigma) but not at 300 (+3.51 mV). The lower ends, −2.83 mV and −3.41 mV, are inside it.
 - The common mode at the end of P1, where the integrator's output is read, lies 0.4 mV to 3.0 mV below the end of P2 over the corners, which points at the charge that the VCMC-side nfet leaves on VCMC when it opens. That was not isolated.
 - The phase-margin difference between model and simulation is explained only in part (above).

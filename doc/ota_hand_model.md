@@ -85,7 +85,9 @@ The model leaves out the switch time constants, the pfet cascode node (a pole-ze
 | DC gain | ≥ 60 dB | ≥ 70 dB |
 | settling at code 6 | ≤ 140 ns | ≤ 110 ns |
 | phase margin at code 0 | ≥ 60° | |
-| offset at the integrator input, 3 sigma | ≤ 10 mV | ≤ 3.5 mV at code 0 (the plan's OTA target) |
+| offset at the integrator input, 3 sigma | −10 mV to 10 mV | −3.5 mV to 3.5 mV at code 0 (the plan's OTA target) |
+
+The locked offset row bounds both ends of the Monte Carlo spread about its mean. The model's offset is a 3 sigma spread about a zero mean, which reaches both ends alike, so `read_limits` takes the nearer end of the row as a bound on its magnitude and the checks compare the larger magnitude of codes 0 and 6 with it.
 
 The plan asks for at least 20 µA in every output branch and slew direction. With IBIAS counted in the current, that alone is 80 µA and cannot meet the 75 µA target. The search therefore holds the settling figure, which covers both slew directions, and the sink-over-tail check, which keeps every output branch at or above half the tail so that both directions slew at the same current.
 

@@ -7,15 +7,18 @@ offset is V(INP) - V(INN) of that input, one value a sample.
 
 Command: `make mc: signoff sim signoff/integrator.toml ota_offset --samples 300`
 
-| corner | netlist | samples | mean (mV) | sigma (mV) | 3 sigma (mV) | mean - 3 sigma | mean + 3 sigma | least | greatest |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | 300 | 0.0481 | 1.1528 | 3.4585 | -3.4103 | 3.5066 | -3.1417 | 2.6442 |
+| corner | netlist | samples | seeds | mean (mV) | sigma (mV) | 3 sigma (mV) | mean - 3 sigma | mean + 3 sigma | worse end | least | greatest |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 30 | 1-30 | 0.3256 | 1.0534 | 3.1601 | -2.8345 | 3.4857 | +3.4857 | -1.8514 | 2.1279 |
+| tt | schematic | 300 | 1-300 | 0.0481 | 1.1528 | 3.4585 | -3.4103 | 3.5066 | +3.5066 | -3.1417 | 2.6442 |
 
 Seeds: `.option seed=` 1-300, one a sample, as signoff wrote them in each run's deck
 (spec/ota_offset/tt_sample_K/run.sp). signoff sim draws seed K for sample K unless it is given --seed.
+The line of 30 samples is samples 1 to 30 of this run, seeds 1 to 30, which are the seeds
+that a run of 30 samples draws.
 
-Sigma is the sample standard deviation (n - 1), as signoff takes it. The row ota_offset judges
-mean - 3 sigma and mean + 3 sigma against its bound; the larger magnitude here is 3.5066 mV.
+Sigma is the sample standard deviation (n - 1), as signoff takes it. The row ota_offset bounds both
+ends, mean - 3 sigma and mean + 3 sigma, and its figure is the end of larger magnitude (worse end).
 
 Hand model (mirscap.model.ota at tt, pair, sinks and pfet sources): sigma 1.1599 mV, 3 sigma 3.4797 mV;
-the simulated sigma is 0.994 of it.
+the simulated sigma of 300 samples is 0.994 of it.
