@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from mirscap.numbers import finite, worse_end
+from mirscap.numbers import finite, three_sigma_ends, worse_end
 
 # values.csv keeps only the row's two bounds, so the samples come from each run's log and the seeds from
 # each run's deck, and the bounds must follow from the samples.
@@ -48,16 +48,12 @@ class Run:
     def sigma(self):
         return statistics.stdev(self.samples)
 
-    @property
-    def ends(self):
-        return self.mean - 3 * self.sigma, self.mean + 3 * self.sigma
-
     def first(self, count):
         """Samples 1 to count of this run, with the bounds of those samples alone."""
         if not 2 <= count <= len(self.samples):
             raise ReportError(f"samples 1 to {count} asked for, of a run of {len(self.samples)}")
-        part = replace(self, samples=self.samples[:count], seeds=self.seeds[:count])
-        return replace(part, bounds=part.ends)
+        samples = self.samples[:count]
+        return replace(self, samples=samples, seeds=self.seeds[:count], bounds=three_sigma_ends(samples))
 
 
 def _number(text, what):
@@ -162,7 +158,7 @@ def read_run(folder, samples):
     run = Run(values, seeds, bounds, netlist)
     if run.sigma <= 0:
         raise ReportError(f"{folder}: every sample gives {run.mean} {UNIT}, so mismatch was off")
-    for bound, expected in zip(bounds, run.ends):
+    for bound, expected in zip(bounds, three_sigma_ends(values)):
         if not math.isclose(bound, expected, rel_tol=1e-9, abs_tol=1e-9):
             raise ReportError(f"{folder}: bound {bound} {UNIT} of values.csv does not follow from the sample runs "
                               f"({expected:.10g} {UNIT}), so they are not of one run")
@@ -191,9 +187,8 @@ def hand_model_sigma():
 
 
 def report(run, folder, command, model_sigma=None, first=None):
-    """The note of a run; first adds a line for samples 1 to first, which are a shorter run's samples
-    wherever that run drew the same seeds."""
-    parts = [run] if first is None else [run.first(first), run]
+    """The note of a run; first, a run of its first samples (Run.first), adds a line of its own."""
+    parts = [run] if first is None else [first, run]
     lines = [
         "# OTA input-referred offset, long Monte Carlo",
         "",
@@ -219,9 +214,10 @@ def report(run, folder, command, model_sigma=None, first=None):
         "(spec/ota_offset/tt_sample_K/run.sp). signoff sim draws seed K for sample K unless it is given --seed.",
     ]
     if first is not None:
+        count = len(first.samples)
         lines += [
-            f"The line of {first} samples is samples 1 to {first} of this run, seeds 1 to {first}, which are the seeds",
-            f"that a run of {first} samples draws.",
+            f"The line of {count} samples is samples 1 to {count} of this run, seeds 1 to {count}, which are the seeds",
+            f"that a run of {count} samples draws.",
         ]
     lines += [
         "",
@@ -249,8 +245,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         run = read_run(arguments.folder, arguments.samples)
-        if arguments.first is not None:
-            run.first(arguments.first)
+        first = None if arguments.first is None else run.first(arguments.first)
     except ReportError as error:
         print(f"offset_report: {error}", file=sys.stderr)
         return 2
@@ -259,7 +254,7 @@ def main(argv=None):
     except ValueError as error:     # the model's, the tables' and the kit reader's errors
         print(f"offset_report: hand model: {error}", file=sys.stderr)
         return 2
-    text = report(run, arguments.folder, arguments.command, model_sigma, arguments.first)
+    text = report(run, arguments.folder, arguments.command, model_sigma, first)
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
     print(text, end="")

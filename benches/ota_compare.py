@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from mirscap.model import ota
 from mirscap.model.corners import CornerError
 from mirscap.model.tables import TableError
-from mirscap.numbers import finite, worse_end
+from mirscap.numbers import finite, three_sigma_ends, worse_end
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -132,7 +132,7 @@ def tables(simulation, model, offset=None):
     if offset is not None:
         samples, model_sigma = offset
         mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
-        ends = (mean - 3 * sigma, mean + 3 * sigma)
+        ends = three_sigma_ends(samples)
         lines += ["", "| offset at tt | samples | sigma, simulated (mV) | sigma, hand model (mV) | simulated against model "
                   "| mean (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | worse end (mV) |",
                   "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from mirscap.model.mismatch import KitError, cell_size, pair_offset
-from mirscap.numbers import finite
+from mirscap.numbers import finite, three_sigma_ends
 
 ROW = "pair_offset"
 CORNER = "tt"
@@ -129,7 +129,7 @@ def compare(values_csv):
     mean = statistics.fmean(samples)
     sigma = statistics.stdev(samples)
 
-    for bound, expected in ((low, mean - 3 * sigma), (high, mean + 3 * sigma)):
+    for bound, expected in zip((low, high), three_sigma_ends(samples)):
         if not math.isclose(bound, expected, rel_tol=1e-6, abs_tol=1e-6):
             raise RunError(f"{values_csv}: bound {bound} mV does not follow from the sample runs "
                            f"({expected:.6g} mV), so they are not of one run")

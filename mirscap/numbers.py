@@ -1,6 +1,7 @@
 """Numbers read from tool output, where a garbled or infinite value stops the reader, and the ends of a spread."""
 
 import math
+import statistics
 
 
 def finite(text, what, error):
@@ -12,6 +13,12 @@ def finite(text, what, error):
     if not math.isfinite(value):
         raise error(f"{what}: {text!r} is not finite")
     return value
+
+
+def three_sigma_ends(samples):
+    """Mean - 3 sigma and mean + 3 sigma, with the sample standard deviation (n - 1) as signoff takes it."""
+    mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+    return mean - 3 * sigma, mean + 3 * sigma
 
 
 def worse_end(ends):
