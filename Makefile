@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/integrator.toml
 
-.PHONY: all cells netlists decks check-layout signoff pelgrom ota-model ota-compare ota-op tgate-cold crossings fault-draw tables test clean mc
+.PHONY: all cells netlists decks check-layout signoff pelgrom ota-model ota-compare ota-op tgate-cold crossings fault-draw tables test clean mc size sizing-compare
 
-all: check-layout signoff pelgrom ota-model ota-compare
+all: check-layout signoff pelgrom ota-model ota-compare sizing-compare
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
@@ -113,3 +113,22 @@ mc: netlists
 	$(SIGNOFF) sim signoff/integrator.toml ota_offset --samples 300
 	$(PYTHON) benches/offset_report.py build/signoff/integrator.sim.ota_offset --samples 300 --first 30 --hand-model \
 		--output doc/ota_offset_mc.md --command "make mc: $(SIGNOFF) sim signoff/integrator.toml ota_offset --samples 300"
+
+# The sizing study, outside CI: a fixed count of optuna trials from a seed, each netlisting its own sizes and
+# running the loop, cmfb, step and ota_noise benches and the operating points at every corner. It writes the
+# chosen sizes into mirscap/model/ota_sizes.toml and the records of doc/ota_sizing.
+ifneq ($(filter size,$(MAKECMDGOALS)),)
+ifeq ($(TRIALS)$(SEED),)
+$(error size needs a trial count and a seed, as in make size TRIALS=40 SEED=1)
+endif
+endif
+
+size:
+	@test -n "$(TRIALS)" -a -n "$(SEED)" || { echo "make: size needs both TRIALS and SEED"; exit 1; }
+	$(PYTHON) -m mirscap.sizing.study --trials $(TRIALS) --seed $(SEED)
+	$(PYTHON) -m mirscap.sizing.report --seed $(SEED) --output doc/ota_sizing
+
+# The study's record of the chosen point against the sign-off run at tt and sf_cold, within 1 %, and its
+# settling figure against the hand calculation at tt, within 15 %.
+sizing-compare: signoff
+	$(PYTHON) -m mirscap.sizing.compare doc/ota_sizing/chosen.csv build/signoff/integrator/spec/values.csv

@@ -39,7 +39,9 @@ VHIGHN HIGHN 0 PWL(0 {vcm} {preset_at} {vcm} {preset_at+edge} {vcm-preset} {pres
 * from each output to the other side's summing node, because INP raises OUTP. The bench switches are
 * 500 ohm conductances that follow their clock: RST ties the summing nodes to VCMI and the outputs to
 * VCM, P1 and P2 move the sampling capacitors' top plates, P1D and P2D their bottom plates, and P3 shorts
-* the outputs for the first 8 ns of P2.
+* the outputs for the first 8 ns of P2. Each switch keeps 1 nS when open: between P2D and P1 both
+* plates of a sampling capacitor are open, and that floating pair stopped ngspice with "timestep too
+* small". The settling figure at tt is 76.573 ns with the 1 nS and was 76.570 ns in a run without it.
 .subckt stepcopy OUTP OUTN LEVELP LEVELN CMI CM IBIAS P1 P1D P2 P2D P3 RST VDDA VDDD
 XOTA SP SN OUTP OUTN VCMC VBIAS IBIAS VDDA 0 ota
 XCMFB OUTP OUTN CM VBIAS VCMC P1 P1D P2 P2D RST VDDD 0 cmfb
@@ -55,19 +57,19 @@ XNEXTN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=2 m=2
 XWIREP OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 XWIREN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 
-BTOP1P TOPP CMI I = v(topp, cmi) * v(p1) / v(vddd) * 2m
-BTOP1N TOPN CMI I = v(topn, cmi) * v(p1) / v(vddd) * 2m
-BTOP2P TOPP SP I = v(topp, sp) * v(p2) / v(vddd) * 2m
-BTOP2N TOPN SN I = v(topn, sn) * v(p2) / v(vddd) * 2m
-BBOT1P BOTP CM I = v(botp, cm) * v(p1d) / v(vddd) * 2m
-BBOT1N BOTN CM I = v(botn, cm) * v(p1d) / v(vddd) * 2m
-BBOT2P BOTP LEVELP I = v(botp, levelp) * v(p2d) / v(vddd) * 2m
-BBOT2N BOTN LEVELN I = v(botn, leveln) * v(p2d) / v(vddd) * 2m
-BSHORT OUTP OUTN I = v(outp, outn) * v(p3) / v(vddd) * 2m
-BRSTSP SP CMI I = v(sp, cmi) * v(rst) / v(vddd) * 2m
-BRSTSN SN CMI I = v(sn, cmi) * v(rst) / v(vddd) * 2m
-BRSTP OUTP CM I = v(outp, cm) * v(rst) / v(vddd) * 2m
-BRSTN OUTN CM I = v(outn, cm) * v(rst) / v(vddd) * 2m
+BTOP1P TOPP CMI I = v(topp, cmi) * (v(p1) / {vdd} * 2m + 1n)
+BTOP1N TOPN CMI I = v(topn, cmi) * (v(p1) / {vdd} * 2m + 1n)
+BTOP2P TOPP SP I = v(topp, sp) * (v(p2) / {vdd} * 2m + 1n)
+BTOP2N TOPN SN I = v(topn, sn) * (v(p2) / {vdd} * 2m + 1n)
+BBOT1P BOTP CM I = v(botp, cm) * (v(p1d) / {vdd} * 2m + 1n)
+BBOT1N BOTN CM I = v(botn, cm) * (v(p1d) / {vdd} * 2m + 1n)
+BBOT2P BOTP LEVELP I = v(botp, levelp) * (v(p2d) / {vdd} * 2m + 1n)
+BBOT2N BOTN LEVELN I = v(botn, leveln) * (v(p2d) / {vdd} * 2m + 1n)
+BSHORT OUTP OUTN I = v(outp, outn) * (v(p3) / {vdd} * 2m + 1n)
+BRSTSP SP CMI I = v(sp, cmi) * (v(rst) / {vdd} * 2m + 1n)
+BRSTSN SN CMI I = v(sn, cmi) * (v(rst) / {vdd} * 2m + 1n)
+BRSTP OUTP CM I = v(outp, cm) * (v(rst) / {vdd} * 2m + 1n)
+BRSTN OUTN CM I = v(outn, cm) * (v(rst) / {vdd} * 2m + 1n)
 .ends
 
 IBLOW VDDA BIASLOW {ibias}
@@ -94,7 +96,7 @@ tran 0.05n $&stop 0 0.25n
 
 * SETTLING
 * The band is 0.1 % of the step that the copy took, about its value at the end of the following P1, and
-* the settling time runs from the rise of P2 to the last time in P2 that the output leaves the band. The
+* the settling time runs from the rise of P2 to the last time in P2 that the output enters the band. The
 * CMFB's capacitors meet the unequal outputs at the start of P1 and kick them apart by about 5 mV, which
 * the loop takes back within P1, so the search stops at the fall of P2, and an output still outside the
 * band there voids the run.

@@ -1,9 +1,14 @@
-# Sizes of the ota and cmfb schematics, read from the file that the hand model and the optimiser write.
+# Sizes of the ota and cmfb schematics, read from the file that the sizing study writes.
 # The schematics call these procedures from tcleval() attributes, so xschem must source this file first.
 
 namespace eval mirscap {
     variable sizes
     variable file [file normalize [file join [file dirname [info script]] .. mirscap model ota_sizes.toml]]
+
+    # A sizing trial netlists its own sizes file, named in MIRSCAP_SIZES.
+    if {[info exists ::env(MIRSCAP_SIZES)] && $::env(MIRSCAP_SIZES) ne ""} {
+        set file [file normalize $::env(MIRSCAP_SIZES)]
+    }
 
     # TOML READER
     # The sizes file holds only tables, bare keys and numbers or quoted strings.

@@ -1,6 +1,7 @@
 """Operating point of the OTA netlist at every corner of the integrator limits, from batch ngspice."""
 
 import argparse
+import os
 import re
 import sys
 import tempfile
@@ -12,23 +13,24 @@ from mirscap.checks.netlist import joined
 from mirscap.model import corners as corner_table
 from mirscap.model import ota, tables
 from mirscap.model.corners import CornerError
-from mirscap.model.ota import IBIAS, MARGIN, VCM, VCMI_SPAN, ModelError
+from mirscap.model.ota import IBIAS, MARGIN, OUTPUT_HIGH, OUTPUT_LOW, VCM, VCMI_SPAN, ModelError
 from mirscap.model.tables import TableError
 from mirscap.numbers import finite
 
 NETLIST = corner_table.ROOT / "build" / "spice" / "ota.spice"
 CELL = "ota"
-LEVELS = (-VCMI_SPAN, VCMI_SPAN)   # V, summing nodes about VCMI
 TAIL = "XMTAIL"
 TAIL_TOLERANCE = 0.10
-CM_TOLERANCE = 1e-3                # V, output common mode against VCM
+CM_TOLERANCE = 1e-3                # V, output common mode against the mean of the held levels
+DIFFERENCE_TOLERANCE = 1e-3        # V, output difference against its target
 SENSE_GAIN = 1e4                   # V/V, output common mode into VCMC
+SERVO_GAIN = 1e4                   # V/V, output difference error into the input difference
 KCL_TOLERANCE = 1e-3               # tail current against the sum of the pair's
 RELTOL = 1e-6
 WORKERS = 4
 TIMEOUT = 120                      # s, one run
 PREFIX = "otaop"
-NODES = ("outp", "outn", "vcmc")
+NODES = ("outp", "outn", "vcmc", "inp", "inn")
 MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 
 # Instances of the schematic and the devices of the sizes file that they draw. The CMFB's replica of a sink
@@ -43,6 +45,35 @@ PAIR = ("XMINP", "XMINN")
 
 class OpError(ValueError):
     pass
+
+
+# POINTS
+
+@dataclass(frozen=True)
+class Point:
+    summing_offset: float   # V, summing nodes' common mode above VCMI
+    outputs: tuple          # V, OUTP and OUTN
+
+    @property
+    def common_mode(self):
+        return (self.outputs[0] + self.outputs[1]) / 2
+
+    @property
+    def difference(self):
+        return self.outputs[0] - self.outputs[1]
+
+    @property
+    def name(self):
+        summing = f"VCMI{self.summing_offset:+.1f}" if self.summing_offset else "VCMI"
+        if self.outputs == (VCM, VCM):
+            return summing
+        outputs = f"out {self.outputs[0]:.2f}/{self.outputs[1]:.2f}"
+        return f"{summing}, {outputs}" if self.summing_offset else outputs
+
+
+# Summing nodes at both ends of DR12 and outputs at both ends of DR13.
+POINTS = (Point(-VCMI_SPAN, (VCM, VCM)), Point(VCMI_SPAN, (VCM, VCM)),
+          Point(0.0, (OUTPUT_LOW, OUTPUT_HIGH)), Point(0.0, (OUTPUT_HIGH, OUTPUT_LOW)))
 
 
 # NETLIST
@@ -114,7 +145,7 @@ def check_sizes(instances, sizes, path=NETLIST):
             stale.append(f"{instance.name} has m={fingers:g} W={width:g} L={length:g}, the sizes file "
                          f"{device.fingers} x {tables.UNIT_WIDTH:g}/{device.length:g} um")
     if stale:
-        raise OpError(f"{path} does not draw {ota.SIZES_FILE.name} ({'; '.join(stale)}); run make netlists")
+        raise OpError(f"{path} does not draw the sizes ({'; '.join(stale)}); run make netlists")
 
 
 def design_tail(sizes):
@@ -125,20 +156,38 @@ def design_tail(sizes):
 
 # DECK
 
-def deck(corner, summing, netlist_text, ports, instances, pdk_root=None):
+def deck(corner, point, vcmi, netlist_text, ports, instances, pdk_root=None):
     nets = {port: "0" if port == "VSS" else port for port in ports}
-    quantities = ("vds", "vdsat", "id")
+    quantities = ("vds", "vdsat", "id", "gm")
+    summing = vcmi + point.summing_offset
     lines = [
-        f"* {CELL} operating point at {corner.name}, summing nodes at {summing:.4g} V",
+        f"* {CELL} operating point at {corner.name}, {point.name}, summing nodes at {summing:.4g} V",
         corner_table.header(corner, pdk_root),
         netlist_text.rstrip(),
         f"VDDA VDDA 0 {corner.vdd:g}",
         f"IB VDDA IBIAS {IBIAS:g}",
-        f"VINP INP 0 {summing:.6g}",
-        f"VINN INN 0 {summing:.6g}",
         f"X{CELL.upper()} {' '.join(nets[port] for port in ports)} {CELL}",
+
+        # SUMMING NODES
+        f"VCMI CMI 0 {summing:.6g}",
+        "EINP INP CMI DIFF 0 0.5",
+        "EINN INN CMI DIFF 0 -0.5",
+
+        # DIFFERENTIAL SERVO
+        # INP raises OUTP, so the servo closes a negative loop around the OTA's own gain, as in the offset
+        # bench. It leaves the output difference off its target by the input difference over 1e4.
+        f"ESERVO DIFF 0 value={{{SERVO_GAIN:g}*({point.difference:.6g} - (v(outp)-v(outn)))}}",
+
+        # COMMON-MODE SENSE
         # The sense starts from VBIAS, so its finite gain leaves well under a millivolt on the outputs.
-        f"ECM VCMC 0 value={{max(0, min({corner.vdd:g}, v(vbias) + {SENSE_GAIN:g}*((v(outp)+v(outn))/2 - {VCM:g})))}}",
+        f"ECM VCMC 0 value={{max(0, min({corner.vdd:g}, v(vbias) + {SENSE_GAIN:g}*((v(outp)+v(outn))/2"
+        f" - {point.common_mode:.6g})))}}",
+
+        # OPERATING POINT
+        # With the differential servo's gain above about 100, gmin and source stepping fail at VCMI + 0.1 V
+        # at tt, so the solver starts from the point's own output levels with no input difference. ngspice
+        # releases the nodeset before the final solution.
+        f".nodeset v(diff)=0 v(outp)={point.outputs[0]:.6g} v(outn)={point.outputs[1]:.6g}",
         ".control",
         "set num_threads=1",
         # ngspice reports device values of the last Newton iterate, which the default reltol leaves up to a
@@ -165,6 +214,7 @@ class DeviceOp:
     vds: float
     vdsat: float
     current: float     # A, whole device
+    gm: float          # S, whole device
 
     @property
     def margin(self):
@@ -174,7 +224,7 @@ class DeviceOp:
 @dataclass(frozen=True)
 class Measurement:
     corner: str
-    summing: float     # V
+    point: Point
     devices: dict      # name: DeviceOp
     nodes: dict        # name: V
 
@@ -183,17 +233,17 @@ def _value(word, label):
     return finite(word, label, OpError)
 
 
-def parse(output, names, corner, summing):
+def parse(output, names, corner, point):
     """Every device and node value of one run; a missing, doubled or garbled line fails."""
-    label = f"{corner} at {summing:.3f} V"
+    label = f"{corner} at {point.name}"
     devices, nodes, ends = {}, {}, 0
     for line in output.splitlines():
         words = line.split()
         if not words or words[0] != PREFIX:
             continue
-        if words[1:2] == ["device"] and len(words) == 6 and words[2] in names and words[2] not in devices:
-            vds, vdsat, current = (_value(word, f"{label} {words[2]}") for word in words[3:])
-            devices[words[2]] = DeviceOp(words[2], vds, vdsat, current)
+        if words[1:2] == ["device"] and len(words) == 7 and words[2] in names and words[2] not in devices:
+            vds, vdsat, current, gm = (_value(word, f"{label} {words[2]}") for word in words[3:])
+            devices[words[2]] = DeviceOp(words[2], vds, vdsat, current, gm)
         elif words[1:2] == ["node"] and len(words) == 4 and words[2] in NODES and words[2] not in nodes:
             nodes[words[2]] = _value(words[3], f"{label} {words[2]}")
         elif words[1:] == ["end"]:
@@ -203,7 +253,7 @@ def parse(output, names, corner, summing):
     missing = [name for name in names if name not in devices] + [node for node in NODES if node not in nodes]
     if missing or ends != 1:
         raise OpError(f"{label}: the ngspice output lacks {', '.join(missing) or 'its end line'}")
-    return Measurement(corner, summing, devices, nodes)
+    return Measurement(corner, point, devices, nodes)
 
 
 # JUDGE
@@ -211,11 +261,13 @@ def parse(output, names, corner, summing):
 @dataclass(frozen=True)
 class Verdict:
     corner: str
-    summing: float
+    point: Point
     least: tuple       # device, margin in V
     tail: float        # A
     design: float      # A
     output_cm: float   # V
+    output_difference: float   # V
+    input_difference: float    # V
     failures: tuple
 
     @property
@@ -233,41 +285,49 @@ def least_margin(devices):
 
 
 def judge(measurement, design):
-    """Every device at least MARGIN above Vdsat and the tail within TAIL_TOLERANCE of its design value."""
-    devices = measurement.devices
+    """Every device at least MARGIN above Vdsat, the tail within TAIL_TOLERANCE of its design value and the
+    outputs on the point's levels. Each failure names the point."""
+    devices, nodes, point = measurement.devices, measurement.nodes, measurement.point
     failures = [f"{name} margin {device.margin * 1e3:.1f} mV" for name, device in devices.items()
                 if not device.margin >= MARGIN]
     tail = abs(devices[TAIL].current)
     error = tail / design - 1
     if not abs(error) <= TAIL_TOLERANCE:
         failures.append(f"tail {tail * 1e6:.2f} uA, {error:+.1%} from {design * 1e6:.2f} uA")
-    output_cm = (measurement.nodes["outp"] + measurement.nodes["outn"]) / 2
-    if not abs(output_cm - VCM) <= CM_TOLERANCE:
-        failures.append(f"output common mode {output_cm:.4f} V with VCMC at {measurement.nodes['vcmc']:.3f} V")
-    return Verdict(measurement.corner, measurement.summing, least_margin(devices), tail, design, output_cm,
-                   tuple(failures))
+    output_cm = (nodes["outp"] + nodes["outn"]) / 2
+    if not abs(output_cm - point.common_mode) <= CM_TOLERANCE:
+        failures.append(f"output common mode {output_cm:.4f} V against {point.common_mode:.4f} V "
+                        f"with VCMC at {nodes['vcmc']:.3f} V")
+    output_difference = nodes["outp"] - nodes["outn"]
+    if not abs(output_difference - point.difference) <= DIFFERENCE_TOLERANCE:
+        failures.append(f"output difference {output_difference:+.4f} V against {point.difference:+.4f} V")
+    return Verdict(measurement.corner, point, least_margin(devices), tail, design, output_cm, output_difference,
+                   nodes["inp"] - nodes["inn"], tuple(f"{point.name}: {failure}" for failure in failures))
 
 
 # RUNS
 
-def measure(corner_name, summing, netlist=NETLIST, pdk_root=None):
-    """One ngspice run of the OTA at a corner and a summing-node voltage."""
+def measure(corner_name, point, netlist=NETLIST, pdk_root=None, vcmi=None):
+    """One ngspice run of the OTA at a corner and a point, in a folder of its own. VCMI is that of the
+    committed sizes unless given."""
     corner = corner_table.corner(corner_name)
+    vcmi = ota.read_sizes().vcmi if vcmi is None else vcmi
     ports, instances = read_netlist(netlist)
-    text = deck(corner, summing, Path(netlist).read_text(), ports, instances, pdk_root)
-    label = f"ota_op_{corner.name}_{summing:.3f}"
+    text = deck(corner, point, vcmi, Path(netlist).read_text(), ports, instances, pdk_root)
+    label = f"ota_op_{corner.name}"
     with tempfile.TemporaryDirectory(prefix=f"{label}_") as folder:
         try:
             output = tables.run(text, folder, label, timeout=TIMEOUT)
         except TableError as error:
-            raise OpError(str(error)) from None
-    measurement = parse(output, [instance.name for instance in instances], corner.name, summing)
+            raise OpError(f"{point.name}: {error}") from None
+    measurement = parse(output, [instance.name for instance in instances], corner.name, point)
 
     # The pair's sources carry exactly the tail, so this catches a device multiplier read twice or not at all.
     pair = sum(abs(measurement.devices[name].current) for name in PAIR)
     tail = abs(measurement.devices[TAIL].current)
     if not abs(pair / tail - 1) <= KCL_TOLERANCE:
-        raise OpError(f"{label}: the pair carries {pair * 1e6:.3f} uA against the tail's {tail * 1e6:.3f} uA")
+        raise OpError(f"{corner.name} at {point.name}: the pair carries {pair * 1e6:.3f} uA against the tail's "
+                      f"{tail * 1e6:.3f} uA")
     return measurement
 
 
@@ -275,32 +335,36 @@ def _job(arguments):
     return measure(*arguments)
 
 
-def measure_all(names=None, sizes=None, netlist=NETLIST, workers=WORKERS):
-    """Measurements at every corner and both summing levels, in corner order, with one ngspice thread a run."""
-    sizes = sizes or ota.read_sizes()
+def measure_all(names=None, sizes=None, netlist=NETLIST, workers=WORKERS, points=POINTS):
+    """Measurements at every corner and point, in corner order and then point order, with one ngspice
+    thread a run. A sizing trial passes its own netlist and sizes, and then neither build/spice nor the
+    committed sizes file is read."""
+    sizes = ota.read_sizes() if sizes is None else sizes
+    netlist = Path(netlist).resolve()
     _, instances = read_netlist(netlist)
     check_sizes(instances, sizes, netlist)
-    names = names or [corner.name for corner in corner_table.corners()]
-    jobs = [(name, sizes.vcmi + level, netlist) for name in names for level in LEVELS]
-    with ProcessPoolExecutor(max_workers=min(workers, WORKERS, len(jobs))) as pool:
+    names = [corner.name for corner in corner_table.corners()] if names is None else list(names)
+    jobs = [(name, point, netlist, None, sizes.vcmi) for name in names for point in points]
+    if not jobs:
+        raise OpError("no corner or no point to measure")
+    if not workers >= 1:
+        raise OpError(f"{workers} workers, at least one is needed")
+    with ProcessPoolExecutor(max_workers=min(workers, os.cpu_count() or 1, len(jobs))) as pool:
         return list(pool.map(_job, jobs))
 
 
 # REPORT
 
-def level_name(summing, vcmi):
-    return f"VCMI{summing - vcmi:+.1f}"
-
-
 def table(verdicts, vcmi):
-    header = ["corner", "summing", "least margin (mV)", "device", "tail (uA)", "design (uA)", "tail error",
-              "output cm (V)", "verdict"]
+    header = ["corner", "point", "summing (V)", "least margin (mV)", "device", "tail (uA)", "design (uA)",
+              "tail error", "output cm (V)", "output difference (V)", "input (mV)", "verdict"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for verdict in verdicts:
         name, margin = verdict.least
-        cells = [verdict.corner, f"{level_name(verdict.summing, vcmi)} ({verdict.summing:.3f} V)",
+        cells = [verdict.corner, verdict.point.name, f"{vcmi + verdict.point.summing_offset:.3f}",
                  f"{margin * 1e3:.1f}", name, f"{verdict.tail * 1e6:.2f}", f"{verdict.design * 1e6:.2f}",
-                 f"{verdict.tail_error:+.1%}", f"{verdict.output_cm:.4f}",
+                 f"{verdict.tail_error:+.1%}", f"{verdict.output_cm:.4f}", f"{verdict.output_difference:+.4f}",
+                 f"{verdict.input_difference * 1e3:+.3f}",
                  "pass" if verdict.passed else "FAIL " + "; ".join(verdict.failures)]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
@@ -310,7 +374,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Operating point of the OTA netlist at every integrator corner.")
     parser.add_argument("--corner", action="append", help="corner name (default: every corner)")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--workers", type=int, default=WORKERS, help=f"parallel ngspice runs, at most {WORKERS}")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"parallel ngspice runs, at most the {os.cpu_count()} processors")
     arguments = parser.parse_args(argv)
     try:
         sizes = ota.read_sizes()
@@ -320,8 +385,9 @@ def main(argv=None):
     except (OpError, ModelError, CornerError) as error:
         print(f"ota_op: {error}", file=sys.stderr)
         return 1
-    print(f"OTA operating point: VCMI {sizes.vcmi:.3f} V, IBIAS {IBIAS * 1e6:g} uA, outputs held at {VCM:g} V, "
-          f"margin {MARGIN * 1e3:g} mV, tail within {TAIL_TOLERANCE:.0%} of {design * 1e6:.2f} uA")
+    print(f"OTA operating point: VCMI {sizes.vcmi:.3f} V, IBIAS {IBIAS * 1e6:g} uA, "
+          f"points {', '.join(point.name for point in POINTS)}, margin {MARGIN * 1e3:g} mV, "
+          f"tail within {TAIL_TOLERANCE:.0%} of {design * 1e6:.2f} uA")
     print(table(verdicts, sizes.vcmi), end="")
     return 0 if all(verdict.passed for verdict in verdicts) else 1
 

@@ -2,14 +2,14 @@
 
 mirscap is the first integrator of the audio delta-sigma modulator in a digital MEMS microphone readout, on sky130. Its gain against the DAC is set by triple sampling (2M + 1 with C_S = M·C_DAC), so the readout needs no PGA. Every layout is drawn by the project's own klayout.db generators, and each generator writes the GDS and the SPICE netlist for LVS from the same arguments.
 
-The primitive library is being built first. It holds the common-centroid MiM capacitor array, the p-tap guard ring, the deep n-well ring, the interdigitated differential pair, the ratioed current mirror and the transmission gate with half-size dummies, the pair and the mirror in both nfet_01v8 and pfet_01v8, with their design notes in doc. A ring alone holds no device, so each ring size is signed off as a test cell (test_ptap_ring_{w}x{h}, test_dnw_ring_{w}x{h}) that draws the ring around one nfet whose body it is. The OTA has a hand model (doc/ota_hand_model.md) that reads device tables made by ngspice from the kit's models at every corner of the integrator limits, and a sizing search over it. The OTA and its switched-capacitor CMFB are xschem schematics whose sizes come from the hand model's sizes file, and `signoff run signoff/integrator.toml` judges the OTA's locked rows on them at every corner (doc/ota.md). Their layouts and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
+The primitive library is being built first. It holds the common-centroid MiM capacitor array, the p-tap guard ring, the deep n-well ring, the interdigitated differential pair, the ratioed current mirror and the transmission gate with half-size dummies, the pair and the mirror in both nfet_01v8 and pfet_01v8, with their design notes in doc. A ring alone holds no device, so each ring size is signed off as a test cell (test_ptap_ring_{w}x{h}, test_dnw_ring_{w}x{h}) that draws the ring around one nfet whose body it is. The OTA has a hand model (doc/ota_hand_model.md) that reads device tables made by ngspice from the kit's models at every corner of the integrator limits, and a search over it that gives the start of the sizing study. The study (doc/ota_sizing.md) is an optuna search over the simulated benches at every corner. The OTA and its switched-capacitor CMFB are xschem schematics whose sizes come from the study's sizes file, and `signoff run signoff/integrator.toml` judges the OTA's locked rows on them at every corner (doc/ota.md). Their layouts and the integrator itself are still open, and `signoff/pending` lists every item that is not built or not met.
 
 ## Set-up
 
 On a fresh machine with the tools below:
 
 ```
-make          # builds every layout, netlist and generated deck, runs the layout check and `signoff run` on each configuration, prints signoff/pending, compares the pair's Monte Carlo spread with its Pelgrom estimate and prints the OTA hand model
+make          # builds every layout, netlist and generated deck, runs the layout check and `signoff run` on each configuration, prints signoff/pending, compares the pair's Monte Carlo spread with its Pelgrom estimate, prints the OTA hand model and compares the sizing study's chosen point with the sign-off run
 make test     # pytest, then make
 make crossings      # each primitive bench once at the four crossing corners, outside CI (crossings note)
 make check-layout   # the layout check alone, on every cell of the library (doc/layout_check.md)
@@ -18,7 +18,9 @@ make tables   # rebuilds the committed device tables of mirscap/model/tables at 
 make ota-model   # the OTA hand model of mirscap/model/ota_sizes.toml at every integrator corner (part of make)
 make netlists    # the xschem netlists of the ota and cmfb schematics, checked against their symbols
 make ota-compare # the OTA's simulated figures of the last sign-off run beside the hand model's (part of make)
-make ota-op      # the OTA's operating point at every corner with the summing nodes at VCMI -/+ 0.1 V
+make ota-op      # the OTA's operating point at every corner, summing nodes at VCMI -/+ 0.1 V and outputs at both ends of their range
+make size TRIALS=120 SEED=1   # the sizing study, outside CI: writes mirscap/model/ota_sizes.toml and the records in doc/ota_sizing
+make sizing-compare   # the study's chosen point against the last sign-off run at tt and sf_cold, and its settling against a hand calculation (part of make)
 make mc          # the OTA offset bench at 300 Monte Carlo samples, outside CI, written to doc/ota_offset_mc.md
 ```
 
@@ -43,7 +45,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | mirscap/primitives | layer and rule table, the generators, and the list of cells built at every size |
 | mirscap/checks | the netlist check of the xschem netlists, and the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors, the dummies of the transmission gate and shapes on layers that a cell kind never holds |
 | xschem | schematics and symbols of the ota and cmfb, and the Tcl that reads their sizes |
-| mirscap/model | the Pelgrom estimate of a pair's offset from the kit's mismatch model, the device tables at every integrator corner and their generator, and the OTA hand model with its sizing search and chosen sizes |
+| mirscap/model | the Pelgrom estimate of a pair's offset from the kit's mismatch model, the device tables at every integrator corner and their generator, the OTA hand model with its search and its sizes, and the OTA operating-point check |
+| mirscap/sizing | the optuna sizing study over the simulated benches, its records and the comparison of its chosen point with the sign-off run |
 | benches | ngspice decks, their post-processing scripts, and the generator of the mim deck |
 | signoff | configurations, the locked limits and the pending list |
 | tests | pytest, with cases/, fixtures/ and faults/ |

@@ -2,7 +2,7 @@
 
 The OTA is the fully differential folded cascode of the hand model (doc/ota_hand_model.md): a pfet input pair in its own n-well tied to the common source, nfet folding sinks whose gates are the control node VCMC, an nfet and a pfet cascode on each side, and a bias network that mirrors IBIAS. A replica of one folding sink at the sink's current density, fed from VBP, sets the level VBIAS that the switched-capacitor CMFB refers the outputs to (DR27). The CMFB is a cell of its own. It senses the outputs through two capacitors onto VCMC and refreshes two more capacitors between VCM and VBIAS once a period.
 
-Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/cmfb.sch) and nothing ideal. Every device size is a `tcleval()` attribute that calls xschem/sizes.tcl, which reads mirscap/model/ota_sizes.toml, the file that the hand model's search writes and that the optimiser will write. Its `[cmfb]` table holds the CMFB's sizes and the replica's width, and the hand model keeps that table when it rewrites the file. `make netlists` runs xschem in batch (`-n -x -q -s` with the kit's xschemrc, a fresh HOME and standard input closed) and writes build/spice/ota.spice and build/spice/cmfb.spice. `python -m mirscap.checks.netlist` then requires one subcircuit whose ports are the symbol's pins in order, and a positive number for every W, L, mult and MF, because xschem writes `?` where a size lookup fails and exits 0. The same target writes build/spice/ota_bias.spice with VCMI, VCM and IBIAS for the benches.
+Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/cmfb.sch) and nothing ideal. Every device size is a `tcleval()` attribute that calls xschem/sizes.tcl, which reads mirscap/model/ota_sizes.toml, the file that the sizing study writes (doc/ota_sizing.md), or the file named in MIRSCAP_SIZES, which a sizing trial sets for its own netlists. Its `[cmfb]` table holds the CMFB's sizes and the replica's width. The study writes the replica's width and keeps the rest of that table. The hand model's search writes mirscap/model/ota_hand_sizes.toml, which is the study's first trial. `make netlists` runs xschem in batch (`-n -x -q -s` with the kit's xschemrc, a fresh HOME and standard input closed) and writes build/spice/ota.spice and build/spice/cmfb.spice. `python -m mirscap.checks.netlist` then requires one subcircuit whose ports are the symbol's pins in order, and a positive number for every W, L, mult and MF, because xschem writes `?` where a size lookup fails and exits 0. The same target writes build/spice/ota_bias.spice with VCMI, VCM and IBIAS for the benches.
 
 ## Ports
 
@@ -48,6 +48,7 @@ The replica is 17 % wider than the finger ratio gives, so VBIAS carries about 7 
 | cmfb | OTA and CMFB in the code-0 network, clocked, RST for two periods | cm_error_mv ten periods after a 100 mV common-mode step, current_ua from VDDA, vddd_current_ua, slew_up_v_us and slew_down_v_us of a 0.4 V differential step |
 | ota_offset | OTA in an ideal DC servo that zeroes the differential output | offset_mv, 30 Monte Carlo samples in CI, 300 in `make mc` (doc/ota_offset_mc.md) |
 | ota_noise | OTA and CMFB in the code-6 network, input held by the bench | noise_1k_nv, noise_100k_nv, noise_uvrms (20 Hz to 20 kHz) and each device group's share |
+| step | two copies of OTA and CMFB in a bench-level integrator at code 6, clocked, with P3 and bench switches of 500 Ω | ota_settling_ns of the largest step (0.4 V differential) from each end of the output range, slew_up_v_us and slew_down_v_us, slew_up_ns and slew_down_ns |
 
 The integrating-phase network is the architecture's: C_DAC = 4 C_u, C_S = k C_u with its bottom plate held, C_I = 16 C_u, one C_u of switches and wiring on each summing node, two C_u of next stage and a 6.9 µm MiM (about 0.1 pF) of wiring on each output, all cap_mim_m3_1 at the corner's capacitance. The CMFB brings its own capacitors.
 
@@ -110,23 +111,36 @@ The noise bench puts 91.5 % of the in-band noise in the sinks, 5.6 % in the pair
 
 ## Operating point
 
-`python -m mirscap.model.ota_op` holds the outputs at 0.9 V through an ideal sense into VCMC and sets both summing nodes to VCMI − 0.1 V and to VCMI + 0.1 V. It requires every device of the ota, the diodes included, to keep Vds at least 50 mV above the model's Vdsat, the two pair currents to add up to the tail's within 0.1 %, and the tail current to lie within 10 % of its design value, 10 µA × 3/22 × 63/3 = 28.64 µA. Every corner and level passes:
+`python -m mirscap.model.ota_op` measures the ota at four points at every corner. The summing nodes are set to VCMI − 0.1 V and to VCMI + 0.1 V with both outputs at 0.9 V (DR12), and to VCMI with OUTP at 0.65 V and OUTN at 1.15 V and the other way round (DR13). An ideal sense into VCMC, held between the rails, puts the output common mode on the mean of the two levels. An ideal DC servo of gain 1e4 sets the input difference that holds the output difference, with INP raising OUTP as in the offset bench. With that servo, gmin and source stepping fail at VCMI + 0.1 V at tt, so the deck gives ngspice a nodeset at the point's output levels and no input difference.
 
-| corner | least margin | device | tail against design |
-|---|---|---|---|
-| tt | 222 mV | XMSRCP | +2.3 % / +1.7 % |
-| tt_cold | 191 mV | XMSRCP | −0.7 % / −1.3 % |
-| tt_hot | 196 mV | XMSINKP | +4.2 % / +3.7 % |
-| ss_cold | 139 mV | XMSRCP | −5.0 % / −5.9 % |
-| ss_hot | 189 mV | XMSRCP | +1.1 % / +0.5 % |
-| ff_cold | 267 mV | XMSRCP | +3.4 % / +2.9 % |
-| ff_hot | 178 mV | XMSINKP | +7.2 % / +6.8 % |
-| sf_cold | 145 mV | XMSRCP | −4.9 % / −6.1 % |
-| sf_hot | 164 mV | XMSINKP | +1.2 % / +0.6 % |
-| fs_cold | 204 mV | XMSRCP | −3.9 % / −4.7 % |
-| fs_hot | 227 mV | XMSINKP | +1.9 % / +1.4 % |
+The check requires every device of the ota, the diodes included, to keep Vds at least 50 mV above the model's Vdsat, the two pair currents to add up to the tail's within 0.1 %, and the tail current to lie within 10 % of its design value, 10 µA × 3/22 × 63/3 = 28.64 µA. The output common mode and the output difference must each lie within 1 mV of their targets. The run of `python -m mirscap.model.ota_op` on 2026-12-21 passes at every corner and point:
 
-The tail column gives the summing nodes at VCMI − 0.1 V and at VCMI + 0.1 V. BSIM's Vdsat is small in moderate inversion (40 mV to 100 mV here), so these margins are larger than a Vgs − Vth view would give.
+| corner | point | least margin | device | tail against design | input difference |
+|---|---|---|---|---|---|
+| tt | summing nodes at VCMI ∓ 0.1 V | 222 mV | XMSRCP | +2.3 % / +1.7 % | 0 |
+| tt | outputs at 0.65 V and 1.15 V | 199 mV | XMSRCN / XMSRCP | +2.0 % | 0.230 mV |
+| tt_cold | summing nodes at VCMI ∓ 0.1 V | 191 mV | XMSRCP | −0.7 % / −1.3 % | 0 |
+| tt_cold | outputs at 0.65 V and 1.15 V | 132 mV | XMNCP / XMNCN | −1.0 % | 0.230 mV |
+| tt_hot | summing nodes at VCMI ∓ 0.1 V | 196 mV | XMSINKP | +4.2 % / +3.7 % | 0 |
+| tt_hot | outputs at 0.65 V and 1.15 V | 195 mV | XMSINKP / XMSINKN | +4.0 % | 0.232 mV |
+| ss_cold | summing nodes at VCMI ∓ 0.1 V | 139 mV | XMSRCP | −5.0 % / −5.9 % | 0 |
+| ss_cold | outputs at 0.65 V and 1.15 V | 115 mV | XMNCP / XMNCN | −5.4 % | 0.250 mV |
+| ss_hot | summing nodes at VCMI ∓ 0.1 V | 189 mV | XMSRCP | +1.1 % / +0.5 % | 0 |
+| ss_hot | outputs at 0.65 V and 1.15 V | 142 mV | XMPCN / XMPCP | +0.9 % | 0.234 mV |
+| ff_cold | summing nodes at VCMI ∓ 0.1 V | 267 mV | XMSRCP | +3.4 % / +2.9 % | 0 |
+| ff_cold | outputs at 0.65 V and 1.15 V | 149 mV | XMNCP / XMNCN | +3.2 % | 0.232 mV |
+| ff_hot | summing nodes at VCMI ∓ 0.1 V | 178 mV | XMSINKP | +7.2 % / +6.8 % | 0 |
+| ff_hot | outputs at 0.65 V and 1.15 V | 176 mV | XMSINKP / XMSINKN | +7.0 % | 0.248 mV |
+| sf_cold | summing nodes at VCMI ∓ 0.1 V | 145 mV | XMSRCP | −4.9 % / −6.1 % | 0 |
+| sf_cold | outputs at 0.65 V and 1.15 V | 121 mV | XMSRCN / XMSRCP | −5.4 % | 0.306 mV |
+| sf_hot | summing nodes at VCMI ∓ 0.1 V | 164 mV | XMSINKP | +1.2 % / +0.6 % | 0 |
+| sf_hot | outputs at 0.65 V and 1.15 V | 131 mV | XMPCN / XMPCP | +0.9 % | 0.278 mV |
+| fs_cold | summing nodes at VCMI ∓ 0.1 V | 204 mV | XMSRCP | −3.9 % / −4.7 % | 0 |
+| fs_cold | outputs at 0.65 V and 1.15 V | 101 mV | XMNCP / XMNCN | −4.3 % | 0.228 mV |
+| fs_hot | summing nodes at VCMI ∓ 0.1 V | 227 mV | XMSINKP | +1.9 % / +1.4 % | 0 |
+| fs_hot | outputs at 0.65 V and 1.15 V | 76 mV | XMPCN / XMPCP | +1.6 % | 0.232 mV |
+
+On the summing-node rows the tail column gives VCMI − 0.1 V and then VCMI + 0.1 V. On the output rows the device column gives OUTP at 0.65 V and then at 1.15 V. The two output points mirror each other, so their margin, tail current and input difference are the same, and the input difference takes the sign of the output difference. Over the 0.5 V output difference the input difference gives a large-signal gain of 2170 at tt and 1630 at sf_cold. The output ends take the least margin at every corner. At tt_hot and ff_hot the sinks set it, within 2 mV at all four points, and elsewhere a cascode or a pfet source of one side does. The least of all is 76 mV at fs_hot, on the pfet cascode of the side at 1.15 V. BSIM's Vdsat is small in moderate inversion (40 mV to 100 mV here), so these margins are larger than a Vgs − Vth view would give.
 
 ## Open items
 

@@ -1,6 +1,6 @@
 # OTA hand model
 
-The OTA is a fully differential folded cascode with a pfet input pair in its own n-well tied to the common source, nfet folding sinks whose gates are the CMFB's control node VCMC, and cascodes of both types. The hand model in `mirscap/model/ota.py` takes every device's Vgs, gm, gmb, gds, Vdsat, capacitances and noise from device tables that batch ngspice made on the kit's models at each corner of the integrator limits, and never from a square law. From the sizes, IBIAS = 10 µA, VCMI and the integrator's capacitors it finds the operating point of every device and the figures of the locked rows that belong to the OTA, at all 11 corners. The optimiser of release 0.2 starts from its chosen sizes, and every simulated OTA figure will be held against it.
+The OTA is a fully differential folded cascode with a pfet input pair in its own n-well tied to the common source, nfet folding sinks whose gates are the CMFB's control node VCMC, and cascodes of both types. The hand model in `mirscap/model/ota.py` takes every device's Vgs, gm, gmb, gds, Vdsat, capacitances and noise from device tables that batch ngspice made on the kit's models at each corner of the integrator limits, and never from a square law. From the sizes, IBIAS = 10 µA, VCMI and the integrator's capacitors it finds the operating point of every device and the figures of the locked rows that belong to the OTA, at all 11 corners. The sizing study (doc/ota_sizing.md) starts from its chosen sizes, and the simulated OTA figures are held against it in doc/ota.md.
 
 ## Circuit
 
@@ -93,7 +93,7 @@ The plan asks for at least 20 µA in every output branch and slew direction. Wit
 
 ## Chosen sizes and figures
 
-The sizes in `mirscap/model/ota_sizes.toml` are the best of three searches with the same start, 150 generations each, at seeds 1, 2 and 3. Each met every locked row and every headroom check at all 11 corners, and none met all the targets:
+The sizes in `mirscap/model/ota_hand_sizes.toml` are the best of three searches with the same start, 150 generations each, at seeds 1, 2 and 3. Each met every locked row and every headroom check at all 11 corners, and none met all the targets:
 
 | search | cost | worst current | worst DC gain | worst settling | worst offset, code 0 |
 |---|---|---|---|---|---|
@@ -103,9 +103,9 @@ The sizes in `mirscap/model/ota_sizes.toml` are the best of three searches with 
 
 Each search took about 17 minutes on 8 cores.
 
-Every locked row holds with room to spare, but the DC gain and settling targets are missed by about 6 dB and 5 ns to 7 ns, and the chosen sizes draw 1.2 µA more than the current target at ff_hot. The pfet cascode is what limits the gain. The VBPC diode relies on the low |Vth| of a 0.15 µm pfet, so the cascode stays at 0.15 µm, where the model gives it a gm/gds of only 5.7 to 11.5 over the corners, and the pfet side's output resistance is a quarter to a half of the nfet side's. A longer cascode would need either more current in the VBPC branch or a VBPC stack that costs output range. The misses are listed in `signoff/pending` as goals of the integrator until the optimiser of release 0.2 works on simulated figures.
+Every locked row holds with room to spare, but the DC gain and settling targets are missed by about 6 dB and 5 ns to 7 ns, and the chosen sizes draw 1.2 µA more than the current target at ff_hot. The pfet cascode is what limits the gain. The VBPC diode relies on the low |Vth| of a 0.15 µm pfet, so the cascode stays at 0.15 µm, where the model gives it a gm/gds of only 5.7 to 11.5 over the corners, and the pfet side's output resistance is a quarter to a half of the nfet side's. A longer cascode would need either more current in the VBPC branch or a VBPC stack that costs output range. The sizing study takes these targets over on the simulated figures (doc/ota_sizing.md).
 
-The tables below are the output of `python -m mirscap.model.ota` for the committed sizes.
+The tables below are the output of `python -m mirscap.model.ota --sizes mirscap/model/ota_hand_sizes.toml`. These sizes are the first trial of the sizing study (doc/ota_sizing.md), which chooses the sizes that the schematics draw.
 
 ### Sizes
 
