@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -20,6 +22,14 @@ def broken_copy(folder, line_number, edit):
     lines = COMMITTED.read_text().splitlines()
     lines[line_number - 1] = edit(lines[line_number - 1])
     (folder / "tt.tsv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def copy_without(folder, keep):
+    """tt.tsv with only the rows, after the four head lines, for which keep(words) is true."""
+    lines = COMMITTED.read_text().splitlines()
+    rows = [line for line in lines[4:] if keep(line.split("\t"))]
+    (folder / "tt.tsv").write_text("\n".join(lines[:4] + rows) + "\n")
     return folder
 
 
@@ -54,6 +64,19 @@ def test_missing_table_fails(tmp_path):
 def test_broken_table_fails(tmp_path, line_number, edit, message):
     folder = broken_copy(tmp_path, line_number, edit)
     with pytest.raises(TableError, match=message):
+        tables.load("tt", folder=folder)
+
+
+def test_long_length_short_of_a_grid_fails(tmp_path):
+    dropped = ["nfet", "8", "0.35", "0", "0.7"]
+    folder = copy_without(tmp_path, lambda words: words[:5] != dropped)
+    with pytest.raises(TableError, match="the nfet rows at L = 8 um do not fill a grid"):
+        tables.load("tt", folder=folder)
+
+
+def test_table_without_pfet_rows_fails(tmp_path):
+    folder = copy_without(tmp_path, lambda words: words[0] != "pfet")
+    with pytest.raises(TableError, match="no pfet rows"):
         tables.load("tt", folder=folder)
 
 
@@ -95,9 +118,58 @@ def test_current_past_the_top_of_the_vgs_range_fails(table):
     assert table.point("pfet", 100, 0.5, inside, 1.0, 0.0).vgs == pytest.approx(TOP_VGS - 0.01, abs=1e-3)
 
 
+# LONG LENGTHS
+
+HELD = "0.15, 0.5, 1, 2, 4, 6, 8, 10 um"
+
+
+@pytest.mark.parametrize("length, where", [
+    (12.0, "lies past the longest table length"),
+    (3.0, "is not a table length"),
+    (0.1, "is not a table length"),
+])
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_length_the_table_does_not_hold_fails(table, device, length, where):
+    message = re.escape(f"{device} L = {length:g} um {where} (the table holds {HELD})")
+    with pytest.raises(TableError, match=message):
+        table.point(device, 40, length, 20e-6, 0.4, 0.0)
+    with pytest.raises(TableError, match=message):
+        table.current(device, 40, length, 0.8, 0.4, 0.0)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_long_lengths_have_the_coarse_grid(table, device):
+    assert tables.LONG_VGS == tuple(round(0.3 + 0.1 * step, 3) for step in range(14))
+    for length in (4.0, 6.0, 8.0, 10.0):
+        assert tuple(table.curve(device, length, 0.4, 0.0)[0]) == tables.LONG_VGS
+    for length in (0.15, 0.5, 1.0, 2.0):
+        assert tuple(table.curve(device, length, 0.4, 0.0)[0]) == tables.VGS
+
+
+@pytest.mark.parametrize("vgs", [0.299, 1.601])
+def test_vgs_outside_the_coarse_grid_fails(table, vgs):
+    message = re.escape(f"Vgs = {vgs:g} V lies outside the table at L = 8 um (0.3 to 1.6 V)")
+    with pytest.raises(TableError, match=message):
+        table.current("nfet", 40, 8.0, vgs, 0.4, 0.0)
+
+
+def test_current_past_the_top_of_the_coarse_grid_fails(table):
+    top = table.current("pfet", 80, 8.0, 1.6, 0.4, 0.0)
+    with pytest.raises(TableError, match="needs a Vgs outside"):
+        table.point("pfet", 80, 8.0, 1.001 * top, 0.4, 0.0)
+
+
+def test_vgs_between_coarse_steps_comes_back(table):
+    below, above = (table.current("nfet", 40, 8.0, vgs, 0.4, 0.0) for vgs in (0.6, 0.7))
+    between = table.current("nfet", 40, 8.0, 0.65, 0.4, 0.0)
+    assert below < between < above
+    assert table.point("nfet", 40, 8.0, between, 0.4, 0.0).vgs == pytest.approx(0.65, abs=1e-3)
+
+
 # GRID POINTS
 
-@pytest.mark.parametrize("key", [("nfet", 2.0, 0.35, 0.6, 0.75), ("pfet", 0.5, 0.8, 0.0, 1.0)])
+@pytest.mark.parametrize("key", [("nfet", 2.0, 0.35, 0.6, 0.75), ("pfet", 0.5, 0.8, 0.0, 1.0),
+                                 ("nfet", 8.0, 0.35, 0.0, 0.7), ("pfet", 10.0, 1.6, 0.3, 1.4)])
 def test_grid_point_returns_its_own_row(table, key):
     rows = [line.split("\t") for line in COMMITTED.read_text().splitlines()[4:]]
     matches = [row for row in rows if row[0] == key[0] and tuple(map(float, row[1:5])) == key[1:]]

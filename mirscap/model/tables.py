@@ -20,10 +20,14 @@ from mirscap.numbers import finite
 FOLDER = Path(__file__).resolve().parent / "tables"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 UNIT_WIDTH = 5.0                       # um, the finger width of the primitives
-LENGTHS = (0.15, 0.5, 1.0, 2.0)        # um
+LENGTHS = (0.15, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0)   # um
 VGS = tuple(round(0.3 + 0.05 * step, 3) for step in range(27))
 VDS = (0.15, 0.25, 0.35, 0.5, 0.8, 1.2, 1.6)
 VSB = (0.0, 0.3, 0.6)
+# The long lengths are swept on a coarser grid, which keeps the committed tables small.
+LONG_LENGTH = 4.0                      # um, the shortest of them
+LONG_VGS = VGS[::2]
+LONG_VDS = (0.15, 0.25, 0.35, 0.5, 0.8, 1.6)
 MIM_SIDE = 8.5                         # um, the unit capacitor
 NOISE_FREQUENCIES = ("1k", "100k")
 DIFFUSION = 0.29                       # um, drain and source length of one finger, as the kit's xschem symbols set it
@@ -39,6 +43,11 @@ class TableError(ValueError):
     pass
 
 
+def grid(length):
+    """Vds, Vsb and Vgs of the sweep at one length."""
+    return (VDS, VSB, VGS) if length < LONG_LENGTH else (LONG_VDS, VSB, LONG_VGS)
+
+
 # DECKS
 
 def fingers(label, count, drain, gate, source, body, device, length):
@@ -52,6 +61,7 @@ def _device_deck(corner, device, length, pdk_root=None):
     """Deck that echoes one op row and one noise row for every grid point of one device and length."""
     sign = 1 if device == "nfet" else -1
     name = f"m.xm1.m{DEVICES[device]}"
+    vds_grid, vsb_grid, vgs_grid = grid(length)
     values = lambda grid, factor: " ".join(f"{factor * value:g}" for value in grid)
     lines = [
         f"* {device} table sweep at {corner.name}, L = {length:g} um",
@@ -64,11 +74,11 @@ def _device_deck(corner, device, length, pdk_root=None):
         *fingers("M", 1, "d", "g", "0", "b", device, length),
         ".control",
         "set num_threads=1",
-        f"foreach vds {values(VDS, sign)}",
+        f"foreach vds {values(vds_grid, sign)}",
         "alter VD dc = $vds",
-        f"foreach vsb {values(VSB, -sign)}",
+        f"foreach vsb {values(vsb_grid, -sign)}",
         "alter VB dc = $vsb",
-        f"foreach vgs {values(VGS, sign)}",
+        f"foreach vgs {values(vgs_grid, sign)}",
         "alter VG dc = $vgs",
         "op",
         "let id = abs(i(VS))",
@@ -136,7 +146,7 @@ def _number(text, label):
 def _device_rows(output, device, length, label):
     """Table rows from the op and noise lines of one sweep, in grid order."""
     lines = [line.split() for line in output.splitlines() if line.startswith(("op ", "noise "))]
-    expected = len(VDS) * len(VSB) * len(VGS)
+    expected = math.prod(len(axis) for axis in grid(length))
     if len(lines) != 2 * expected:
         raise TableError(f"{label}: {len(lines) // 2} points in the ngspice output, {expected} expected")
     rows = []
@@ -288,7 +298,7 @@ class Table:
         self.vdd = float(self.info["vdd"])
         self.temp = float(self.info["temp"])
 
-        data = {device: {} for device in DEVICES}
+        data = {}
         for number, line in enumerate(lines[4:], 5):
             words = line.split("\t")
             if len(words) != len(COLUMNS) or words[0] not in DEVICES:
@@ -299,10 +309,12 @@ class Table:
                 raise TableError(f"{self.path}:{number}: garbled line {line!r}") from None
             if not all(math.isfinite(value) for value in values):
                 raise TableError(f"{self.path}:{number}: a value is not finite")
-            data[words[0]][tuple(values[:4])] = values[4:]
-        self.grids = {}
-        for device, points in data.items():
-            self.grids[device] = self._grid(device, points)
+            data.setdefault((words[0], values[0]), {})[tuple(values[1:4])] = values[4:]
+        self.grids = {key: self._grid(*key, points) for key, points in sorted(data.items())}
+        self.lengths = {device: [length for kind, length in self.grids if kind == device] for device in DEVICES}
+        for device, lengths in self.lengths.items():
+            if not lengths:
+                raise TableError(f"{self.path}: no {device} rows")
 
     def _info(self, line):
         words = line.lstrip("# ").split()
@@ -314,44 +326,50 @@ class Table:
                 raise TableError(f"{self.path}:2: the corner line has no {key}")
         return info
 
-    def _grid(self, device, points):
-        axes = [sorted({key[index] for key in points}) for index in range(4)]
+    def _grid(self, device, length, points):
+        """Columns over the Vds, Vsb and Vgs grid of one device and length, which the long lengths
+        have coarser than the short ones."""
+        axes = [sorted({key[index] for key in points}) for index in range(3)]
         shape = tuple(len(axis) for axis in axes)
-        if math.prod(shape) != len(points) or min(shape, default=0) < 2:
-            raise TableError(f"{self.path}: the {device} rows do not fill a grid of L, Vds, Vsb and Vgs")
+        if math.prod(shape) != len(points) or min(shape) < 2:
+            raise TableError(f"{self.path}: the {device} rows at L = {length:g} um do not fill a grid "
+                             f"of Vds, Vsb and Vgs")
         values = np.empty(shape + (len(COLUMNS) - 5,))
         for key, row in points.items():
             values[tuple(axis.index(value) for axis, value in zip(axes, key))] = row
         for index, column in enumerate(COLUMNS[5:]):
             if column in self.LOG:
                 if np.any(values[..., index] <= 0):
-                    raise TableError(f"{self.path}: {device} {column} is not positive everywhere")
+                    raise TableError(f"{self.path}: {device} {column} at L = {length:g} um is not positive "
+                                     f"everywhere")
                 values[..., index] = np.log(values[..., index])
-        # every column along Vds at once, one interpolator a length
-        along_vds = [PchipInterpolator(axes[1], values[index], axis=0) for index in range(shape[0])]
-        return axes, along_vds
+        # Every column along Vds at once
+        return axes, PchipInterpolator(axes[0], values, axis=0)
 
     def _check(self, device, length, vds, vsb, vgs=None):
-        axes, _ = self.grids[device]
-        for label, value, axis in (("Vds", vds, axes[1]), ("Vsb", vsb, axes[2]), ("Vgs", vgs, axes[3])):
+        """Axes and Vds interpolator of the table length that length names, after checking that the bias
+        lies inside that length's grid."""
+        lengths = self.lengths[device]
+        matches = [value for value in lengths if math.isclose(length, value)]
+        if not matches:
+            held = ", ".join(f"{value:g}" for value in lengths)
+            where = "lies past the longest table length" if length > lengths[-1] else "is not a table length"
+            raise TableError(f"{self.corner}: {device} L = {length:g} um {where} (the table holds {held} um)")
+        axes, along_vds = self.grids[device, matches[0]]
+        for label, value, axis in (("Vds", vds, axes[0]), ("Vsb", vsb, axes[1]), ("Vgs", vgs, axes[2])):
             if value is not None and not (axis[0] - 1e-9 <= value <= axis[-1] + 1e-9):
                 raise TableError(f"{self.corner}: {device} {label} = {value:.4g} V lies outside the table "
-                                 f"({axis[0]:g} to {axis[-1]:g} V)")
-        matches = [index for index, value in enumerate(axes[0]) if math.isclose(length, value)]
-        if not matches:
-            raise TableError(f"{self.corner}: {device} L = {length:g} um is not a table length "
-                             f"({', '.join(f'{value:g}' for value in axes[0])})")
-        return matches[0]
+                                 f"at L = {length:g} um ({axis[0]:g} to {axis[-1]:g} V)")
+        return axes, along_vds
 
     def curve(self, device, length, vds, vsb):
         """Every column against Vgs at one length, Vds and Vsb, as an array Vgs x column
         (logarithms for the LOG columns)."""
-        length_index = self._check(device, length, vds, vsb)
-        axes, along_vds = self.grids[device]
-        plane = along_vds[length_index](vds)               # Vsb x Vgs x column
-        if vsb in axes[2]:
-            return np.array(axes[3]), plane[axes[2].index(vsb)]
-        return np.array(axes[3]), pchip(axes[2], plane, vsb)
+        axes, along_vds = self._check(device, length, vds, vsb)
+        plane = along_vds(vds)                             # Vsb x Vgs x column
+        if vsb in axes[1]:
+            return np.array(axes[2]), plane[axes[1].index(vsb)]
+        return np.array(axes[2]), pchip(axes[1], plane, vsb)
 
     def _values(self, row):
         return {column: (math.exp(value) if column in self.LOG else float(value))
