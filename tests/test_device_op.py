@@ -6,8 +6,9 @@ TOLERANCE = 0.05
 GATE_STEP = 1e-3       # V, of the gate sweep that finds the bias
 
 
-def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
-    """|Vgs|, gm and gds of width x length um drawn as 5 um fingers, from ngspice at the gate that carries current."""
+def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb, noise=False):
+    """|Vgs|, gm and gds of width x length um drawn as 5 um fingers, from ngspice at the gate that carries current,
+    and with noise the thermal and flicker densities of the drain current at 1 kHz."""
     fingers = round(width / tables.UNIT_WIDTH)
     assert fingers * tables.UNIT_WIDTH == pytest.approx(width), "width is not a whole number of fingers"
 
@@ -16,12 +17,22 @@ def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
     model = tables.DEVICES[device]
     instance = f"m.xm1.m{model}"
     label = f"{device} {width:g}/{length:g} um at {current * 1e6:g} uA, {corner_name}"
+    # The drain current through VD drives n, so the noise at n is the drain's, in A per root Hz.
+    sense = ["HN n 0 VD 1"] if noise else []
+    analysis = [
+        "noise v(n) VG lin 2 1k 100k 1",
+        "setplot previous",
+        *(f'let th{index} = "onoise.m.xm{index}.m{model}.id"[0]' for index in range(1, fingers + 1)),
+        *(f'let fl{index} = "onoise.m.xm{index}.m{model}.1overf"[0]' for index in range(1, fingers + 1)),
+        *(f"echo noise {index} $&th{index} $&fl{index}" for index in range(1, fingers + 1)),
+    ] if noise else []
     lines = [
         f"* {label}",
         corners.header(corners.corner(corner_name)).rstrip(),
         f"VD d 0 {sign * vds:g}",
         f"VB b 0 {-sign * vsb:g}",
-        "VG g 0 0",
+        "VG g 0 dc 0 ac 1",
+        *sense,
         *tables.fingers("M", fingers, "d", "g", "0", "b", device, length),
         ".control",
         "set num_threads=1",
@@ -35,6 +46,7 @@ def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
         f"let gm = abs(@{instance}[gm])",
         f"let gds = abs(@{instance}[gds])",
         "echo result $gate $&id $&gm $&gds",
+        *analysis,
         "quit",
         ".endc",
         ".end",
@@ -51,7 +63,14 @@ def ngspice_op(folder, corner_name, device, width, length, current, vds, vsb):
         pytest.fail(f"{label}: no result line from ngspice\n{output[-2000:]}")
     gate, drain_current, gm, gds = (float(word) for word in results[0][1:])
     assert drain_current == pytest.approx(current, rel=1e-3), f"{label}: op current {drain_current:.4g} A"
-    return {"vgs": abs(gate), "gm": fingers * gm, "gds": fingers * gds}
+    figures = {"vgs": abs(gate), "gm": fingers * gm, "gds": fingers * gds}
+    if noise:
+        densities = [line.split() for line in output.splitlines() if line.startswith("noise ")]
+        if len(densities) != fingers or any(len(words) != 4 for words in densities):
+            pytest.fail(f"{label}: {len(densities)} noise lines from ngspice, {fingers} expected\n{output[-2000:]}")
+        figures["sth_1k"] = sum(float(words[2]) ** 2 for words in densities)
+        figures["sfl_1k"] = sum(float(words[3]) ** 2 for words in densities)
+    return figures
 
 
 # DEVICES OF THE OTA
@@ -71,6 +90,29 @@ def test_table_against_ngspice_op(tmp_path, name, corner):
     reference = ngspice_op(tmp_path, corner, device, width, length, current, vds, vsb)
     point = tables.load(corner).point(device, width, length, current, vds, vsb)
     model = {"vgs": point.vgs, "gm": point.gm, "gds": point.gds}
+    errors = {quantity: model[quantity] / reference[quantity] - 1 for quantity in model}
+    print(f"{name} at {corner}: " + ", ".join(f"{quantity} {error:+.2%}" for quantity, error in errors.items()))
+    assert all(abs(error) < TOLERANCE for error in errors.values()), \
+        ", ".join(f"{quantity} {model[quantity]:.4g} against {reference[quantity]:.4g} ({error:+.2%})"
+                  for quantity, error in errors.items())
+
+
+# LONG DEVICES
+
+# The long lengths have a coarser grid than the short ones, in Vgs and in Vds.
+LONG_DEVICES = {
+    "long_sink_nfet": ("nfet", 40, 8, 20e-6, 0.4, 0.0),
+    "long_source_pfet": ("pfet", 80, 8, 15e-6, 0.3, 0.0),
+}
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf_cold"])
+@pytest.mark.parametrize("name", LONG_DEVICES)
+def test_long_device_against_ngspice_op_and_noise(tmp_path, name, corner):
+    device, width, length, current, vds, vsb = LONG_DEVICES[name]
+    reference = ngspice_op(tmp_path, corner, device, width, length, current, vds, vsb, noise=True)
+    point = tables.load(corner).point(device, width, length, current, vds, vsb)
+    model = {quantity: getattr(point, quantity) for quantity in reference}
     errors = {quantity: model[quantity] / reference[quantity] - 1 for quantity in model}
     print(f"{name} at {corner}: " + ", ".join(f"{quantity} {error:+.2%}" for quantity, error in errors.items()))
     assert all(abs(error) < TOLERANCE for error in errors.values()), \
