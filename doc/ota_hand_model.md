@@ -24,18 +24,20 @@ The OTA is a fully differential folded cascode with a pfet input pair in its own
 
 Every pfet current source and mirror shares the tail's length, and both nfet mirrors share the reference's, so the bias currents follow the finger ratios. The CMFB's replica of a sink runs at the sink's current density, so its Vgs is VCMC and only its current enters the model. Every device is a whole number of 5 µm fingers, the width of the primitives' fingers and of the table's unit device.
 
-The nfet cascode bias needs a stack. At the currents of this OTA every device runs in weak or moderate inversion, so a diode at a higher current density than the cascode sits only a few tens of mV above the cascode's Vgs, too little to keep the sink in saturation. Read from the tt table, a 5/2 µm diode at 5 µA needs 0.676 V and an 80/0.15 µm cascode at 15 µA (Vds 0.5 V, Vsb 0.3 V) 0.615 V. A device in triode under the replica would need a W/L far below one 5 µm finger at the table's longest length of 2 µm. The wide diode `level_vbnc` under the replica therefore lifts the folding node by its own Vgs, less the difference between the cascode's Vgs and the replica's. The pfet side needs no stack, because a short pfet has a much lower |Vth| than a long one (0.792 V against 1.118 V for 20 µm at 15 µA, Vds 0.5 V and Vsb 0.3 V, in the tt table), so a single long diode leaves enough voltage across the pfet sources.
+The nfet cascode bias needs a stack. At the currents of this OTA every device runs in weak or moderate inversion, so a diode at a higher current density than the cascode sits only a few tens of mV above the cascode's Vgs, too little to keep the sink in saturation. Read from the tt table, a 5/2 µm diode at 5 µA needs 0.676 V and an 80/0.15 µm cascode at 15 µA (Vds 0.5 V, Vsb 0.3 V) 0.615 V. A device in triode under the replica would need a W/L far below one 5 µm finger at 2 µm, the tables' longest length when the stack was chosen. The wide diode `level_vbnc` under the replica therefore lifts the folding node by its own Vgs, less the difference between the cascode's Vgs and the replica's. The pfet side needs no stack, because a short pfet has a much lower |Vth| than a long one (0.792 V against 1.118 V for 20 µm at 15 µA, Vds 0.5 V and Vsb 0.3 V, in the tt table), so a single long diode leaves enough voltage across the pfet sources.
 
 ## Device tables
 
 `python -m mirscap.model.tables` (`make tables`) runs one ngspice process a device type and length, one thread each, in parallel over the cores, and writes `mirscap/model/tables/CORNER.tsv` for every corner of `signoff/integrator.limits.toml`, with the model lines that signoff writes for a run without mismatch. The unit device is one finger, W = 5 µm, with drain and source areas as the kit's xschem symbols set them (AD = AS = 0.29 W). The first line of each table names the command, and the second the corner and the kit's MiM unit of 8.5 µm × 8.5 µm at that corner, which scales every MiM capacitor of the model. A test rebuilds the tt table and compares it byte for byte with the committed one.
 
-| axis | points |
-|---|---|
-| L | 0.15, 0.5, 1 and 2 µm |
-| \|Vds\| | 0.15, 0.25, 0.35, 0.5, 0.8, 1.2 and 1.6 V |
-| \|Vsb\| | 0, 0.3 and 0.6 V |
-| \|Vgs\| | 0.3 V to 1.6 V in 50 mV steps |
+The tables also hold the long lengths of 4, 6, 8 and 10 µm, for long folding sinks and pfet current sources, on a coarser grid of Vgs in 100 mV steps and six drain voltages without 1.2 V. The short lengths keep their grid, and their rows are the same as before. The reader takes the grid of each device and length from its rows, and a length that the table does not hold, 12 µm for one, stops it with an error that names the lengths it holds. Lengths are not interpolated. All 11 tables were built on 2026-12-21 with `python -m mirscap.model.tables --corner NAME --workers 2`, one corner a run, and take 9.96 MB together (6.90 MB with the short lengths alone). A finer grid at the long lengths does not fit in 10 MB. The short lengths' grid there would take about 13.8 MB in all, and the seven drain voltages with 100 mV steps of Vgs about 10.5 MB.
+
+| axis | short lengths | long lengths |
+|---|---|---|
+| L | 0.15, 0.5, 1 and 2 µm | 4, 6, 8 and 10 µm |
+| \|Vds\| | 0.15, 0.25, 0.35, 0.5, 0.8, 1.2 and 1.6 V | 0.15, 0.25, 0.35, 0.5, 0.8 and 1.6 V |
+| \|Vsb\| | 0, 0.3 and 0.6 V | 0, 0.3 and 0.6 V |
+| \|Vgs\| | 0.3 V to 1.6 V in 50 mV steps | 0.3 V to 1.6 V in 100 mV steps |
 
 | column | meaning |
 |---|---|
@@ -51,6 +53,17 @@ Two drain voltages, as first planned, cannot carry gds. In the tt table gds/Id o
 The reader is the project's own. pygmid (the Python port of the gm/ID starter kit) was read for this purpose and does not serve, for three reasons. Its sweep writes a Spectre netlist and calls `spectre`, which this machine does not have, and reads PSF files, so it cannot make the tables. Its `Lookup` reads only MATLAB or pickle files and interpolates linearly over the grid, and a straight line between the 0.25 V and 0.35 V rows reads the gds of the folding sink 22 % high where pchip is within 1.5 % (`test_pchip_carries_gds_where_a_straight_line_does_not`). It also extrapolates past the grid without a word and prints a warning with NaN where it cannot interpolate, while the project's reader stops with an error on any point outside the table.
 
 The reader agrees with an ngspice `.op` of the same device within 5 % for Vgs, gm and gds at tt and sf_cold, for the chosen pair and nfet cascode at their operating points and for four devices between grid points (`tests/test_device_op.py`). The largest error is +1.4 % on the gds of a 20/2 µm sink at tt at Vds = 0.3 V, between two drain voltages of the table (`pytest -s tests/test_device_op.py` prints every error).
+
+At the long lengths the same file holds an 8 µm nfet sink and pfet source against an ngspice `.op` and `.noise` of the device, for Vgs, gm, gds and the thermal and flicker densities at 1 kHz, each within 5 %.
+
+| device | corner | Vgs | gm | gds | sth_1k | sfl_1k |
+|---|---|---|---|---|---|---|
+| nfet 40/8 µm, 20 µA, Vds 0.4 V | tt | −0.02 % | +0.39 % | +2.27 % | −0.37 % | −0.51 % |
+| nfet 40/8 µm, 20 µA, Vds 0.4 V | sf_cold | −0.03 % | +0.53 % | +3.16 % | −0.34 % | −0.59 % |
+| pfet 80/8 µm, 15 µA, Vds 0.3 V | tt | 0.00 % | +0.33 % | +2.03 % | −0.69 % | −0.36 % |
+| pfet 80/8 µm, 15 µA, Vds 0.3 V | sf_cold | +0.02 % | +0.71 % | +1.78 % | −0.92 % | +0.53 % |
+
+The coarse grid carries gm, Vgs and the noise densities well, but gds less so. The test's `ngspice_op`, run on the same two devices at 5 µA to 40 µA and Vds of 0.2 V to 0.6 V at tt and sf_cold found gm, Vgs and the noise within 3.6 % everywhere, and gds off by 5 % or more at 8 of 78 biases. The worst are +9.7 % for the nfet at 10 µA and Vds 0.3 V at tt, where gds/Id changes fast between the 100 mV steps of Vgs and the short lengths' 50 mV steps would read +0.6 %, and −9.7 % for the pfet at 15 µA and Vds 0.2 V at tt, between the 0.15 V and 0.25 V rows, where the short lengths' full grid would read −9.5 %. The same nfet reads +5.0 % at sf_cold. The other misses, of 5.4 % to 7.7 % at 40 µA, come mostly from the spacing of the drain voltages, which the short grid shares. The gds of a long device is therefore good to about 10 % in the hand model.
 
 ## Model
 
@@ -77,7 +90,7 @@ The model leaves out the switch time constants, the pfet cascode node (a pole-ze
 
 ## Sizing search
 
-`python -m mirscap.model.ota --search --seed 1 --generations 150 --workers 8` runs scipy's differential evolution from a fixed start (`ota.START`: the plan's 100/0.5 µm pair, 2 µm current sources from 1.25 µA mirror units). It varies the finger count of every device, the lengths of the pair, the tail, the cascodes, the sink, the reference and the two bias diodes among the table's lengths, and VCMI from 0.05 V to 0.4 V. Its cost is the shortfall of every check at every corner, weighted 1000 for a locked row and for headroom and 10 for the project's own targets, plus the worst current over 75 µA as a tie-break. The workers only share the evaluations, and a two-generation search at seed 5 wrote the same sizes with 1 and with 4 workers. The targets are well inside the limits:
+`python -m mirscap.model.ota --search --seed 1 --generations 150 --workers 8` runs scipy's differential evolution from a fixed start (`ota.START`: the plan's 100/0.5 µm pair, 2 µm current sources from 1.25 µA mirror units). It varies the finger count of every device, the lengths of the pair, the tail, the cascodes, the sink, the reference and the two bias diodes among the table's lengths of 2 µm and below, and VCMI from 0.05 V to 0.4 V. Its cost is the shortfall of every check at every corner, weighted 1000 for a locked row and for headroom and 10 for the project's own targets, plus the worst current over 75 µA as a tie-break. The workers only share the evaluations, and a two-generation search at seed 5 wrote the same sizes with 1 and with 4 workers. The targets are well inside the limits:
 
 | figure | locked row | target |
 |---|---|---|
