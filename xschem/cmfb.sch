@@ -452,7 +452,7 @@ T {RST sets VCMC to VBIAS while the outputs are held at VCM} -420 100 0 0 0.4 0.
 T {ST: VBIAS to VCMC in RST} -20 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNST
 L="tcleval([mirscap::cmfb switch_length])"
-W="tcleval([mirscap::cmfb switch_level_width])"
+W="tcleval([mirscap::cmfb start_width])"
 nf=1
 mult=1
 model=nfet_01v8

@@ -27,7 +27,7 @@ Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/
 
 ## CMFB
 
-The sense capacitors (50 fF MiM each) stay between each output and VCMC. The refreshed capacitors (50 fF each) sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes, and these open on P1 and P2. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. An RST nfet ties VCMC to VBIAS while the integrator's RST holds the outputs at VCM. Every switch that needs a complementary gate has its own inverter.
+The sense capacitors (50 fF MiM each) stay between each output and VCMC. The refreshed capacitors (50 fF each) sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes, and these open on P1 and P2. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. An RST nfet of 0.84/0.15 µm (`start_width`) ties VCMC to VBIAS while the integrator's RST holds the outputs at VCM. Every switch that needs a complementary gate has its own inverter.
 
 The first CMFB had transmission gates on both sides, all opening on P1 and P2, with dummies only on the VCMC side. Its output common mode at the end of P2 spread over 34 mV across the corners at every replica width from 3.0 µm to 4.0 µm (±17 mV at best, at 3.2 µm), because switch charge reached the refreshed capacitors and, through the CMFB's lack of gain on VBIAS, the outputs. With the phase order above the error no longer depends much on the corner, and the replica width centres it (`signoff sim signoff/integrator.toml cmfb`, all 11 corners, common mode at the end of P2 and P1):
 
@@ -49,6 +49,7 @@ The replica is 17 % wider than the finger ratio gives, so VBIAS carries about 7 
 | ota_offset | OTA in an ideal DC servo that zeroes the differential output | offset_mv, 30 Monte Carlo samples in CI, 300 in `make mc` (doc/ota_offset_mc.md) |
 | ota_noise | OTA and CMFB in the code-6 network, input held by the bench | noise_1k_nv, noise_100k_nv, noise_uvrms (20 Hz to 20 kHz) and each device group's share |
 | step | two copies of OTA and CMFB in a bench-level integrator at code 6, clocked, with P3 and bench switches of 500 Ω | ota_settling_ns of the largest step (0.4 V differential) from each end of the output range, slew_up_v_us and slew_down_v_us, slew_up_ns and slew_down_ns |
+| startup | two copies of OTA and CMFB in the code-0 network, clocked, VCMC started 0.3 V below and 0.3 V above VBIAS, RST for two periods | startup_periods for each start, VCMC and VBIAS at the fall of RST |
 
 The integrating-phase network is the architecture's: C_DAC = 4 C_u, C_S = k C_u with its bottom plate held, C_I = 16 C_u, one C_u of switches and wiring on each summing node, two C_u of next stage and a 6.9 µm MiM (about 0.1 pF) of wiring on each output, all cap_mim_m3_1 at the corner's capacitance. The CMFB brings its own capacitors.
 
@@ -142,6 +143,43 @@ The check requires every device of the ota, the diodes included, to keep Vds at 
 
 On the summing-node rows the tail column gives VCMI − 0.1 V and then VCMI + 0.1 V. On the output rows the device column gives OUTP at 0.65 V and then at 1.15 V. The two output points mirror each other, so their margin, tail current and input difference are the same, and the input difference takes the sign of the output difference. Over the 0.5 V output difference the input difference gives a large-signal gain of 2170 at tt and 1630 at sf_cold. The output ends take the least margin at every corner. At tt_hot and ff_hot the sinks set it, within 2 mV at all four points, and elsewhere a cascode or a pfet source of one side does. The least of all is 76 mV at fs_hot, on the pfet cascode of the side at 1.15 V. BSIM's Vdsat is small in moderate inversion (40 mV to 100 mV here), so these margins are larger than a Vgs − Vth view would give.
 
+## Start-up from VCMC away from VBIAS
+
+The startup bench (benches/startup.sp) checks that RST sets VCMC before the integrator runs (DR31). It holds two copies of the OTA and CMFB in the code-0 network of the cmfb bench, with the same clocks and the same ideal RST switches on the summing nodes and outputs. A first operating point gives the VBIAS level of the run. The deck is then parsed again with an `.ic` without `uic`, which holds VCMC of one copy 0.3 V below that level and of the other 0.3 V above it through the transient's operating point and then releases it. RST is high for the first two periods, so the CMFB's start switch (MNST) must bring VCMC back to VBIAS in that time. Both starts share one run, one model load and one VBIAS level, and both print startup_periods, so the row judges the worse start.
+
+After RST falls, the output common mode is read at the end of every P1 and P2 for 25 periods, the wait of DR26. The count is the first period after RST from which every read lies within ±5 mV of VCM. A start that is still outside the band at the last read prints 26, which fails the row's 25 and the goal's 2 periods and keeps the run's other figures for diagnosis. A run that ends before the last read prints an `Error:` line and no figure, which voids it.
+
+| figure | meaning |
+|---|---|
+| startup_periods | the count, printed once for each start |
+| startup_low_periods, startup_high_periods | the count of the start below and of the start above VBIAS |
+| vcmc_low_rst_v, vbias_low_rst_v, vcmc_high_rst_v, vbias_high_rst_v | VCMC and VBIAS at the fall of RST |
+| vbias_level_v, vcmc_low_start_v, vcmc_high_start_v | VBIAS of the first operating point, and each VCMC at t = 0 |
+| cm_low_last_mv, cm_high_last_mv | output common mode against VCM at the last read |
+| vcmc_vbias_low_last_mv, vcmc_vbias_high_last_mv | VCMC against VBIAS at the last read |
+
+The stretch row ota_startup runs at ss_cold and sf_cold only, where the start switch is weakest, with at most 25 periods, and the project's goal on it is 2 periods. `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold` of 2026-12-21, with the start switch at 0.84/0.15 µm, gives:
+
+| corner | start | VCMC − VBIAS at the fall of RST | common mode − VCM at the end of the first P1 | periods |
+|---|---|---|---|---|
+| ss_cold | 0.3 V below | −1.91 mV | +77.4 mV | 4 |
+| ss_cold | 0.3 V above | +1.55 mV | +15.8 mV | 4 |
+| sf_cold | 0.3 V below | −0.11 mV | +48.1 mV | 4 |
+| sf_cold | 0.3 V above | −0.03 mV | +64.6 mV | 5 |
+
+The row is met, and the goal is missed at both corners. The switch does not limit it, because VCMC is within 2 mV of VBIAS when RST falls from either side. The settled VCMC, however, lies 6.5 mV above VBIAS at both corners (vcmc_vbias_low_last_mv and vcmc_vbias_high_last_mv), since the replica is made wide enough for VBIAS to carry the charge that the CMFB's switches leave (see CMFB). RST therefore releases the sinks 6.5 mV low. The outputs rise until the sense capacitors lift VCMC, and the common mode, up to 77 mV high after RST, falls by a factor of 2 to 4 each period. A scratch run of the bench with both starts at VBIAS itself (`start_offset=0`, not committed) needs 5 periods at both corners. The ss_cold start from below reads +5.06 mV at the end of P1 in period 3, so its count of 4 lies on the edge of the band.
+
+Wider start switches set VCMC closer to VBIAS and do not help. The sweep below comes from scratch runs of the bench with MNST's W edited in a copy of the cmfb netlist (not committed), run in the compatibility mode that signoff uses, and its 0.84 µm line repeats the signoff run above.
+
+| start switch W | ss_cold, below / above | sf_cold, below / above | largest VCMC − VBIAS at the fall of RST |
+|---|---|---|---|
+| 0.84 µm | 4 / 4 | 4 / 5 | 1.91 mV |
+| 1.5 µm | 3 / 5 | 4 / 5 | 0.49 mV |
+| 3 µm | 3 / 5 | 4 / 5 | 0.13 mV |
+| 6 µm | 3 / 6 | 3 / 5 | 0.04 mV |
+
+The width therefore stays at 0.84 µm. The long sinks of the next sizing step raise VCMC at ss_cold and add gate capacitance on it (DR31), so the sweep is repeated with them. Each width is set as `start_width` in the `[cmfb]` table of mirscap/model/ota_sizes.toml, followed by `make netlists` and `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold`. The 2-period goal needs VCMC near its settled level, not at VBIAS, when the outputs are released, or a faster common-mode correction after RST. Neither has been tried yet.
+
 ## Open items
 
 - The project's own aims are missed on the schematic as in the hand model: DC gain 64.5 dB at sf_cold against 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals in signoff/integrator.toml and rows of signoff/pending, for the optimiser of the sizing issue.
@@ -150,3 +188,4 @@ On the summing-node rows the tail column gives VCMI − 0.1 V and then VCMI + 0.
 - The offset meets its ±3.5 mV aim at 30 samples (worse end +3.49 mV, the mean plus 3 sigma) but not at 300 (+3.51 mV). The lower ends, −2.83 mV and −3.41 mV, are inside it.
 - The common mode at the end of P1, where the integrator's output is read, lies 0.4 mV to 3.0 mV below the end of P2 over the corners, which points at the charge that the VCMC-side nfet leaves on VCMC when it opens. That was not isolated.
 - The phase-margin difference between model and simulation is explained only in part (above).
+- Start-up takes 4 to 5 periods at ss_cold and sf_cold against the 2-period goal, because RST releases VCMC at VBIAS, 6.5 mV below its settled level. The start switch is sized again with the long sinks.
