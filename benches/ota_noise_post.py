@@ -25,7 +25,8 @@ GROUPS = {
     "ncascode": ("xmncp", "xmncn"),
     "pcascode": ("xmpcp", "xmpcn"),
     "tail": ("xmtail",),
-    "bias": ("xmref", "xmmvbp", "xmdvbp", "xmmvbpc", "xmdvbpc", "xmsvbnc", "xmdvbnc", "xmlvbnc", "xmsrep", "xmrep"),
+    "bias": ("xmref", "xmmvbp", "xmdvbp", "xmmvbpc", "xmdvbpc", "xmsvbnc", "xmdvbnc", "xmlvbnc", "xmsrep", "xmrepc",
+             "xmrep"),
 }
 ORDER = (*GROUPS, "cmfb", "other")
 GROUP_OF = {instance: group for group, instances in GROUPS.items() for instance in instances}

@@ -134,6 +134,13 @@ def test_a_sizes_file_without_a_key_fails(tmp_path):
     assert any("W=?" in problem for problem in problems)
 
 
+def test_a_sizes_file_without_the_replica_cascode_fails(tmp_path):
+    text = ota.SIZES_FILE.read_text().replace("replica_cascode_width = ", "replica_cascode = ")
+    path = netlist_with_sizes(tmp_path, text)
+    problems = netlist.check(path, ROOT / "xschem" / "ota.sym", "ota")
+    assert f"{path}: XMREPC has W=?, which is not a positive number" in problems
+
+
 def test_a_garbled_sizes_file_fails(tmp_path):
     text = ota.SIZES_FILE.read_text().replace("[device.pair]", "[device.pair")
     path = netlist_with_sizes(tmp_path, text)

@@ -45,6 +45,17 @@ def test_netlist_draws_the_sizes_file(built_netlists):
     assert {instance.name for instance in instances} == set(ota_op.SIZES)
 
 
+def test_replica_is_cascoded_at_the_folding_level(built_netlists):
+    _, instances = ota_op.read_netlist(built_netlists / "ota.spice")
+    found = {instance.name: instance for instance in instances}
+    replica, cascode = found["XMREP"], found["XMREPC"]
+    assert (cascode.drain, cascode.gate, cascode.source) == ("VBIAS", found["XMNCP"].gate, replica.drain)
+    assert (replica.gate, replica.source) == ("VBIAS", "VSS")
+    assert replica.drain not in ("VBIAS", "FOLDP", "FOLDN")
+    assert replica.params["l"] == found["XMSINKP"].params["l"]
+    assert cascode.params["l"] == found["XMNCP"].params["l"]
+
+
 def test_stale_netlist_fails(built_netlists, tmp_path):
     sizes = ota.read_sizes()
     fingers = sizes.tail.fingers

@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} -20 -110 0 1 {name=l_MLVBNC_D lab=LEVEL}
 C {devices/lab_pin.sym} -60 -80 0 0 {name=l_MLVBNC_G lab=LEVEL}
 C {devices/lab_pin.sym} -20 -50 0 1 {name=l_MLVBNC_S lab=VSS}
 C {devices/lab_pin.sym} -20 -80 0 1 {name=l_MLVBNC_B lab=VSS}
-T {SINK REPLICA (VBIAS)} 60 -380 0 0 0.4 0.4 {}
+T {CASCODED SINK REPLICA (VBIAS)} 60 -380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -320 0 0 {name=MSREP
 L="tcleval([mirscap::length source_replica])"
 W=5
@@ -124,7 +124,19 @@ C {devices/lab_pin.sym} 100 -290 0 1 {name=l_MSREP_D lab=VBIAS}
 C {devices/lab_pin.sym} 60 -320 0 0 {name=l_MSREP_G lab=VBP}
 C {devices/lab_pin.sym} 100 -350 0 1 {name=l_MSREP_S lab=VDDA}
 C {devices/lab_pin.sym} 100 -320 0 1 {name=l_MSREP_B lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -200 0 0 {name=MREP
+C {sky130_fd_pr/nfet_01v8.sym} 80 -200 0 0 {name=MREPC
+L="tcleval([mirscap::length ncascode])"
+W="tcleval([mirscap::cmfb replica_cascode_width])"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 100 -230 0 1 {name=l_MREPC_D lab=VBIAS}
+C {devices/lab_pin.sym} 60 -200 0 0 {name=l_MREPC_G lab=VBNC}
+C {devices/lab_pin.sym} 100 -170 0 1 {name=l_MREPC_S lab=REPD}
+C {devices/lab_pin.sym} 100 -200 0 1 {name=l_MREPC_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -80 0 0 {name=MREP
 L="tcleval([mirscap::length sink])"
 W="tcleval([mirscap::cmfb replica_width])"
 nf=1
@@ -132,10 +144,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 100 -230 0 1 {name=l_MREP_D lab=VBIAS}
-C {devices/lab_pin.sym} 60 -200 0 0 {name=l_MREP_G lab=VBIAS}
-C {devices/lab_pin.sym} 100 -170 0 1 {name=l_MREP_S lab=VSS}
-C {devices/lab_pin.sym} 100 -200 0 1 {name=l_MREP_B lab=VSS}
+C {devices/lab_pin.sym} 100 -110 0 1 {name=l_MREP_D lab=REPD}
+C {devices/lab_pin.sym} 60 -80 0 0 {name=l_MREP_G lab=VBIAS}
+C {devices/lab_pin.sym} 100 -50 0 1 {name=l_MREP_S lab=VSS}
+C {devices/lab_pin.sym} 100 -80 0 1 {name=l_MREP_B lab=VSS}
 T {INPUT PAIR IN ITS OWN N-WELL} 220 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -500 0 0 {name=MTAIL
 L="tcleval([mirscap::length tail])"

@@ -34,11 +34,11 @@ NODES = ("outp", "outn", "vcmc", "inp", "inn")
 MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 
 # Instances of the schematic and the devices of the sizes file that they draw. The CMFB's replica of a sink
-# takes its width from the cmfb table, which the hand model does not read.
+# and its cascode take their widths from the cmfb table, which the hand model does not read.
 SIZES = {"XMREF": "reference", "XMMVBP": "mirror_vbp", "XMDVBP": "diode_vbp", "XMMVBPC": "mirror_vbpc",
          "XMDVBPC": "diode_vbpc", "XMSVBNC": "source_vbnc", "XMDVBNC": "diode_vbnc", "XMLVBNC": "level_vbnc",
-         "XMSREP": "source_replica", "XMREP": None, "XMTAIL": "tail", "XMINP": "pair", "XMINN": "pair",
-         "XMSRCP": "source", "XMSRCN": "source", "XMPCP": "pcascode", "XMPCN": "pcascode",
+         "XMSREP": "source_replica", "XMREPC": None, "XMREP": None, "XMTAIL": "tail", "XMINP": "pair",
+         "XMINN": "pair", "XMSRCP": "source", "XMSRCN": "source", "XMPCP": "pcascode", "XMPCN": "pcascode",
          "XMNCP": "ncascode", "XMNCN": "ncascode", "XMSINKP": "sink", "XMSINKN": "sink"}
 PAIR = ("XMINP", "XMINN")
 
