@@ -22,6 +22,7 @@ MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
 # of the power (share_ncascode_pct) and the tail and the bias network only common mode.
 PAIR, SINK, SOURCE = "XMINP", "XMSINKP", "XMSRCP"
 HAND_TOLERANCE = 0.05
+SHARE_TOLERANCE = 0.10
 
 specification = importlib.util.spec_from_file_location("ota_noise_post", ROOT / "benches" / "ota_noise_post.py")
 post = importlib.util.module_from_spec(specification)
@@ -152,6 +153,19 @@ def test_density_at_1k_against_the_devices_own_noise(bench, hand):
           f"({printed['noise_1k_nv'] / estimate_nv - 1:+.2%}); sink share of the hand power "
           f"{2 * alone[SINK]['density'] ** 2 / power:.1%}")
     assert printed["noise_1k_nv"] == pytest.approx(estimate_nv, rel=HAND_TOLERANCE)
+
+
+def test_sink_share_against_its_own_noise_and_gm_ratio(bench, hand):
+    """The sinks' share of the in-band power, flicker noise at 1/f, against 2 (gm_sink/gm_pair)^2 S_vg,sink
+    at 1 kHz over the bench's input density there, with S_vg,sink the sink's own drain noise over its gm^2."""
+    printed, totals = bench
+    bias, alone = hand
+    ratio = bias[SINK]["gm"] / bias[PAIR]["gm"]
+    gate_density = alone[SINK]["density"] ** 2 / alone[SINK]["gm"] ** 2
+    estimate = 100 * 2 * ratio ** 2 * gate_density / (printed["noise_1k_nv"] * 1e-9) ** 2
+    share = post.shares(*post.parse(totals))["sink"]
+    print(f"\nsink share at tt: bench {share:.1f} %, hand {estimate:.1f} % (gm_sink/gm_pair {ratio:.3f})")
+    assert share == pytest.approx(estimate, rel=SHARE_TOLERANCE)
 
 
 def test_a_source_in_series_with_a_gate_reads_the_gate_capacitance(bench, hand, tmp_path):

@@ -21,7 +21,8 @@ def met_figures():
     """Worst figures that meet every target with room."""
     return {"dc_gain_db": (72.0, "sf_cold"), "phase_margin_deg": (75.0, "ff_cold"), "ota_settling_ns": (100.0, "ss_hot"),
             "current_ua": (70.0, "ff_hot"), "cm_error_mv": (3.0, "ss_hot"), "saturation_margin_mv": (80.0, "sf_hot"),
-            "tail_error": (0.05, "ff_hot"), "hold_error_mv": (0.2, "tt"), "offset_mv": (3.1, "tt")}
+            "tail_error": (0.05, "ff_hot"), "hold_error_mv": (0.2, "tt"), "offset_mv": (3.1, "tt"),
+            "noise_uvrms": (7.5, "fs_hot"), "sink_over_tail": (1.05, "ff_hot")}
 
 
 def test_figures_with_room_are_feasible():
@@ -50,10 +51,13 @@ def test_worst_corner_is_picked_by_sense_in_both_orders():
 
 
 def test_operating_points_keep_the_least_margin_and_largest_errors():
-    points = [runs.OpResult("tt", 120.0, "XMSRCP", 0.02, 0.1, ()), runs.OpResult("tt", 60.0, "XMSINKP", -0.04, 0.3, ())]
+    points = [runs.OpResult("tt", 120.0, "XMSRCP", 0.02, 0.1, (), 3.2, 0.98),
+              runs.OpResult("tt", 60.0, "XMSINKP", -0.04, 0.3, (), 2.9, 1.2)]
     for ordered in (points, points[::-1]):
         entry = sizing.corner_figures({}, ordered)["tt"]
         assert entry["saturation_margin_mv"] == 60.0
+        assert entry["sink_over_tail"] == 0.98
+        assert entry["offset_mv"] == 3.2
         assert entry["tail_error"] == 0.04
         assert entry["hold_error_mv"] == 0.3
 
@@ -112,6 +116,24 @@ def test_the_hand_point_lies_inside_the_search_space():
             assert params[f"{name}_length"] in choices
 
 
+def test_replica_cascode_follows_the_nfet_cascode_current_density():
+    hand = ota.read_sizes(ota.HAND_SIZES_FILE)
+    # 25 um of cascode carries one source of 32 units, the replica's cascode 3 of them
+    assert sizing.replica_cascode_width(hand) == pytest.approx(25 * 3 / 32, abs=0.01)
+
+
+def test_long_sink_starts_lie_inside_the_search_space():
+    hand = ota.read_sizes(ota.HAND_SIZES_FILE)
+    starts = sizing.long_sink_starts(hand, 4.7)
+    assert [params["sink_length"] for params in starts] == list(sizing.LONG_SINKS)
+    choices = next(entry[2] for entry in ota.SEARCH_DEVICES if entry[0] == "sink")
+    for params in starts:
+        sizes, _ = sizing.sizes_of(params, hand)
+        assert sizes.sink.length in choices
+        assert sizes.sink.fingers == sizing.finger_range("sink", hand.sink.fingers)[1]
+        assert replace(sizes, sink=hand.sink) == hand
+
+
 def test_replica_follows_the_sink_current_density():
     hand = ota.read_sizes(ota.HAND_SIZES_FILE)
     # 85 um of sink carries 63/2 + 32 source units, the replica 3 of them
@@ -140,6 +162,12 @@ def test_bench_output_is_read():
 def test_garbled_bench_output_fails_the_trial(garbled):
     with pytest.raises(RunError, match="dc_gain_db"):
         runs.parse(GOOD_LOOP.replace("dc_gain_db = 66.8777", garbled), "loop", "loop_tt")
+
+
+@pytest.mark.parametrize("output", ["noise_uvrms = 7.1x\n", "noise_uvrms = \n", "noise_1k_nv = 80\n", ""])
+def test_garbled_or_missing_noise_fails_the_trial(output):
+    with pytest.raises(RunError, match="noise_uvrms|lacks"):
+        runs.parse(output, "ota_noise", "ota_noise_tt")
 
 
 def test_missing_figure_fails_the_trial():
@@ -175,6 +203,12 @@ def test_front_keeps_points_not_bettered_in_both():
     points = [(1, 70.0, 5.0), (2, 72.0, 10.0), (3, 73.0, 8.0), (4, 69.0, -2.0)]
     for ordered in (points, points[::-1]):
         assert [point[0] for point in report.front(ordered)] == [4, 1, 2]
+
+
+def test_noise_front_keeps_less_current_and_less_noise():
+    points = [(1, 70.0, 9.0), (2, 72.0, 7.0), (3, 73.0, 8.0), (4, 69.0, 12.0)]
+    for ordered in (points, points[::-1]):
+        assert [point[0] for point in report.front(ordered, larger=False)] == [4, 1, 2]
 
 
 # COMPARISON WITH THE SIGN-OFF RUN
@@ -261,10 +295,10 @@ def test_hand_settling_needs_positive_figures(slew, unity):
 
 def test_trial_sizes_keep_the_cmfb_table_and_take_the_replica(tmp_path):
     hand = ota.read_sizes(ota.HAND_SIZES_FILE)
-    path, bias = runs.write_trial_files(hand, 5.25, tmp_path, "a test")
+    path, bias = runs.write_trial_files(hand, {"replica_width": 5.25, "replica_cascode_width": 2.5}, tmp_path, "a test")
     data = ota.corner_table.read_toml(path, "the sizes", ValueError)
     committed = ota.corner_table.read_toml(ota.SIZES_FILE, "the sizes", ValueError)["cmfb"]
-    assert data["cmfb"] == {**committed, "replica_width": 5.25}
+    assert data["cmfb"] == {**committed, "replica_width": 5.25, "replica_cascode_width": 2.5}
     assert ota.read_sizes(path) == hand
     assert f"vcmi={hand.vcmi:.4g}" in bias.read_text()
 
@@ -282,7 +316,7 @@ def test_chosen_sizes_file_names_its_command_and_seed_first(tmp_path):
 def test_a_trial_netlists_its_own_sizes(tmp_path):
     hand = ota.read_sizes(ota.HAND_SIZES_FILE)
     narrower = replace(hand, pair=ota.Device("pfet", hand.pair.fingers - 7, hand.pair.length))
-    path, _ = runs.write_trial_files(narrower, 3.33, tmp_path, "a test")
+    path, _ = runs.write_trial_files(narrower, {"replica_width": 3.33}, tmp_path, "a test")
     netlists = runs.netlist(path, tmp_path)
     _, instances = ota_op.read_netlist(netlists["ota"])
     params = {instance.name: instance.params for instance in instances}
@@ -313,12 +347,12 @@ class FakeRuns:
         if op:
             loop = {"dc_gain_db": [self.gain], "dm_phase_margin_deg": [80.0], "cm_phase_margin_deg": [85.0],
                     "unity_gain_mhz": [12.0], "op_current_ua": [60.0]}
-            return {"loop": {"tt": loop}}, [runs.OpResult("tt", 100.0, "XMSRCP", 0.02, 0.001, ())]
+            return {"loop": {"tt": loop}}, [runs.OpResult("tt", 100.0, "XMSRCP", 0.02, 0.001, (), 3.0, 1.05)]
         return {"cmfb": {"tt": {"current_ua": [60.0], "cm_error_mv": [1.0], "cm_error_p1_mv": [-2.0],
                                 "slew_up_v_us": [9.0], "slew_down_v_us": [8.0]}},
                 "step": {"tt": {"ota_settling_ns": [90.0, 91.0], "slew_up_v_us": [9.0], "slew_down_v_us": [8.0],
                                 "slew_up_ns": [4.0], "slew_down_ns": [4.0]}},
-                "ota_noise": {"tt": {"noise_uvrms": [18.0]}}}, []
+                "ota_noise": {"tt": {"noise_uvrms": [7.0]}}}, []
 
 
 def fake(monkeypatch, tmp_path, gain):

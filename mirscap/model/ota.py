@@ -633,11 +633,11 @@ LENGTHS = tables.LENGTHS
 # name, finger range, lengths it may take (None: shares the tail's or the reference's)
 SEARCH_DEVICES = (
     ("pair", (8, 64), (0.15, 0.5, 1.0)),
-    ("tail", (4, 64), (0.5, 1.0, 2.0)),
+    ("tail", (4, 64), (0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0)),
     ("source", (2, 32), None),
     ("pcascode", (1, 32), (0.15, 0.5, 1.0)),
     ("ncascode", (1, 32), (0.15, 0.5, 1.0)),
-    ("sink", (2, 64), (0.5, 1.0, 2.0)),
+    ("sink", (2, 64), (0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0)),
     ("reference", (2, 32), (1.0, 2.0)),
     ("mirror_vbp", (1, 4), None),
     ("diode_vbp", (1, 4), None),

@@ -1,5 +1,6 @@
 """A sizing trial's netlists and bench runs at every corner, through batch ngspice in the trial's own folder."""
 
+import math
 import os
 import re
 import subprocess
@@ -133,6 +134,7 @@ class OpResult:
     hold_error_mv: float
     failures: tuple
     offset_mv: float = 0.0   # 3 sigma at the OTA input
+    sink_over_tail: float = math.inf
 
 
 # The hand model's offset: each group's threshold spread, by Pelgrom from the kit's mismatch model, weighted
@@ -160,8 +162,10 @@ def run_op(corner_name, point, sizes, netlist_path):
     verdict = ota_op.judge(measurement, ota_op.design_tail(sizes))
     name, margin = verdict.least
     held = max(abs(verdict.output_cm - point.common_mode), abs(verdict.output_difference - point.difference))
+    devices = measurement.devices
+    sinks = min(abs(devices[instance].current) for instance in ("XMSINKP", "XMSINKN"))
     return OpResult(corner_name, 1e3 * margin, name, verdict.tail_error, 1e3 * held, verdict.failures,
-                    offset_mv(sizes, measurement.devices))
+                    offset_mv(sizes, devices), sinks / abs(devices[ota_op.TAIL].current))
 
 
 # A TRIAL'S RUNS
@@ -207,13 +211,14 @@ def workers():
     return max(1, os.cpu_count() or 1)
 
 
-def write_trial_files(sizes, replica_width, folder, command):
-    """The trial's sizes file and bias parameters; the CMFB's other sizes come from the committed file."""
+def write_trial_files(sizes, cmfb, folder, command):
+    """The trial's sizes file and bias parameters, with the cmfb table's keys of cmfb put in; the CMFB's
+    other sizes come from the committed file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sizes.toml"
     path.write_text(ota.SIZES_FILE.read_text())
-    ota.write_sizes(sizes, path, command, updates={"cmfb": {"replica_width": replica_width}})
+    ota.write_sizes(sizes, path, command, updates={"cmfb": cmfb})
     bias = folder / "ota_bias.spice"
     ota.write_params(sizes, bias, path)
     return path, bias

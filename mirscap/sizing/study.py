@@ -19,6 +19,8 @@ BUILD = ROOT / "build" / "sizing"
 
 # TARGETS
 # The project's own bounds, well inside the locked rows (60 dB, 60 deg, 140 ns, 150 uA), each at every corner.
+# Each sink carries at least the whole tail, the hand model's check that no cascode turns off while the pair
+# is steered, with 1 % over the model's bound so that the model's own check holds at the chosen point.
 # name: (sense, bound)
 TARGETS = {
     "dc_gain_db": ("min", 70.0),
@@ -30,10 +32,13 @@ TARGETS = {
     "tail_error": ("max", 0.10),
     "hold_error_mv": ("max", 1.0),
     "offset_mv": ("max", 3.5),
+    "sink_over_tail": ("min", 1.01),
+    "noise_uvrms": ("max", 8.0),
 }
-FIRST = ("dc_gain_db", "phase_margin_deg", "saturation_margin_mv", "tail_error", "hold_error_mv", "offset_mv")
-SECOND = ("ota_settling_ns", "current_ua", "cm_error_mv")
-RECORDED = ("noise_uvrms", "unity_gain_mhz", "slew_up_v_us", "slew_down_v_us", "slew_up_ns", "slew_down_ns")
+FIRST = ("dc_gain_db", "phase_margin_deg", "saturation_margin_mv", "tail_error", "hold_error_mv", "offset_mv",
+         "sink_over_tail")
+SECOND = ("ota_settling_ns", "current_ua", "cm_error_mv", "noise_uvrms")
+RECORDED = ("unity_gain_mhz", "slew_up_v_us", "slew_down_v_us", "slew_up_ns", "slew_down_ns")
 
 # SEARCH SPACE
 # Every device's fingers run from half to twice the hand model's point, inside the hand model's own search
@@ -44,6 +49,7 @@ VCMI_STEP = 0.002
 TRIM_RANGE = (1.0, 1.4)
 TRIM_STEP = 0.01
 STARTUP_TRIALS = 8
+LONG_SINKS = (4.0, 6.0, 8.0, 10.0)   # um
 
 
 class StudyError(ValueError):
@@ -61,6 +67,16 @@ def replica_width(sizes, trim):
     return round(trim * sizes.sink.width * share, 2)
 
 
+def replica_cascode_width(sizes):
+    """The replica's cascode at the nfet cascode's current density: the cascode carries one source's current."""
+    return round(sizes.ncascode.width * sizes.source_replica.fingers / sizes.source.fingers, 2)
+
+
+def cmfb_sizes(sizes, trim):
+    """The keys of the sizes file's cmfb table that follow a trial's sizes."""
+    return {"replica_width": replica_width(sizes, trim), "replica_cascode_width": replica_cascode_width(sizes)}
+
+
 def hand_trim(sizes, width):
     return round(width / replica_width(sizes, 1.0), 2)
 
@@ -76,6 +92,18 @@ def hand_params(sizes, width):
     params["vcmi"] = round(sizes.vcmi / VCMI_STEP) * VCMI_STEP
     params["replica_trim"] = min(max(hand_trim(sizes, width), TRIM_RANGE[0]), TRIM_RANGE[1])
     return params
+
+
+def long_sink_starts(hand, width):
+    """The hand model's point with the sink at each long length and as many fingers as its range allows,
+    which the noise budget points to (doc/ota_noise.md), enqueued after the hand model's own point."""
+    starts = []
+    for length in LONG_SINKS:
+        params = hand_params(hand, width)
+        params["sink_length"] = length
+        params["sink_fingers"] = finger_range("sink", hand.sink.fingers)[1]
+        starts.append(params)
+    return starts
 
 
 def suggest(trial, hand):
@@ -131,6 +159,7 @@ def corner_figures(figures, points):
         entry["tail_error"] = max(entry.get("tail_error", 0.0), abs(point.tail_error))
         entry["hold_error_mv"] = max(entry.get("hold_error_mv", 0.0), point.hold_error_mv)
         entry["offset_mv"] = max(entry.get("offset_mv", 0.0), point.offset_mv)
+        entry["sink_over_tail"] = min(entry.get("sink_over_tail", math.inf), point.sink_over_tail)
     return found
 
 
@@ -198,7 +227,7 @@ def evaluate(sizes, trim, folder, names, workers, bound=math.inf, command="a siz
     """Netlists and both stages of a trial. The second stage runs only while the first stage's summed miss
     is at most bound, the least summed miss of a complete trial so far, since a trial above it can never be
     picked. Returns the per-corner figures and whether the second stage ran."""
-    sizes_path, bias = runs.write_trial_files(sizes, replica_width(sizes, trim), folder, command)
+    sizes_path, bias = runs.write_trial_files(sizes, cmfb_sizes(sizes, trim), folder, command)
     netlists = runs.netlist(sizes_path, folder)
     figures, points = runs.stage(runs.FIRST_STAGE, names, netlists, bias, folder, workers, sizes, op=True)
     found = corner_figures(figures, points)
@@ -238,7 +267,7 @@ def objective_factory(hand, folder, names, workers):
         trial.set_user_attr("complete", complete)
         trial.set_user_attr("worst", {key: [value, corner] for key, (value, corner) in picked.items()})
         trial.set_user_attr("corners", found)
-        trial.set_user_attr("replica_width", replica_width(sizes, trim))
+        trial.set_user_attr("cmfb", cmfb_sizes(sizes, trim))
         shutil.rmtree(trial_folder, ignore_errors=True)
         key = "current_ua" if complete else "op_current_ua"
         return picked[key][0]
@@ -279,6 +308,8 @@ def run_study(trials, seed, names, workers, folder=BUILD):
     study = optuna.create_study(study_name=f"ota_seed_{seed}", storage=storage, sampler=sampler,
                                 direction="minimize")
     study.enqueue_trial(hand_params(hand, width))
+    for params in long_sink_starts(hand, width):
+        study.enqueue_trial(params)
     objective = objective_factory(hand, folder, names, workers)
 
     def progress(study, trial):
@@ -355,7 +386,7 @@ def main(argv=None):
         header = (f"# generated by {command} (python -m mirscap.sizing.study, optuna TPE, seed {arguments.seed}): "
                   f"trial {chosen.number} of {arguments.trials}")
         ota.write_sizes(sizes, arguments.output, command,
-                        updates={"cmfb": {"replica_width": trial.user_attrs["replica_width"]}}, header=header)
+                        updates={"cmfb": trial.user_attrs["cmfb"]}, header=header)
         (folder / "chosen.json").write_text(json.dumps({"trial": chosen.number, "params": trial.params,
                                                         "corners": trial.user_attrs["corners"]}, indent=1))
     except (StudyError, ModelError, RunError) as error:
