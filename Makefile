@@ -115,17 +115,19 @@ mc: netlists
 		--output doc/ota_offset_mc.md --command "make mc: $(SIGNOFF) sim signoff/integrator.toml ota_offset --samples 300"
 
 # The sizing study, outside CI: a fixed count of optuna trials from a seed, each netlisting its own sizes and
-# running the loop, cmfb, step and ota_noise benches and the operating points at every corner. It writes the
-# chosen sizes into mirscap/model/ota_sizes.toml and the records of doc/ota_sizing.
+# running the loop, cmfb, step and ota_noise benches and the operating points at every corner, then the CMFB
+# capacitors and the replica trim of the best trials. It writes the chosen sizes into mirscap/model/ota_sizes.toml
+# and the records of doc/ota_sizing.
 ifneq ($(filter size,$(MAKECMDGOALS)),)
 ifeq ($(TRIALS)$(SEED),)
-$(error size needs a trial count and a seed, as in make size TRIALS=40 SEED=1)
+$(error size needs a trial count and a seed, as in make size TRIALS=60 SEED=1)
 endif
 endif
 
 size:
 	@test -n "$(TRIALS)" -a -n "$(SEED)" || { echo "make: size needs both TRIALS and SEED"; exit 1; }
 	$(PYTHON) -m mirscap.sizing.study --trials $(TRIALS) --seed $(SEED)
+	$(PYTHON) -m mirscap.sizing.centre --seed $(SEED)
 	$(PYTHON) -m mirscap.sizing.report --seed $(SEED) --output doc/ota_sizing
 
 # The study's record of the chosen point against the sign-off run at tt and sf_cold, within 1 %, and its

@@ -45,11 +45,13 @@ extracted cells:
 The OTA hand model (``mirscap/model/ota.py``, see the OTA hand model note)
 runs the cases of DR1, DR4, DR6, DR10 and DR12 through its device tables in
 ``tests/test_ota_model.py``. The OTA and CMFB schematics (see the OTA and
-CMFB note) add the ``loop``, ``cmfb``, ``ota_offset`` and ``ota_noise``
-benches and the OTA's operating-point test, which cover DR1, DR4, DR6, DR8,
-DR10, DR12 and DR27 on the schematic at the level of the OTA. None of these
-covers a finding in full, so each of those entries also names the integrator
-bench or the extraction that is still to come. DR9 is covered in full. Every
+CMFB note) add the ``loop``, ``cmfb``, ``step``, ``startup``, ``ota_offset``
+and ``ota_noise`` benches and the OTA's operating-point test, which cover DR1,
+DR4, DR6, DR8, DR10, DR12, DR13 and DR27 on the schematic at the level of the
+OTA. None of these covers a finding in full, so each of those entries also
+names the integrator bench or the extraction that is still to come. DR9 is
+covered in full, and so are DR29 and DR30 by the sizing study (see the OTA
+sizing note), whose fixes are about the OTA alone. Every
 other entry in the last column reads "not yet written", followed by the
 coverage that the design review asks for.
 For DR11 to DR31 the entry also names the row of ``signoff/pending`` that
@@ -269,9 +271,12 @@ Findings
        in a modulator scaled to its port table.
      - The output range is 0.9 V ± 0.25 V on each side, in the port table
        and in the datasheet. See the mirscap architecture, section Ports.
-     - not yet written; planned: the integrator stepped from both ends of
-       the range (0.65 V and 1.15 V on one side), with gain and settling
-       checked there (pending row ``review:dr13_output_range``)
+     - in part: the ``step`` bench settles the largest step at code 6 from
+       both ends of the range, and the operating-point test holds every
+       device of the OTA 50 mV above Vdsat with the outputs at both ends
+       (see the OTA and CMFB note); not yet written: the integrator stepped
+       from both ends of the range (0.65 V and 1.15 V on one side), with gain
+       and settling checked there (pending row ``review:dr13_output_range``)
    * - DR14
      - medium
      - A noise record of 1200 periods is 0.39 ms long. Its lowest usable bin
@@ -534,11 +539,15 @@ Findings
        margin at all 11 corners is a constraint of every noise trial, and a
        trial whose sink leaves saturation is infeasible whatever its noise.
        See the mirscap architecture, section OTA (Noise).
-     - not yet written; planned: the noise sizing with the saturation
-       constraint, and the operating-point test on its sizes (pending row
-       ``review:dr29_sink_headroom``). The operating-point test holds every
-       device of today's 2 µm sinks 50 mV above Vdsat at all 11 corners,
-       which is not the case of a long sink.
+     - covered: every trial of the sizing study (``mirscap/sizing``, see the
+       OTA sizing note) holds every device 50 mV above Vdsat at all 11
+       corners, with the summing nodes at VCMI ± 0.1 V and the outputs at
+       both ends of their range, and sizes the VBNC stack (``diode_vbnc``,
+       ``level_vbnc``) with the sink. The operating-point test
+       (``tests/test_ota_op.py``, ``make ota-op``) holds the chosen sizes,
+       with sinks of 170/10 µm, there (``python -m mirscap.model.ota_op`` of
+       2026-12-21): the sinks keep at least 137 mV (sf_hot) and every device
+       at least 76 mV (the pfet cascodes at fs_hot).
    * - DR30
      - medium
      - The CMFB has no loop gain on VBIAS, so the fractional current error of
@@ -552,8 +561,16 @@ Findings
        and the form of the replica among its variables (for example a
        replica cascoded to the level of the folding node). See the mirscap
        architecture, section OTA (Noise).
-     - not yet written; planned: the noise sizing with that constraint
-       (pending row ``review:dr30_replica_gmid``)
+     - covered: the common-mode error of the ``cmfb`` bench at the ends of
+       P1 and P2 bounds every trial of the sizing study at every corner, with
+       the replica's trim among the variables and the trim and the CMFB
+       capacitors centred on the best trials (``mirscap/sizing/centre.py``).
+       The cascoded form of the replica was chosen by the ``cmfb`` bench at
+       three sink sizes (see the OTA and CMFB note, section Cascoded
+       replica), not by the study. At the chosen sizes the study's run holds
+       the error within 4.46 mV at every corner, and the ``cmfb`` bench of
+       ``signoff run signoff/integrator.toml`` of 2026-12-21 gives −4.45 mV to
+       +1.60 mV at the end of P2.
    * - DR31
      - medium
      - Long sinks raise VCMC at ss_cold from 0.672 V to 0.782 V (30/6 µm),
@@ -566,8 +583,16 @@ Findings
        VBIAS (``.ic`` without uic), and the VCMC switch of RST sized for the
        gate capacitance of the sinks at the cold corners. See the mirscap
        architecture, section OTA (Noise).
-     - not yet written; planned: the start-up case of the ``cmfb`` bench
-       (pending row ``review:dr31_vcmc_startup``)
+     - in part: the ``startup`` bench (``benches/startup.sp``,
+       ``tests/test_startup_bench.py``) starts VCMC 0.3 V below and above
+       VBIAS at ss_cold and sf_cold and counts the periods after RST. With
+       the 170/10 µm sinks it takes 26 periods at ss_cold, where the output
+       common mode does not come within 5 mV in 25, and 22 to 26 at sf_cold
+       (``signoff run signoff/integrator.toml`` of 2026-12-21). The width of
+       the VCMC switch of RST (``start_width``) was swept from 0.84 µm to
+       6 µm at the sizes before the study, where it changed nothing. Not yet
+       written: a VCMC reset that charges the gates of the long sinks within
+       two periods (pending row ``review:dr31_vcmc_startup``)
 
 The reviewer of DR15 to DR18 also measured the 100/0.5 µm pair in that
 reading. The reading gives \|Vgs\| = 1.146 V at sf_cold, Cgg of 0.21 pF to

@@ -194,7 +194,7 @@ def test_shares_add_up_and_the_sinks_lead(bench):
     found = post.shares(*post.parse(totals))
     assert sum(value for name, value in found.items() if name != "total") == pytest.approx(100, abs=1e-6)
     assert found["total"] == pytest.approx(100, abs=0.5)
-    assert found["sink"] > 80
+    assert found["sink"] == max(value for name, value in found.items() if name != "total")
     assert found["tail"] < 1e-6 and found["bias"] < 1e-6, "common-mode noise reached the differential output"
     assert printed["noise_1k_nv"] > printed["noise_100k_nv"] > 0
 

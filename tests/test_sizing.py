@@ -1,11 +1,13 @@
 import math
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import optuna
 import pytest
 
 from mirscap.model import ota, ota_op
+from mirscap.sizing import centre as centre_module
 from mirscap.sizing import compare, report, runs
 from mirscap.sizing import study as sizing
 from mirscap.sizing.compare import CompareError
@@ -249,6 +251,17 @@ def test_a_figure_just_past_one_percent_fails(tmp_path, study, signed, passed):
     assert all(line[-1] is passed for line in current)
 
 
+@pytest.mark.parametrize("order", [("79.33", "96.3"), ("96.3", "79.33")])
+def test_a_row_printed_twice_gives_its_worst_in_both_orders(tmp_path, order):
+    text = values_text().replace("phase_margin,tt,79.33,deg,schematic",
+                                 f"phase_margin,tt,{order[0]},deg,schematic\nphase_margin,tt,{order[1]},deg,schematic")
+    text = text.replace("ota_current,tt,73.15,uA,schematic", "ota_current,tt,73.15,uA,schematic\nota_current,tt,70.0,uA,schematic")
+    (tmp_path / "values.csv").write_text(text)
+    values = compare.read_values(tmp_path / "values.csv")
+    assert values["tt"]["phase_margin"] == 79.33
+    assert values["tt"]["ota_current"] == 73.15
+
+
 def test_a_missing_sign_off_figure_fails(tmp_path):
     (tmp_path / "chosen.csv").write_text(chosen_text())
     (tmp_path / "values.csv").write_text(values_text().replace("ota_settling,tt,76.57,ns,schematic\n", ""))
@@ -420,3 +433,37 @@ def test_offset_estimate_weighs_each_group_by_its_gm():
     doubled = {**devices, "XMSINKP": ota_op.DeviceOp("XMSINKP", 0.5, 0.1, 1e-5, 1.2e-3),
                "XMSINKN": ota_op.DeviceOp("XMSINKN", 0.5, 0.1, 1e-5, 1.2e-3)}
     assert runs.offset_mv(sizes, doubled) > runs.offset_mv(sizes, devices)
+
+
+# TRIM CENTRING
+
+def test_centre_is_the_middle_of_the_span():
+    assert centre_module.centre([-4.0, 1.0, 2.0]) == -1.0
+    assert centre_module.centre([2.0, 1.0, -4.0]) == -1.0
+    with pytest.raises(sizing.StudyError):
+        centre_module.centre([])
+
+
+def test_secant_puts_the_centre_on_zero():
+    # centre +3 mV at 1.10 and -2 mV at 1.15 crosses zero at 1.13
+    assert centre_module.secant(1.10, 3.0, -2.0) == 1.13
+    assert centre_module.secant(1.10, -2.0, 3.0) == 1.12
+
+
+def test_secant_stays_on_the_grid_and_in_range():
+    assert centre_module.secant(1.35, -1.0, -0.5) == sizing.TRIM_RANGE[1]
+    assert centre_module.secant(1.02, 2.0, 3.0) == sizing.TRIM_RANGE[0]
+    with pytest.raises(sizing.StudyError, match="moves no common-mode error"):
+        centre_module.secant(1.10, 2.0, 2.0)
+
+
+def test_candidates_leave_the_common_mode_error_out_in_both_orders():
+    def trial(number, cm_miss, other_miss, current):
+        values = [0.0] * len(TARGETS)
+        values[centre_module.CM_INDEX] = cm_miss
+        values[0] = other_miss
+        return SimpleNamespace(number=number, value=current, state=SimpleNamespace(name="COMPLETE"),
+                               user_attrs={"complete": True, "constraints": values})
+    found = [trial(1, 0.9, 0.05, 70.0), trial(2, 0.0, 0.08, 60.0), trial(3, 0.2, 0.05, 65.0)]
+    for ordered in (found, found[::-1]):
+        assert [item.number for item in centre_module.ranked(ordered, 2)] == [3, 1]

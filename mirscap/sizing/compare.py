@@ -14,8 +14,11 @@ HAND_TOLERANCE = 0.15
 CORNERS = ("tt", "sf_cold")   # the typical corner and the one of least DC gain
 # study figure: sign-off row. The common-mode error is a few millivolts about zero, where a relative
 # tolerance means nothing, so it is not compared.
+# A row printed more than once at a corner (both loops' margins, both copies' settling) gives its worst, as the
+# study takes it.
 ROWS = {"dc_gain_db": "dc_gain", "phase_margin_deg": "phase_margin", "unity_gain_mhz": "ota_unity_gain",
         "current_ua": "ota_current", "ota_settling_ns": "ota_settling", "noise_uvrms": "ota_noise"}
+LEAST = {"dc_gain", "phase_margin", "ota_unity_gain"}
 
 # STEP OF THE STEP BENCH
 P3 = 8e-9                # s, outputs shorted at the start of P2
@@ -49,7 +52,8 @@ def read_chosen(path):
 
 
 def read_values(path):
-    """{corner: {row: value}} of signoff's values.csv, schematic rows with one value at a corner."""
+    """{corner: {row: value}} of signoff's values.csv, schematic rows, the worst where a row has several values
+    at a corner: the least of a row that the study bounds from below, the greatest of the others."""
     found = {}
     try:
         with open(path, newline="") as handle:
@@ -61,13 +65,11 @@ def read_values(path):
                 if row["netlist"] != "schematic" or row["row"] not in ROWS.values():
                     continue
                 value = finite(row["value"], f"{path}: {row['row']} at {row['where']}", CompareError)
-                entry = found.setdefault(row["where"], {})
-                if row["row"] in entry:
-                    raise CompareError(f"{path}: {row['row']} twice at {row['where']}")
-                entry[row["row"]] = value
+                found.setdefault(row["where"], {}).setdefault(row["row"], []).append(value)
     except OSError as error:
         raise CompareError(f"{path}: cannot read ({error.strerror})") from None
-    return found
+    return {corner: {name: (min if name in LEAST else max)(values) for name, values in rows.items()}
+            for corner, rows in found.items()}
 
 
 def compare(chosen, values, corners=CORNERS, tolerance=TOLERANCE):

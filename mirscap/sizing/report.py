@@ -6,6 +6,7 @@ import csv
 import json
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 from mirscap.model import ota
 from mirscap.sizing import study as sizing
@@ -210,8 +211,11 @@ def main(argv=None):
              f"worst noise, settling within {TARGETS[SETTLING][1]:g} ns (uV)", TARGETS[NOISE][1], larger=False)
         hand = ota.read_sizes(ota.HAND_SIZES_FILE)
         hand_width = ota.corner_table.read_toml(ota.HAND_SIZES_FILE, "the sizes", StudyError)["cmfb"]["replica_width"]
-        picked = study.trials[chosen["trial"]]
-        sizes, _ = sizing.sizes_of(picked.params, hand)
+        sizes, _ = sizing.sizes_of(chosen["params"], hand)
+        # The chosen point as written, which may carry a centred trim that the trial itself did not run.
+        picked = SimpleNamespace(number=chosen["trial"], user_attrs={
+            "worst": chosen.get("worst", study.trials[chosen["trial"]].user_attrs["worst"]),
+            "cmfb": chosen.get("cmfb", study.trials[chosen["trial"]].user_attrs["cmfb"])})
     except (OSError, StudyError, KeyError, ValueError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -223,11 +223,11 @@ def missed(values):
     return sum(max(0.0, value) for value in values)
 
 
-def evaluate(sizes, trim, folder, names, workers, bound=math.inf, command="a sizing trial"):
+def evaluate(sizes, trim, folder, names, workers, bound=math.inf, command="a sizing trial", cmfb=None):
     """Netlists and both stages of a trial. The second stage runs only while the first stage's summed miss
     is at most bound, the least summed miss of a complete trial so far, since a trial above it can never be
     picked. Returns the per-corner figures and whether the second stage ran."""
-    sizes_path, bias = runs.write_trial_files(sizes, cmfb_sizes(sizes, trim), folder, command)
+    sizes_path, bias = runs.write_trial_files(sizes, {**cmfb_sizes(sizes, trim), **(cmfb or {})}, folder, command)
     netlists = runs.netlist(sizes_path, folder)
     figures, points = runs.stage(runs.FIRST_STAGE, names, netlists, bias, folder, workers, sizes, op=True)
     found = corner_figures(figures, points)

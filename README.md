@@ -19,7 +19,7 @@ make ota-model   # the OTA hand model of mirscap/model/ota_sizes.toml at every i
 make netlists    # the xschem netlists of the ota and cmfb schematics, checked against their symbols
 make ota-compare # the OTA's simulated figures of the last sign-off run beside the hand model's (part of make)
 make ota-op      # the OTA's operating point at every corner, summing nodes at VCMI -/+ 0.1 V and outputs at both ends of their range
-make size TRIALS=120 SEED=1   # the sizing study, outside CI: writes mirscap/model/ota_sizes.toml and the records in doc/ota_sizing
+make size TRIALS=60 SEED=1    # the sizing study, outside CI: the trials, then the CMFB capacitors and replica trim of the best ones, written to mirscap/model/ota_sizes.toml and the records in doc/ota_sizing
 make sizing-compare   # the study's chosen point against the last sign-off run at tt and sf_cold, and its settling against a hand calculation (part of make)
 make mc          # the OTA offset bench at 300 Monte Carlo samples, outside CI, written to doc/ota_offset_mc.md
 ```

@@ -11,7 +11,7 @@ Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/
 | INP, INN | in | summing nodes, about VCMI = 0.236 V |
 | OUTP, OUTN | out | 0.9 V ± 0.25 V; OUTP − OUTN follows INP − INN with positive gain |
 | VCMC | in | gates of both folding sinks, from the CMFB |
-| VBIAS | out | the sink replica's gate and drain, the CMFB's bias level |
+| VBIAS | out | the sink replica's gate and its cascode's drain, the CMFB's bias level |
 | IBIAS | in | 10 µA into the pin, into the nfet reference diode |
 | VDDA, VSS | supply | |
 
@@ -27,7 +27,9 @@ Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/
 
 ## CMFB
 
-The sense capacitors (50 fF MiM each) stay between each output and VCMC. The refreshed capacitors (50 fF each) sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes, and these open on P1 and P2. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. An RST nfet of 0.84/0.15 µm (`start_width`) ties VCMC to VBIAS while the integrator's RST holds the outputs at VCM. Every switch that needs a complementary gate has its own inverter.
+The sense capacitors stay between each output and VCMC. The refreshed capacitors sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes, and these open on P1 and P2. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. An RST nfet of 0.84/0.15 µm (`start_width`) ties VCMC to VBIAS while the integrator's RST holds the outputs at VCM. Every switch that needs a complementary gate has its own inverter.
+
+All four are MiM squares of `capacitor_side`, 8 µm at the sizes of the sizing study (about 130 fF each) and 5 µm (about 50 fF) before it. The long sinks load VCMC with their gates, and the 5 µm capacitors coupled too little of a common-mode error onto it to take the error back within the cmfb bench's ten periods (doc/ota_sizing.md).
 
 The first CMFB had transmission gates on both sides, all opening on P1 and P2, with dummies only on the VCMC side. Its output common mode at the end of P2 spread over 34 mV across the corners at every replica width from 3.0 µm to 4.0 µm (±17 mV at best, at 3.2 µm), because switch charge reached the refreshed capacitors and, through the CMFB's lack of gain on VBIAS, the outputs. With the phase order above the error no longer depends much on the corner, and the replica width centres it (`signoff sim signoff/integrator.toml cmfb`, all 11 corners, common mode at the end of P2 and P1):
 
@@ -36,9 +38,26 @@ The first CMFB had transmission gates on both sides, all opening on P1 and P2, w
 | 4.0 µm, the finger ratio 85 µm × 3/63.5 | −10.2 mV to −8.0 mV | −12.8 mV to −8.3 mV |
 | 4.4 µm | −5.3 mV to −1.3 mV | −7.8 mV to −1.9 mV |
 | 4.5 µm | −4.1 mV to +0.4 mV | −6.7 mV to −0.3 mV |
-| 4.7 µm, chosen | −1.9 mV to +3.6 mV | −4.5 mV to +2.9 mV |
+| 4.7 µm, chosen for the 85/2 µm sinks | −1.9 mV to +3.6 mV | −4.5 mV to +2.9 mV |
 
-The replica is 17 % wider than the finger ratio gives, so VBIAS carries about 7 mV against the charge that the switches still leave on the capacitors. Which switch leaves it was not isolated. With ideal switches in place of the CMFB's, a scratch run of the cmfb bench (not committed) centred the error near 4.1 µm. The width must be trimmed again whenever the sink, the replica's current or the switches change.
+At the sizes of the sizing study the replica is 8.11 µm, a trim of 1.01 on the 170/10 µm sinks' current density, set by the study's centring step. For the 85/2 µm sinks the replica was 17 % wider than the finger ratio gives, so VBIAS carries about 7 mV against the charge that the switches still leave on the capacitors. Which switch leaves it was not isolated. With ideal switches in place of the CMFB's, a scratch run of the cmfb bench (not committed) centred the error near 4.1 µm. The width must be trimmed again whenever the sink, the replica's current or the switches change.
+
+### Cascoded replica
+
+The replica sink's drain sat at VBIAS, its own Vgs, while the sinks' drains sit at the folding node, about 0.3 V. The replica now has an nfet cascode MREPC of `replica_cascode_width` (2.35 µm, the main cascode's current density at the replica's current) and the nfet cascode's length, with its gate on VBNC, so the replica sink's drain sits at the folding node's level. At the committed sizes its margin over Vdsat is within 6 mV of the sink's at every corner. Both forms were run on 2026-12-21 with the cmfb bench at all 11 corners (`signoff sim signoff/integrator.toml cmfb --corner tt,tt_cold` and so on, two corners a run), each at two replica widths, and again at the width that those two runs place at the centre of the end-of-P2 and end-of-P1 errors taken together. The long sinks were netlisted from scratch copies of the sizes file, with the replica's width scaled with the sink's W/L, and are not committed.
+
+| sink | replica | centring width | end of P2 | end of P1 | VCMC − VBIAS spread |
+|---|---|---|---|---|---|
+| 85/2 µm, 17 fingers (committed) | diode | 4.74 µm | −1.5 mV to +4.2 mV (5.7 mV) | −4.1 mV to +3.5 mV (7.6 mV) | 3.6 mV |
+| 85/2 µm | cascoded | 4.89 µm | −2.0 mV to +4.5 mV (6.5 mV) | −4.5 mV to +3.8 mV (8.3 mV) | 3.3 mV |
+| 170/8 µm, 34 fingers | diode | 8.90 µm | −4.7 mV to +4.5 mV (9.2 mV) | −4.3 mV to +4.7 mV (9.0 mV) | 1.9 mV |
+| 170/8 µm | cascoded | 9.04 µm | −4.9 mV to +4.8 mV (9.6 mV) | −4.4 mV to +4.9 mV (9.3 mV) | 2.0 mV |
+| 30/6 µm, 6 fingers (DR30) | diode | 1.72 µm | −5.0 mV to +5.7 mV (10.7 mV) | −5.4 mV to +5.7 mV (11.1 mV) | 14.8 mV |
+| 30/6 µm | cascoded | 1.75 µm | −4.1 mV to +4.4 mV (8.5 mV) | −4.5 mV to +4.4 mV (8.9 mV) | 13.1 mV |
+
+The spread in brackets is the greatest minus the least error over the 11 corners, and the last column is the spread of VCMC − VBIAS at the end of P2. The extremes of the 170/8 µm rows fall at tt, ss_cold, sf_hot and ff_hot. From the replica's width step at tt the sink's gm/Id is about 17 V⁻¹ at 85/2 µm, 16 V⁻¹ at 170/8 µm and 8 V⁻¹ at 30/6 µm. At the first two the cascode gains nothing, because the replica's Vds moves VBIAS by only 1.1 mV (cold) to 2.0 mV (hot). At 30/6 µm, the low gm/Id of DR30, VCMC − VBIAS spreads over 14.8 mV as DR30 found, and the cascode narrows the error's spread by 2.2 mV. The schematic therefore keeps the cascode, with the replica's width re-centred to 4.89 µm. MREPC is the device of least margin at 18 of the 22 points of `python -m mirscap.model.ota_op`, with 127 mV at fs_cold.
+
+Two terms remain that neither form touches. The part of the error that VCMC − VBIAS does not explain, which the CMFB adds, spreads over 3.1 mV at the committed sink and over 8.7 mV at 170/8 µm, where it follows the pfet corner and the supply (5.3 mV at ss_cold, 13.9 mV at ff_hot) and sets the whole spread. A replica narrower than the sink's 5 µm fingers also falls in another width range of the kit's models. In a scratch .op (not committed) a single 1.72/6 µm nfet needs 10.5 mV to 19.6 mV more Vgs than 5/6 µm fingers at the same current density, both diode-connected, against 0.3 mV to 0.6 mV for 4.74/2 µm, so at 30/6 µm that is most of the VCMC − VBIAS spread. A replica drawn from the sink's fingers is not built yet.
 
 ## Benches
 
@@ -63,52 +82,48 @@ The probe was checked against a loop cut the plain way (tests/cases/loop_open.sp
 
 ## Results
 
-Every locked row that belongs to the OTA holds on the schematic at all 11 corners in `signoff run signoff/integrator.toml`: DC gain 64.5 dB to 67.2 dB against 60 dB, and phase margin at least 78.0° (ff_cold) against 60°, differential and common-mode. The rows themselves stay open until the layout is extracted.
+Every locked row that belongs to the OTA holds on the schematic at all 11 corners in `signoff run signoff/integrator.toml` of 2026-12-21, at the sizes of the sizing study (doc/ota_sizing.md): DC gain 65.3 dB to 68.3 dB against 60 dB, and phase margin at least 70.5° (ff_hot) against 60°, differential and common-mode. The rows themselves stay open until the layout is extracted.
 
-The table is the output of `make ota-compare` (`python3 benches/ota_compare.py build/signoff/integrator/spec`) after `signoff run signoff/integrator.toml` of 2026-12-21, the first run with the two-sided offset rows of the lock. Each cell reads simulated / hand model.
+The table is the output of `make ota-compare` (`python3 benches/ota_compare.py build/signoff/integrator/spec`) after that run. Each cell reads simulated / hand model.
 
 | corner | DC gain (dB) | phase margin, code 0 (deg) | unity gain, code 6 (MHz) | current (uA) | slew up, code 0 (V/us) | slew down, code 0 (V/us) | noise at 1 kHz (nV/rtHz) | noise 20 Hz to 20 kHz (uV) | common-mode margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 66.88 / 66.89 | 79.33 / 84.81 | 12.03 / 12.25 | 73.15 / 73.15 | 9.46 / 10.51 | 12.59 / 10.51 | 218.4 / 217.8 | 18.28 / 18.18 | 89.4 |
-| tt_cold | 66.97 / 66.97 | 78.65 / 84.76 | 14.21 / 14.42 | 71.35 / 71.29 | 8.964 / 10.04 | 12.61 / 10.04 | 199.5 / 199.6 | 16.62 / 16.59 | 89.7 |
-| tt_hot | 66.8 / 66.79 | 79.08 / 84.28 | 11.27 / 11.47 | 74.33 / 74.32 | 9.777 / 10.79 | 12.53 / 10.79 | 217.8 / 217.6 | 18.3 / 18.23 | 89.3 |
-| ss_cold | 66.38 / 66.12 | 79.35 / 84.68 | 12.32 / 12.96 | 68.75 / 68.66 | 7.537 / 8.979 | 11.01 / 8.979 | 201.6 / 200.4 | 16.8 / 16.66 | 89.7 |
-| ss_hot | 66.78 / 66.78 | 79.76 / 84.27 | 9.903 / 10.41 | 72.43 / 72.43 | 8.412 / 9.782 | 10.98 / 9.782 | 219.4 / 219 | 18.45 / 18.35 | 89.2 |
-| ff_cold | 66.86 / 66.85 | 77.98 / 84.91 | 16.35 / 16.01 | 73.91 / 73.88 | 10.91 / 11.22 | 14.09 / 11.22 | 197.7 / 198.7 | 16.46 / 16.51 | 89.9 |
-| ff_hot | 66.18 / 66.15 | 78.4 / 84.33 | 12.84 / 12.61 | 76.2 / 76.18 | 11.6 / 11.9 | 13.99 / 11.9 | 216.1 / 216 | 18.15 / 18.09 | 89.6 |
-| sf_cold | 64.52 / 64.28 | 78.94 / 84.94 | 13.52 / 13.75 | 68.82 / 68.78 | 8.362 / 9.585 | 12.5 / 9.585 | 201.9 / 202 | 16.82 / 16.79 | 90.5 |
-| sf_hot | 65.27 / 65.27 | 79.18 / 84.27 | 10.91 / 11.11 | 72.56 / 72.57 | 9.269 / 10.44 | 12.61 / 10.44 | 218 / 217.8 | 18.32 / 18.25 | 89.7 |
-| fs_cold | 67.21 / 67.21 | 78.67 / 84.77 | 13.76 / 13.95 | 69.47 / 69.43 | 8.747 / 9.718 | 12.07 / 9.718 | 201.5 / 201.7 | 16.79 / 16.77 | 89.5 |
-| fs_hot | 66.9 / 66.9 | 79.15 / 84.35 | 11.05 / 11.23 | 72.99 / 72.98 | 9.686 / 10.55 | 11.99 / 10.55 | 219.8 / 219.5 | 18.47 / 18.39 | 89.2 |
+| tt | 67.97 / 67.96 | 77.16 / 82.13 | 11.54 / 12.3 | 73.15 / 73.15 | 9.735 / 10.51 | 9.878 / 10.51 | 83.31 / 82.87 | 7.498 / 7.426 | 96.3 |
+| tt_cold | 68.02 / 68.03 | 77.47 / 83.27 | 13.64 / 14.49 | 71.35 / 71.29 | 9.33 / 10.04 | 9.799 / 10.04 | 74.22 / 74.23 | 6.548 / 6.527 | 96.8 |
+| tt_hot | 67.83 / 67.83 | 73.15 / 77.06 | 10.74 / 11.44 | 74.33 / 74.32 | 10.05 / 10.79 | 9.727 / 10.79 | 84.86 / 84.44 | 7.771 / 7.698 | 96.4 |
+| ss_cold | 67.36 / 67.09 | 78.27 / 83.2 | 11.82 / 13.02 | 68.75 / 68.66 | 7.99 / 8.979 | 8.437 / 8.979 | 74.99 / 74.63 | 6.629 / 6.576 | 96.9 |
+| ss_hot | 67.83 / 67.81 | 75.23 / 78.62 | 9.455 / 10.41 | 72.44 / 72.43 | 8.609 / 9.782 | 8.649 / 9.782 | 85.45 / 84.99 | 7.842 / 7.76 | 95.5 |
+| ff_cold | 67.9 / 67.88 | 76.7 / 83.38 | 15.7 / 16.09 | 73.9 / 73.88 | 11.09 / 11.22 | 11.3 / 11.22 | 73.55 / 73.68 | 6.476 / 6.466 | 97.8 |
+| ff_hot | 67.09 / 67.06 | 70.52 / 75.08 | 12.16 / 12.51 | 76.2 / 76.18 | 11.96 / 11.9 | 10.59 / 11.9 | 84.27 / 83.94 | 7.7 / 7.644 | 98.0 |
+| sf_cold | 65.32 / 65.06 | 77.8 / 83.46 | 12.99 / 13.82 | 68.82 / 68.78 | 8.838 / 9.585 | 9.397 / 9.585 | 75.11 / 74.84 | 6.634 / 6.588 | 99.3 |
+| sf_hot | 66.04 / 65.98 | 70.74 / 74.09 | 10.32 / 10.99 | 72.57 / 72.56 | 9.676 / 10.44 | 9.392 / 10.44 | 85.01 / 84.85 | 7.797 / 7.757 | 97.6 |
+| fs_cold | 68.31 / 68.31 | 77.47 / 83.24 | 13.2 / 14.02 | 69.47 / 69.43 | 9.104 / 9.718 | 9.465 / 9.718 | 74.97 / 74.9 | 6.623 / 6.594 | 96.8 |
+| fs_hot | 67.99 / 67.94 | 74.8 / 79.22 | 10.55 / 11.24 | 72.99 / 72.98 | 9.848 / 10.55 | 9.584 / 10.55 | 85.58 / 85.25 | 7.847 / 7.78 | 96.1 |
 
 | figure | simulated against hand model, least | greatest | at |
 | --- | --- | --- | --- |
-| DC gain (dB) | -0.02 | +0.26 | tt, ss_cold |
-| phase margin, code 0 (deg) | -6.93 | -4.50 | ff_cold, ss_hot |
-| unity gain, code 6 (MHz) | -4.9 % | +2.1 % | ss_cold, ff_cold |
-| current (uA) | -0.0 % | +0.1 % | sf_hot, ss_cold |
-| slew up, code 0 (V/us) | -16.1 % | -2.5 % | ss_cold, ff_hot |
-| slew down, code 0 (V/us) | +12.3 % | +30.4 % | ss_hot, sf_cold |
-| noise at 1 kHz (nV/rtHz) | -0.5 % | +0.6 % | ff_cold, ss_cold |
-| noise 20 Hz to 20 kHz (uV) | -0.3 % | +0.8 % | ff_cold, ss_cold |
+| DC gain (dB) | -0.01 | +0.27 | tt_cold, ss_cold |
+| phase margin, code 0 (deg) | -6.68 | -3.35 | ff_cold, sf_hot |
+| unity gain, code 6 (MHz) | -9.2 % | -2.4 % | ss_cold, ff_cold |
+| current (uA) | +0.0 % | +0.1 % | sf_hot, ss_cold |
+| slew up, code 0 (V/us) | -12.0 % | +0.5 % | ss_hot, ff_hot |
+| slew down, code 0 (V/us) | -11.6 % | +0.7 % | ss_hot, ff_cold |
+| noise at 1 kHz (nV/rtHz) | -0.2 % | +0.5 % | ff_cold, ss_hot |
+| noise 20 Hz to 20 kHz (uV) | +0.2 % | +1.1 % | ff_cold, ss_hot |
 
 | offset at tt | samples | sigma, simulated (mV) | sigma, hand model (mV) | simulated against model | mean (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | worse end (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ota_offset | 30 | 1.053 | 1.160 | -9.2 % | +0.326 | -2.835 | +3.486 | +3.486 |
+| ota_offset | 30 | 0.767 | 0.827 | -7.3 % | +0.088 | -2.213 | +2.390 | +2.390 |
 
-The hand model states its device reader within 1.5 % of ngspice and its cascoded-branch gain within 0.2 dB. DC gain, current and noise fall inside or near that. Four figures do not, and we read them as follows.
+The hand model states its device reader within 1.5 % of ngspice and its cascoded-branch gain within 0.2 dB. DC gain, current and noise fall inside or near that. Three figures do not.
 
-- **Phase margin.** The simulated margin is 4.5° to 6.9° below the model's. At tt the extra lag grows in proportion to frequency, 1.6° at 5 MHz, 5.6° at the 18.1 MHz crossover and 9.3° at 30 MHz, as a second non-dominant pole near 190 MHz would give, while the model has one, the folding-node pole at 203 MHz. In scratch variants of the tt loop deck (not committed), 60 fF added between each folding node and its pair gate cost another 2.3°, so the pair's own gate-drain capacitance, which the model counts only as capacitance to ground, takes roughly half of the difference. Doubling the nfet cascode made the margin 1.3° smaller rather than larger, so the rest does not come from the cascode's gm. The remainder is not identified, and the model is not mended yet. The margin is 18° above the row at every corner.
-- **Slew.** The model slews both outputs at the half tail current, 10.5 V/µs at tt on the code-0 load. The bench gives 9.46 V/µs up and 12.59 V/µs down, whose mean, 11.0 V/µs, is 5 % above the model. During the step the output common mode falls by 23 mV in 15 ns at tt (1.5 V/µs), which adds to the falling side and takes from the rising one. The common-mode loop senses through 50 fF onto the sinks' gates, which carry far more capacitance, and crosses over at only 4.2 MHz at tt (cm_crossover_mhz of the loop bench), so it is slow on this time scale. The mean of both directions lies between 0.9 % below and 11.4 % above the model over the corners.
-- **Unity-gain frequency.** The bench is 4.9 % low at ss_cold and ss_hot and 2 % high at ff_cold and ff_hot. The bench draws the next stage, the output wiring and the summing-node switches as MiM units, which move with the corner's capacitance (170.6 fF a unit with the capacitance high against 149.6 fF at tt), while the model holds them at their nominal 0.3 pF, 0.1 pF and 0.15 pF. With those three loads scaled by the corner's unit, the model's unity-gain frequency moves by −3.6 % at ss_hot, −3.5 % at ss_cold, +4.3 % at ff_cold and +0.1 % at tt, and lies 1.4 % to 2.1 % above the bench at those four corners (the model evaluated with its three load constants scaled, a scratch run that is not committed).
-- **Offset.** Thirty samples give a sigma 9 % below the model, inside the ±13 % that 30 samples allow at one sigma. `make mc` gives 1.153 mV from 300 samples, 0.6 % below the model's 1.160 mV. The sinks contribute most, because their gm is about 2.2 times the pair's. An offset has no sign, so the ota_offset row and its goal bound both ends of the 3 sigma spread to ±3.5 mV, and the figure is the end of larger magnitude. Both ends are given below. The 30 samples are those of the sign-off run, and the same values came out as samples 1 to 30 of `make mc` of 2026-12-21 (doc/ota_offset_mc.md), because signoff draws seed K for sample K.
+- **Phase margin.** The simulated margin is 3.4° to 6.7° below the model's. At the hand model's sizes it was 4.5° to 6.9° below, where the extra lag grew in proportion to frequency as a second non-dominant pole near 190 MHz would give, and the pair's gate-drain capacitance, which the model counts only as capacitance to ground, took roughly half of it (scratch variants of the tt loop deck, not committed). The rest is not identified, and the model is not mended yet. The margin is 10.5° above the row at every corner.
+- **Slew.** The model slews both outputs at the half tail current on the code-0 load. The bench gives 8.0 V/µs to 12.0 V/µs, 0.7 % above to 12.0 % below the model, and the two directions now lie within 0.5 V/µs of each other at most corners. At the hand model's sizes the falling side was 12 % to 30 % faster than the model and the rising side slower. What changed it was not examined.
+- **Unity-gain frequency.** The bench is 2.4 % to 9.2 % below the model. Part of it is the next stage, the output wiring and the summing-node switches, which the bench draws as MiM units that move with the corner's capacitance and the model holds at their nominal values. The 8 µm CMFB capacitors, whose series load on each output the model holds at its 0.1 pF, add to the bench's load. The rest was not examined at these sizes.
 
-| samples | run | mean − 3 sigma | mean + 3 sigma | worse end | ±3.5 mV goal |
-|---|---|---|---|---|---|
-| 30 | `signoff run signoff/integrator.toml`, 2026-12-21 | −2.835 mV | +3.486 mV | +3.486 mV | met |
-| 300 | `make mc`, 2026-12-21 | −3.410 mV | +3.507 mV | +3.507 mV | missed |
+The offset at tt comes from the 30 samples of the sign-off run. Thirty samples give a sigma 7 % below the model, inside the ±13 % that 30 samples allow at one sigma. The long sinks have a larger area and a smaller gm against the pair's, so their part of the offset falls, and the worse end is now +2.39 mV against the ±3.5 mV goal. The 300-sample run of `make mc` is in doc/ota_offset_mc.md.
 
-The noise bench puts 91.5 % of the in-band noise in the sinks, 5.6 % in the pair and 2.8 % in the pfet sources at tt, and the hand calculation from the three devices' own noise (tests/test_ota_noise_bench.py) gives 217.7 nV/√Hz at 1 kHz against the bench's 218.4 nV/√Hz. The tail and the bias network are common mode and do not appear.
+The noise bench puts 50.1 % of the in-band noise in the sinks, 33.2 % in the pair and 16.6 % in the pfet sources at tt (share_*_pct of the run), against 91.5 % in the 2 µm sinks of the hand model's sizes. The hand calculation from the three devices' own noise (tests/test_ota_noise_bench.py) checks the density at 1 kHz and the sinks' share. The tail and the bias network are common mode and do not appear. The budget behind the 8 µV goal is in doc/ota_noise.md.
 
 ## Operating point
 
@@ -158,7 +173,24 @@ After RST falls, the output common mode is read at the end of every P1 and P2 fo
 | cm_low_last_mv, cm_high_last_mv | output common mode against VCM at the last read |
 | vcmc_vbias_low_last_mv, vcmc_vbias_high_last_mv | VCMC against VBIAS at the last read |
 
-The stretch row ota_startup runs at ss_cold and sf_cold only, where the start switch is weakest, with at most 25 periods, and the project's goal on it is 2 periods. `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold` of 2026-12-21, with the start switch at 0.84/0.15 µm, gives:
+The stretch row ota_startup runs at ss_cold and sf_cold only, where the start switch is weakest, with at most 25 periods, and the project's goal on it is 2 periods.
+
+### At the chosen sizes
+
+With the 170/10 µm sinks of the sizing study (doc/ota_sizing.md), `signoff run signoff/integrator.toml` of 2026-12-21 gives:
+
+| corner | start | VCMC at the fall of RST | VBIAS at the fall of RST | common mode − VCM at the last read | periods |
+|---|---|---|---|---|---|
+| ss_cold | 0.3 V below | 0.453 V | 0.457 V | −18.4 mV | 26 |
+| ss_cold | 0.3 V above | 0.952 V | 0.722 V | −151.6 mV | 26 |
+| sf_cold | 0.3 V below | 0.413 V | 0.415 V | −39.2 mV | 26 |
+| sf_cold | 0.3 V above | 0.831 V | 0.747 V | +0.6 mV | 22 |
+
+VBIAS settles at 0.687 V at ss_cold and 0.644 V at sf_cold. Started below, VCMC follows VBIAS through the switch, but VBIAS itself is dragged down by the sinks' gates, which the replica's 1.3 µA cannot charge in two periods. Started above, the switch leaves VCMC 0.23 V above VBIAS at ss_cold. After RST only the CMFB's sense capacitors move VCMC, and 25 periods do not bring the common mode within 5 mV at three of the four starts. The row and the goal are missed, and a VCMC reset that charges the sinks' gates, for example from a source stronger than the replica, is open (DR31 on signoff/pending). The sweep of the start switch below was not repeated at these sizes.
+
+### Before the study
+
+At the sizes committed before the sizing study (85/2 µm sinks, 5 µm CMFB capacitors), `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold` of 2026-12-21, with the start switch at 0.84/0.15 µm, gave:
 
 | corner | start | VCMC − VBIAS at the fall of RST | common mode − VCM at the end of the first P1 | periods |
 |---|---|---|---|---|
@@ -167,7 +199,7 @@ The stretch row ota_startup runs at ss_cold and sf_cold only, where the start sw
 | sf_cold | 0.3 V below | −0.11 mV | +48.1 mV | 4 |
 | sf_cold | 0.3 V above | −0.03 mV | +64.6 mV | 5 |
 
-The row is met, and the goal is missed at both corners. The switch does not limit it, because VCMC is within 2 mV of VBIAS when RST falls from either side. The settled VCMC, however, lies 6.5 mV above VBIAS at both corners (vcmc_vbias_low_last_mv and vcmc_vbias_high_last_mv), since the replica is made wide enough for VBIAS to carry the charge that the CMFB's switches leave (see CMFB). RST therefore releases the sinks 6.5 mV low. The outputs rise until the sense capacitors lift VCMC, and the common mode, up to 77 mV high after RST, falls by a factor of 2 to 4 each period. A scratch run of the bench with both starts at VBIAS itself (`start_offset=0`, not committed) needs 5 periods at both corners. The ss_cold start from below reads +5.06 mV at the end of P1 in period 3, so its count of 4 lies on the edge of the band.
+The row was met there, and the goal was missed at both corners. The switch did not limit it, because VCMC is within 2 mV of VBIAS when RST falls from either side. The settled VCMC, however, lies 6.5 mV above VBIAS at both corners (vcmc_vbias_low_last_mv and vcmc_vbias_high_last_mv), since the replica is made wide enough for VBIAS to carry the charge that the CMFB's switches leave (see CMFB). RST therefore releases the sinks 6.5 mV low. The outputs rise until the sense capacitors lift VCMC, and the common mode, up to 77 mV high after RST, falls by a factor of 2 to 4 each period. A scratch run of the bench with both starts at VBIAS itself (`start_offset=0`, not committed) needs 5 periods at both corners. The ss_cold start from below reads +5.06 mV at the end of P1 in period 3, so its count of 4 lies on the edge of the band.
 
 Wider start switches set VCMC closer to VBIAS and do not help. The sweep below comes from scratch runs of the bench with MNST's W edited in a copy of the cmfb netlist (not committed), run in the compatibility mode that signoff uses, and its 0.84 µm line repeats the signoff run above.
 
@@ -178,14 +210,12 @@ Wider start switches set VCMC closer to VBIAS and do not help. The sweep below c
 | 3 µm | 3 / 5 | 4 / 5 | 0.13 mV |
 | 6 µm | 3 / 6 | 3 / 5 | 0.04 mV |
 
-The width therefore stays at 0.84 µm. The long sinks of the next sizing step raise VCMC at ss_cold and add gate capacitance on it (DR31), so the sweep is repeated with them. Each width is set as `start_width` in the `[cmfb]` table of mirscap/model/ota_sizes.toml, followed by `make netlists` and `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold`. The 2-period goal needs VCMC near its settled level, not at VBIAS, when the outputs are released, or a faster common-mode correction after RST. Neither has been tried yet.
+The width therefore stayed at 0.84 µm. To repeat the sweep, each width is set as `start_width` in the `[cmfb]` table of mirscap/model/ota_sizes.toml, followed by `make netlists` and `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold`. At those sizes the 2-period goal needed VCMC near its settled level, not at VBIAS, when the outputs are released, or a faster common-mode correction after RST. Neither has been tried yet.
 
 ## Open items
 
-- The project's own aims are missed on the schematic as in the hand model: DC gain 64.5 dB at sf_cold against 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals in signoff/integrator.toml and rows of signoff/pending, for the optimiser of the sizing issue.
-- The OTA-level settling aim of 110 ns needs the step bench of the sizing issue.
-- The in-band noise at the OTA input is 16.5 µV to 18.5 µV against the 16 µV of the project's stretch row, which is the locked 10 µV noise row referred back to the OTA at M = 1.5. The sinks' flicker noise is the lever (DR10).
-- The offset meets its ±3.5 mV aim at 30 samples (worse end +3.49 mV, the mean plus 3 sigma) but not at 300 (+3.51 mV). The lower ends, −2.83 mV and −3.41 mV, are inside it.
-- The common mode at the end of P1, where the integrator's output is read, lies 0.4 mV to 3.0 mV below the end of P2 over the corners, which points at the charge that the VCMC-side nfet leaves on VCMC when it opens. That was not isolated.
+- DC gain 65.3 dB at sf_cold against the project's 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals on signoff/pending, and the sizing study gives the reasons (doc/ota_sizing.md).
+- Start-up from VCMC away from VBIAS takes 22 to 26 periods at ss_cold and sf_cold with the long sinks, against the row's 25 and the goal's 2 (above, and DR31 on signoff/pending).
+- The common-mode error of the cmfb bench is −4.45 mV to +1.60 mV at the end of P2, inside the ±5 mV row with 0.55 mV to spare at ff_hot. Its spread over the corners comes mostly from the CMFB side and not from the replica (Cascoded replica, above), and what in the CMFB sets it was not isolated.
 - The phase-margin difference between model and simulation is explained only in part (above).
-- Start-up takes 4 to 5 periods at ss_cold and sf_cold against the 2-period goal, because RST releases VCMC at VBIAS, 6.5 mV below its settled level. The start switch is sized again with the long sinks.
+- The offset meets its ±3.5 mV aim with the long sinks: −2.21 mV to +2.39 mV at 30 samples, and −2.36 mV to +2.38 mV at 300 (`make mc` of 2026-12-21, doc/ota_offset_mc.md).

@@ -18,4 +18,18 @@ The row bounded the bench at 16 µV before. That is the locked 10 µV referred b
 
 ## Where the noise is
 
-NOISE
+The flicker noise of a device, referred to the OTA input, is its own gate-referred density times (gm/gm_pair)², and the density falls with the gate area. The nfet folding sinks carry the pair's current plus a pfet source's, so at the hand model's 85/2 µm their gm was about 2.2 times the pair's, and they put 91.5 % of the in-band noise in at tt. A longer sink at the same current runs at a lower gm/Id, which cuts its gm, and its larger area cuts its density. The sizing study (doc/ota_sizing.md) chose 170/10 µm sinks, 34 fingers of 5 µm, with the rest of the hand model's sizes. The CMFB capacitors went to 8 µm a side with it, because the sinks' gates load VCMC.
+
+| figure | hand model's sizes, 85/2 µm sinks | chosen sizes, 170/10 µm sinks |
+|---|---|---|
+| noise at the OTA input, 20 Hz to 20 kHz, worst corner | 18.47 µV (fs_hot) | 7.85 µV (fs_hot) |
+| least over the corners | 16.46 µV (ff_cold) | 6.48 µV (ff_cold) |
+| density at 1 kHz, tt | 218.4 nV/√Hz | 83.3 nV/√Hz |
+| share of the sinks, pair, pfet sources at tt | 91.5 %, 5.6 %, 2.8 % | 50.1 %, 33.2 %, 16.6 % |
+| gm of a sink over the pair's, tt | about 2.2 | 1.70 |
+
+Both columns come from the ota_noise bench in `signoff run signoff/integrator.toml` of 2026-12-21, the first at the sizes committed before the study. The 8 µV goal holds at every corner. At the integrator input the OTA's part is then at most 0.625 × 7.85 = 4.9 µV, which with the other two terms gives about 10.5 µV against the locked 10 µV.
+
+The sinks' share is checked against a hand calculation at tt (tests/test_ota_noise_bench.py). Each sink's drain noise at 1 kHz, taken alone at its bench bias, over its own gm² gives its gate density, and 2 (gm_sink/gm_pair)² times that over the bench's input density at 1 kHz gives 46.3 % against the bench's in-band 50.1 %, within the test's 10 %. The hand figure is taken at 1 kHz and the bench's over the band.
+
+The pair and the pfet sources now carry half of the noise, so the next steps are their areas, and chopping the OTA at the clock rate, which the noise study of release 0.3 weighs.

@@ -9,8 +9,8 @@ Command: `make mc: signoff sim signoff/integrator.toml ota_offset --samples 300`
 
 | corner | netlist | samples | seeds | mean (mV) | sigma (mV) | 3 sigma (mV) | mean - 3 sigma | mean + 3 sigma | worse end | least | greatest |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | schematic | 30 | 1-30 | 0.3256 | 1.0534 | 3.1601 | -2.8345 | 3.4857 | +3.4857 | -1.8514 | 2.1279 |
-| tt | schematic | 300 | 1-300 | 0.0481 | 1.1528 | 3.4585 | -3.4103 | 3.5066 | +3.5066 | -3.1417 | 2.6442 |
+| tt | schematic | 30 | 1-30 | 0.0885 | 0.7673 | 2.3018 | -2.2133 | 2.3903 | +2.3903 | -1.3581 | 1.8118 |
+| tt | schematic | 300 | 1-300 | 0.0123 | 0.7896 | 2.3687 | -2.3564 | 2.3810 | +2.3810 | -1.9636 | 2.2297 |
 
 Seeds: `.option seed=` 1-300, one a sample, as signoff wrote them in each run's deck
 (spec/ota_offset/tt_sample_K/run.sp). signoff sim draws seed K for sample K unless it is given --seed.
@@ -20,5 +20,5 @@ that a run of 30 samples draws.
 Sigma is the sample standard deviation (n - 1), as signoff takes it. The row ota_offset bounds both
 ends, mean - 3 sigma and mean + 3 sigma, and its figure is the end of larger magnitude (worse end).
 
-Hand model (mirscap.model.ota at tt, pair, sinks and pfet sources): sigma 1.1599 mV, 3 sigma 3.4797 mV;
-the simulated sigma of 300 samples is 0.994 of it.
+Hand model (mirscap.model.ota at tt, pair, sinks and pfet sources): sigma 0.8272 mV, 3 sigma 2.4817 mV;
+the simulated sigma of 300 samples is 0.954 of it.
