@@ -431,7 +431,7 @@ def _vth_sigma(kind, length):
     return mismatch.vth_sigma(kind, UNIT_WIDTH, length)
 
 
-def _offset_sigma(sizes, points):
+def offset_sigma(sizes, points):
     """One-sigma input offset of the OTA from the pair, the sinks and the pfet sources."""
     total = 0.0
     for name in ("pair", "sink", "source"):
@@ -540,7 +540,7 @@ def evaluate(sizes, corner_name):
             1 / (resistance * load[SETTLING_CODE]), folding_pole)
 
     # OFFSET AND NOISE
-    sigma = _offset_sigma(sizes, points)
+    sigma = offset_sigma(sizes, points)
     offset = {code: 3e3 * sigma * (4 + code) / (4 + 2 * code) for code in CODES}
 
     return Figures(

@@ -7,6 +7,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 from mirscap.checks import netlist as netlist_check
 from mirscap.model import corners as corner_table
@@ -137,21 +138,16 @@ class OpResult:
     sink_over_tail: float = math.inf
 
 
-# The hand model's offset: each group's threshold spread, by Pelgrom from the kit's mismatch model, weighted
-# by its gm against the pair's, here from the simulated operating point.
+# The hand model's offset sum over the pair, the sinks and the pfet sources, on the gm of the simulated
+# operating point, each side's two devices averaged.
 OFFSET_GROUPS = {"pair": ("XMINP", "XMINN"), "sink": ("XMSINKP", "XMSINKN"), "source": ("XMSRCP", "XMSRCN")}
 
 
 def offset_mv(sizes, devices):
     """3 sigma input offset of the OTA in mV from its sizes and the gm of each group at an operating point."""
-    gm = {name: sum(abs(devices[instance].gm) for instance in instances) / len(instances)
-          for name, instances in OFFSET_GROUPS.items()}
-    total = 0.0
-    for name in OFFSET_GROUPS:
-        device = getattr(sizes, name)
-        sigma = ota._vth_sigma(device.kind, device.length) / device.fingers ** 0.5
-        total += 2 * (sigma * gm[name] / gm["pair"]) ** 2
-    return 3e3 * total ** 0.5
+    points = {name: SimpleNamespace(gm=sum(abs(devices[instance].gm) for instance in instances) / len(instances))
+              for name, instances in OFFSET_GROUPS.items()}
+    return 3e3 * ota.offset_sigma(sizes, points)
 
 
 def run_op(corner_name, point, sizes, netlist_path):
