@@ -60,21 +60,29 @@ def source(text, name):
     return kind, [evaluate(argument, names) for argument in arguments.split()]
 
 
+def phase_errors(text, phase, rises, falls, periods):
+    """Where one PULSE phase of the deck departs from its rise and fall in the clock table."""
+    errors = []
+    close = lambda value, target: math.isclose(value, target, rel_tol=0, abs_tol=1e-15)
+    kind, (low, high, delay, rise, fall, width, period) = source(text, f"V{phase}")
+    if kind != "PULSE" or (low, high) != (0, 1.8):
+        errors.append(f"{phase} is {kind} from {low} to {high} V")
+    if not (close(rise, EDGE) and close(fall, EDGE)):
+        errors.append(f"{phase} edges of {rise} s and {fall} s")
+    for index in range(periods):
+        if not close(delay + index * period, rises + index * PERIOD):
+            errors.append(f"{phase} rises at {delay + index * period} s in period {index}")
+        if not close(delay + rise + width + index * period, falls + index * PERIOD):
+            errors.append(f"{phase} falls at {delay + rise + width + index * period} s in period {index}")
+    return errors
+
+
 def clock_errors(text, periods=30):
     """Where the deck's P1, P1D, P2, P2D and RST depart from the clock table."""
     errors = []
     close = lambda value, target: math.isclose(value, target, rel_tol=0, abs_tol=1e-15)
     for phase, (rises, falls) in PHASES.items():
-        kind, (low, high, delay, rise, fall, width, period) = source(text, f"V{phase}")
-        if kind != "PULSE" or (low, high) != (0, 1.8):
-            errors.append(f"{phase} is {kind} from {low} to {high} V")
-        if not (close(rise, EDGE) and close(fall, EDGE)):
-            errors.append(f"{phase} edges of {rise} s and {fall} s")
-        for index in range(periods):
-            if not close(delay + index * period, rises + index * PERIOD):
-                errors.append(f"{phase} rises at {delay + index * period} s in period {index}")
-            if not close(delay + rise + width + index * period, falls + index * PERIOD):
-                errors.append(f"{phase} falls at {delay + rise + width + index * period} s in period {index}")
+        errors += phase_errors(text, phase, rises, falls, periods)
     kind, points = source(text, "VRST")
     expected = [0, 1.8, 2 * PERIOD, 1.8, 2 * PERIOD + EDGE, 0]
     if kind != "PWL" or len(points) != len(expected) or not all(map(close, points, expected)):

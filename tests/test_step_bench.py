@@ -9,7 +9,7 @@ import pytest
 from mirscap.model import corners, tables
 from mirscap.model.tables import TableError
 from mirscap.numbers import finite
-from tests.test_cmfb_bench import EDGE, PERIOD, PHASES, clock_errors, parameters, source, statements
+from tests.test_cmfb_bench import EDGE, PERIOD, PHASES, clock_errors, parameters, phase_errors, source, statements
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "step.sp"
@@ -37,27 +37,9 @@ def periods_run(text):
 
 # CLOCKS
 
-def p3_errors(text, periods):
-    """Where P3 departs from the clock table, checked as the shared helper checks the other phases."""
-    errors = []
-    close = lambda value, target: math.isclose(value, target, rel_tol=0, abs_tol=1e-15)
-    rises, falls = P3
-    kind, (low, high, delay, rise, fall, width, period) = source(text, "VP3")
-    if kind != "PULSE" or (low, high) != (0, 1.8):
-        errors.append(f"P3 is {kind} from {low} to {high} V")
-    if not (close(rise, EDGE) and close(fall, EDGE)):
-        errors.append(f"P3 edges of {rise} s and {fall} s")
-    for index in range(periods):
-        if not close(delay + index * period, rises + index * PERIOD):
-            errors.append(f"P3 rises at {delay + index * period} s in period {index}")
-        if not close(delay + rise + width + index * period, falls + index * PERIOD):
-            errors.append(f"P3 falls at {delay + rise + width + index * period} s in period {index}")
-    return errors
-
-
 def all_clock_errors(text):
     periods = periods_run(text)
-    return clock_errors(text, periods) + p3_errors(text, periods)
+    return clock_errors(text, periods) + phase_errors(text, "P3", *P3, periods)
 
 
 # LEVELS
