@@ -79,6 +79,11 @@ LSN6 SN6 CMI 1e12
 ECM6 SENSE6 0 VOL={v(VB6) + 100*((v(FP6) + v(FN6))/2 - vcm)}
 LCM6 SENSE6 CMC6 1e12
 
+* START OF THE OPERATING POINT
+* Newton starts with every output at VCM. Without it the operating point failed at tt_hot and fs_hot
+* ("Transient op failed") once the CMFB's start-up branch, off while RST is low, joined VCMC.
+.nodeset v(OP0)={vcm} v(ON0)={vcm} v(FP0)={vcm} v(FN0)={vcm} v(XP0)={vcm} v(XN0)={vcm} v(OP6)={vcm} v(ON6)={vcm} v(FP6)={vcm} v(FN6)={vcm} v(XP6)={vcm} v(XN6)={vcm}
+
 .control
 set num_threads=1
 

@@ -51,7 +51,8 @@ DR4, DR6, DR8, DR10, DR12, DR13 and DR27 on the schematic at the level of the
 OTA. None of these covers a finding in full, so each of those entries also
 names the integrator bench or the extraction that is still to come. DR9 is
 covered in full, and so are DR29 and DR30 by the sizing study (see the OTA
-sizing note), whose fixes are about the OTA alone. Every
+sizing note) and DR31 by the ``startup`` bench and the CMFB's start-up
+branch, whose fixes are about the OTA and CMFB alone. Every
 other entry in the last column reads "not yet written", followed by the
 coverage that the design review asks for.
 For DR11 to DR31 the entry also names the row of ``signoff/pending`` that
@@ -569,8 +570,9 @@ Findings
        three sink sizes (see the OTA and CMFB note, section Cascoded
        replica), not by the study. At the chosen sizes the study's run holds
        the error within 4.46 mV at every corner, and the ``cmfb`` bench of
-       ``signoff run signoff/integrator.toml`` of 2026-12-21 gives −4.45 mV to
-       +1.60 mV at the end of P2.
+       ``signoff run signoff/integrator.toml`` of 2026-12-21 gives −4.65 mV to
+       +1.57 mV at the end of P2 with the start-up branch of DR31 (−4.45 mV
+       to +1.60 mV before it).
    * - DR31
      - medium
      - Long sinks raise VCMC at ss_cold from 0.672 V to 0.782 V (30/6 µm),
@@ -583,16 +585,22 @@ Findings
        VBIAS (``.ic`` without uic), and the VCMC switch of RST sized for the
        gate capacitance of the sinks at the cold corners. See the mirscap
        architecture, section OTA (Noise).
-     - in part: the ``startup`` bench (``benches/startup.sp``,
+     - covered: the ``startup`` bench (``benches/startup.sp``,
        ``tests/test_startup_bench.py``) starts VCMC 0.3 V below and above
-       VBIAS at ss_cold and sf_cold and counts the periods after RST. With
-       the 170/10 µm sinks it takes 26 periods at ss_cold, where the output
-       common mode does not come within 5 mV in 25, and 22 to 26 at sf_cold
-       (``signoff run signoff/integrator.toml`` of 2026-12-21). The width of
-       the VCMC switch of RST (``start_width``) was swept from 0.84 µm to
-       6 µm at the sizes before the study, where it changed nothing. Not yet
-       written: a VCMC reset that charges the gates of the long sinks within
-       two periods (pending row ``review:dr31_vcmc_startup``)
+       VBIAS at ss_cold and sf_cold and counts the periods after RST, and the
+       stretch row ``ota_startup`` holds the count to 25. The single switch
+       from VBIAS took 22 to 26 periods with the 170/10 µm sinks, because the
+       replica's 1.36 µA cannot charge their gates. The CMFB now sets VCMC in
+       RST from a start-up branch: a diode at the replica's current density
+       and 16 times its size, fed from a copy of the replica's current, joined
+       to VCMC by an 8/0.15 µm switch and off outside RST
+       (``tests/test_cmfb_start.py`` checks its drawing, its level and its
+       current against a hand calculation). ``signoff run
+       signoff/integrator.toml`` of 2026-12-21 gives 8 periods at both
+       corners. The project's goal of 2 periods is missed, with three
+       recorded attempts and their best point of 6 periods in the OTA and
+       CMFB note, section The 2-period goal, and stays on
+       ``signoff/pending``
 
 The reviewer of DR15 to DR18 also measured the 100/0.5 µm pair in that
 reading. The reading gives \|Vgs\| = 1.146 V at sf_cold, Cgg of 0.21 pF to

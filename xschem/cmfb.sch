@@ -448,9 +448,88 @@ C {devices/lab_pin.sym} 620 10 0 1 {name=l_MINMN_D lab=P2DB_MN}
 C {devices/lab_pin.sym} 580 40 0 0 {name=l_MINMN_G lab=P2D}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l_MINMN_S lab=VSS}
 C {devices/lab_pin.sym} 620 40 0 1 {name=l_MINMN_B lab=VSS}
-T {RST sets VCMC to VBIAS while the outputs are held at VCM} -420 100 0 0 0.4 0.4 {}
-T {ST: VBIAS to VCMC in RST} -20 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNST
+T {START-UP. While RST holds the outputs at VCM, a diode at the replica's current density and start_ratio times} -420 100 0 0 0.4 0.4 {}
+T {its width and current sets VCMC through ST. MNBC copies the replica's current from VBIAS, MPBX and MPBO} -420 125 0 0 0.4 0.4 {}
+T {multiply it into MNBD. Outside RST, MNBE cuts the copy's current and MPBU holds the mirror's gates at VDDD.} -420 150 0 0 0.4 0.4 {}
+T {BE: copy enabled in RST} -20 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MNBE
+L="tcleval([mirscap::cmfb switch_length])"
+W="tcleval([mirscap::cmfb switch_level_width])"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l_MNBE_D lab=STARTP}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l_MNBE_G lab=RST}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l_MNBE_S lab=STARTC}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l_MNBE_B lab=VSS}
+T {BU: mirror held off outside RST} 780 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=MPBU
+L="tcleval([mirscap::cmfb switch_length])"
+W="tcleval([mirscap::cmfb switch_level_width])"
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 290 0 1 {name=l_MPBU_D lab=STARTP}
+C {devices/lab_pin.sym} 780 260 0 0 {name=l_MPBU_G lab=RST}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l_MPBU_S lab=VDDD}
+C {devices/lab_pin.sym} 820 260 0 1 {name=l_MPBU_B lab=VDDD}
+T {BC: copy of the replica} -20 320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNBC
+L="tcleval([mirscap::length sink])"
+W="tcleval([mirscap::cmfb replica_width])"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l_MNBC_D lab=STARTC}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l_MNBC_G lab=VBIAS}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l_MNBC_S lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l_MNBC_B lab=VSS}
+T {BX, BO: current times start_ratio} 180 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MPBX
+L="tcleval([mirscap::length source_replica])"
+W=5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 290 0 1 {name=l_MPBX_D lab=STARTP}
+C {devices/lab_pin.sym} 180 260 0 0 {name=l_MPBX_G lab=STARTP}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l_MPBX_S lab=VDDD}
+C {devices/lab_pin.sym} 220 260 0 1 {name=l_MPBX_B lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=MPBO
+L="tcleval([mirscap::length source_replica])"
+W=5
+nf=1
+mult="tcleval([mirscap::cmfb start_ratio])"
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l_MPBO_D lab=START}
+C {devices/lab_pin.sym} 380 260 0 0 {name=l_MPBO_G lab=STARTP}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l_MPBO_S lab=VDDD}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l_MPBO_B lab=VDDD}
+T {BD: diode at the replica's density} 380 320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNBD
+L="tcleval([mirscap::length sink])"
+W="tcleval([mirscap::cmfb replica_width])"
+nf=1
+mult="tcleval([mirscap::cmfb start_ratio])"
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l_MNBD_D lab=START}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l_MNBD_G lab=START}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l_MNBD_S lab=VSS}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l_MNBD_B lab=VSS}
+T {ST: START to VCMC in RST} 580 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=MNST
 L="tcleval([mirscap::cmfb switch_length])"
 W="tcleval([mirscap::cmfb start_width])"
 nf=1
@@ -458,7 +537,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 190 0 1 {name=l_MNST_D lab=VCMC}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l_MNST_G lab=RST}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l_MNST_S lab=VBIAS}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l_MNST_B lab=VSS}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l_MNST_D lab=VCMC}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l_MNST_G lab=RST}
+C {devices/lab_pin.sym} 620 290 0 1 {name=l_MNST_S lab=START}
+C {devices/lab_pin.sym} 620 260 0 1 {name=l_MNST_B lab=VSS}

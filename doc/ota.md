@@ -22,12 +22,12 @@ Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/
 | VBIAS | in | from the ota |
 | VCMC | out | to the ota |
 | P1, P1D, P2, P2D | in | clocks of the architecture's table |
-| RST | in | sets VCMC to VBIAS |
+| RST | in | sets VCMC to VBIAS's level through the start-up branch |
 | VDDD, VSS | supply | switch inverters |
 
 ## CMFB
 
-The sense capacitors stay between each output and VCMC. The refreshed capacitors sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes, and these open on P1 and P2. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. An RST nfet of 0.84/0.15 µm (`start_width`) ties VCMC to VBIAS while the integrator's RST holds the outputs at VCM. Every switch that needs a complementary gate has its own inverter.
+The sense capacitors stay between each output and VCMC. The refreshed capacitors sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes, and these open on P1 and P2. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. While the integrator's RST holds the outputs at VCM, a start-up branch sets VCMC (DR31, see Start-up from VCMC away from VBIAS). MNBC, a copy of the replica sink with its width and the sink's length and its gate on VBIAS, draws the replica's current through MNBE, an nfet that RST turns on. The pfet mirror MPBX and MPBO (5/2 µm fingers, from VDDD) multiplies that current by `start_ratio`, 16, into MNBD, a diode of 16 copies of the replica. MNBD therefore sits at the replica's current density and at VBIAS's level with a sixteenth of its impedance, and MNST, an nfet of 8/0.15 µm (`start_width`), joins it to VCMC in RST. The branch draws about 23 µA from VDDD in RST and nothing after it, because MNBE then cuts the copy's current and MPBU, a pfet of 0.84/0.15 µm, holds the mirror's gates at VDDD. The loop bench's operating point failed at tt_hot and fs_hot ("Transient op failed") once the branch joined VCMC, so the bench now starts Newton with its outputs at VCM (`.nodeset`), as the operating-point check does. VBIAS itself is no longer switched onto VCMC, so the sinks' gates do not drag it. Every switch that needs a complementary gate has its own inverter.
 
 All four are MiM squares of `capacitor_side`, 8 µm at the sizes of the sizing study (about 130 fF each) and 5 µm (about 50 fF) before it. The long sinks load VCMC with their gates, and the 5 µm capacitors coupled too little of a common-mode error onto it to take the error back within the cmfb bench's ten periods (doc/ota_sizing.md).
 
@@ -89,16 +89,16 @@ The table is the output of `make ota-compare` (`python3 benches/ota_compare.py b
 | corner | DC gain (dB) | phase margin, code 0 (deg) | unity gain, code 6 (MHz) | current (uA) | slew up, code 0 (V/us) | slew down, code 0 (V/us) | noise at 1 kHz (nV/rtHz) | noise 20 Hz to 20 kHz (uV) | common-mode margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 67.97 / 67.96 | 77.16 / 82.13 | 11.54 / 12.3 | 73.15 / 73.15 | 9.735 / 10.51 | 9.878 / 10.51 | 83.31 / 82.87 | 7.498 / 7.426 | 96.3 |
-| tt_cold | 68.02 / 68.03 | 77.47 / 83.27 | 13.64 / 14.49 | 71.35 / 71.29 | 9.33 / 10.04 | 9.799 / 10.04 | 74.22 / 74.23 | 6.548 / 6.527 | 96.8 |
-| tt_hot | 67.83 / 67.83 | 73.15 / 77.06 | 10.74 / 11.44 | 74.33 / 74.32 | 10.05 / 10.79 | 9.727 / 10.79 | 84.86 / 84.44 | 7.771 / 7.698 | 96.4 |
-| ss_cold | 67.36 / 67.09 | 78.27 / 83.2 | 11.82 / 13.02 | 68.75 / 68.66 | 7.99 / 8.979 | 8.437 / 8.979 | 74.99 / 74.63 | 6.629 / 6.576 | 96.9 |
-| ss_hot | 67.83 / 67.81 | 75.23 / 78.62 | 9.455 / 10.41 | 72.44 / 72.43 | 8.609 / 9.782 | 8.649 / 9.782 | 85.45 / 84.99 | 7.842 / 7.76 | 95.5 |
+| tt_cold | 68.02 / 68.03 | 77.52 / 83.27 | 13.65 / 14.49 | 71.35 / 71.29 | 9.331 / 10.04 | 9.799 / 10.04 | 74.22 / 74.23 | 6.548 / 6.527 | 96.8 |
+| tt_hot | 67.83 / 67.83 | 73.15 / 77.06 | 10.74 / 11.44 | 74.33 / 74.32 | 10.05 / 10.79 | 9.726 / 10.79 | 84.86 / 84.44 | 7.771 / 7.698 | 96.4 |
+| ss_cold | 67.36 / 67.09 | 78.32 / 83.2 | 11.83 / 13.02 | 68.75 / 68.66 | 7.99 / 8.979 | 8.437 / 8.979 | 74.99 / 74.63 | 6.629 / 6.576 | 96.9 |
+| ss_hot | 67.83 / 67.81 | 75.24 / 78.62 | 9.456 / 10.41 | 72.43 / 72.43 | 8.609 / 9.782 | 8.648 / 9.782 | 85.45 / 84.99 | 7.842 / 7.76 | 95.5 |
 | ff_cold | 67.9 / 67.88 | 76.7 / 83.38 | 15.7 / 16.09 | 73.9 / 73.88 | 11.09 / 11.22 | 11.3 / 11.22 | 73.55 / 73.68 | 6.476 / 6.466 | 97.8 |
-| ff_hot | 67.09 / 67.06 | 70.52 / 75.08 | 12.16 / 12.51 | 76.2 / 76.18 | 11.96 / 11.9 | 10.59 / 11.9 | 84.27 / 83.94 | 7.7 / 7.644 | 98.0 |
-| sf_cold | 65.32 / 65.06 | 77.8 / 83.46 | 12.99 / 13.82 | 68.82 / 68.78 | 8.838 / 9.585 | 9.397 / 9.585 | 75.11 / 74.84 | 6.634 / 6.588 | 99.3 |
-| sf_hot | 66.04 / 65.98 | 70.74 / 74.09 | 10.32 / 10.99 | 72.57 / 72.56 | 9.676 / 10.44 | 9.392 / 10.44 | 85.01 / 84.85 | 7.797 / 7.757 | 97.6 |
-| fs_cold | 68.31 / 68.31 | 77.47 / 83.24 | 13.2 / 14.02 | 69.47 / 69.43 | 9.104 / 9.718 | 9.465 / 9.718 | 74.97 / 74.9 | 6.623 / 6.594 | 96.8 |
-| fs_hot | 67.99 / 67.94 | 74.8 / 79.22 | 10.55 / 11.24 | 72.99 / 72.98 | 9.848 / 10.55 | 9.584 / 10.55 | 85.58 / 85.25 | 7.847 / 7.78 | 96.1 |
+| ff_hot | 67.09 / 67.06 | 70.53 / 75.08 | 12.16 / 12.51 | 76.2 / 76.18 | 11.96 / 11.9 | 10.59 / 11.9 | 84.27 / 83.94 | 7.7 / 7.644 | 98.0 |
+| sf_cold | 65.32 / 65.06 | 77.82 / 83.46 | 12.99 / 13.82 | 68.82 / 68.78 | 8.838 / 9.585 | 9.396 / 9.585 | 75.11 / 74.84 | 6.634 / 6.588 | 99.3 |
+| sf_hot | 66.04 / 65.98 | 70.75 / 74.09 | 10.32 / 10.99 | 72.56 / 72.56 | 9.676 / 10.44 | 9.391 / 10.44 | 85.01 / 84.85 | 7.797 / 7.757 | 97.6 |
+| fs_cold | 68.31 / 68.31 | 77.53 / 83.24 | 13.2 / 14.02 | 69.47 / 69.43 | 9.104 / 9.718 | 9.464 / 9.718 | 74.97 / 74.9 | 6.623 / 6.594 | 96.8 |
+| fs_hot | 67.99 / 67.94 | 74.82 / 79.22 | 10.55 / 11.24 | 72.99 / 72.98 | 9.848 / 10.55 | 9.584 / 10.55 | 85.58 / 85.25 | 7.847 / 7.78 | 96.1 |
 
 | figure | simulated against hand model, least | greatest | at |
 | --- | --- | --- | --- |
@@ -160,7 +160,7 @@ On the summing-node rows the tail column gives VCMI − 0.1 V and then VCMI + 0.
 
 ## Start-up from VCMC away from VBIAS
 
-The startup bench (benches/startup.sp) checks that RST sets VCMC before the integrator runs (DR31). It holds two copies of the OTA and CMFB in the code-0 network of the cmfb bench, with the same clocks and the same ideal RST switches on the summing nodes and outputs. A first operating point gives the VBIAS level of the run. The deck is then parsed again with an `.ic` without `uic`, which holds VCMC of one copy 0.3 V below that level and of the other 0.3 V above it through the transient's operating point and then releases it. RST is high for the first two periods, so the CMFB's start switch (MNST) must bring VCMC back to VBIAS in that time. Both starts share one run, one model load and one VBIAS level, and both print startup_periods, so the row judges the worse start.
+The startup bench (benches/startup.sp) checks that RST sets VCMC before the integrator runs (DR31). It holds two copies of the OTA and CMFB in the code-0 network of the cmfb bench, with the same clocks and the same ideal RST switches on the summing nodes and outputs. A first operating point gives the VBIAS level of the run. The deck is then parsed again with an `.ic` without `uic`, which holds VCMC of one copy 0.3 V below that level and of the other 0.3 V above it through the transient's operating point and then releases it. RST is high for the first two periods, so the CMFB's start-up branch must bring VCMC to VBIAS's level in that time. Both starts share one run, one model load and one VBIAS level, and both print startup_periods, so the row judges the worse start.
 
 After RST falls, the output common mode is read at the end of every P1 and P2 for 25 periods, the wait of DR26. The count is the first period after RST from which every read lies within ±5 mV of VCM. A start that is still outside the band at the last read prints 26, which fails the row's 25 and the goal's 2 periods and keeps the run's other figures for diagnosis. A run that ends before the last read prints an `Error:` line and no figure, which voids it.
 
@@ -175,9 +175,9 @@ After RST falls, the output common mode is read at the end of every P1 and P2 fo
 
 The stretch row ota_startup runs at ss_cold and sf_cold only, where the start switch is weakest, with at most 25 periods, and the project's goal on it is 2 periods.
 
-### At the chosen sizes
+### The start-up branch
 
-With the 170/10 µm sinks of the sizing study (doc/ota_sizing.md), `signoff run signoff/integrator.toml` of 2026-12-21 gives:
+The sinks of the sizing study, 170/10 µm, hang about 19 pF of gate on VCMC (two thirds of the gate oxide of both sinks, by hand). The first CMFB set VCMC in RST through one 0.84/0.15 µm switch from VBIAS, whose only source is the replica's 1.36 µA, and `signoff run signoff/integrator.toml` of 2026-12-21 at the chosen sizes gave, before the branch:
 
 | corner | start | VCMC at the fall of RST | VBIAS at the fall of RST | common mode − VCM at the last read | periods |
 |---|---|---|---|---|---|
@@ -186,7 +186,52 @@ With the 170/10 µm sinks of the sizing study (doc/ota_sizing.md), `signoff run 
 | sf_cold | 0.3 V below | 0.413 V | 0.415 V | −39.2 mV | 26 |
 | sf_cold | 0.3 V above | 0.831 V | 0.747 V | +0.6 mV | 22 |
 
-VBIAS settles at 0.687 V at ss_cold and 0.644 V at sf_cold. Started below, VCMC follows VBIAS through the switch, but VBIAS itself is dragged down by the sinks' gates, which the replica's 1.3 µA cannot charge in two periods. Started above, the switch leaves VCMC 0.23 V above VBIAS at ss_cold. After RST only the CMFB's sense capacitors move VCMC, and 25 periods do not bring the common mode within 5 mV at three of the four starts. The row and the goal are missed, and a VCMC reset that charges the sinks' gates, for example from a source stronger than the replica, is open (DR31 on signoff/pending). The sweep of the start switch below was not repeated at these sizes.
+VBIAS settles at 0.687 V at ss_cold and 0.644 V at sf_cold. Started below, VCMC followed VBIAS through the switch, but the sinks' gates dragged VBIAS itself down, and the replica could not charge them in two periods. Started above, the switch left VCMC 0.23 V above VBIAS at ss_cold. A wider switch alone cannot mend this, because VBIAS has no more current to give. The start-up branch (see CMFB) therefore sets VCMC from a diode of its own at the replica's current density, 16 times the replica, and leaves VBIAS out of RST.
+
+The branch was sized with scratch copies of the cmfb netlist (not committed), the switch from VBIAS replaced by the branch at several ratios and switch widths, and `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold` of 2026-12-21. These copies had no MPBU, which holds the mirror off outside RST and does not act in it. The chosen line is repeated by the sign-off run below.
+
+| start-up branch | ss_cold, below / above | sf_cold, below / above |
+|---|---|---|
+| none, 0.84 µm switch from VBIAS | 26 / 26 | 26 / 22 |
+| ratio 8, 2 µm switch | 11 / 19 | 11 / 6 |
+| ratio 16, 4 µm switch | 8 / 8 | 8 / 6 |
+| ratio 16, 8 µm switch (chosen) | 8 / 7 | 8 / 6 |
+| ratio 24, 6 µm switch | 8 / 7 | 7 / 6 |
+| ratio 24, 8 µm switch | 8 / 7 | 7 / 6 |
+
+Past ratio 16 and a 4 µm switch, the count no longer falls at ss_cold. The 8 µm switch brings the start from above to within 0.7 mV of VBIAS at ss_cold, against 11 mV with the 4 µm one. `tests/test_cmfb_start.py` checks the branch's connections and sizes against the replica, and runs an `.op` with RST high at tt, ss_cold and sf_cold. There VCMC lies within 2 mV of VBIAS (+0.10 mV at tt, −1.22 mV at ss_cold and −1.17 mV at sf_cold). The current from VDDD, 24.21 µA, 22.12 µA and 22.21 µA, lies within 10 % of the hand calculation: 17 times the replica's current of 10 µA × 3/22, 23.18 µA. With RST low at tt, VDDD gives 1.8 nA.
+
+### At the chosen sizes
+
+With the start-up branch, `signoff run signoff/integrator.toml` of 2026-12-21 meets the ota_startup row: 8 periods at ss_cold and 8 at sf_cold, the start from below the worse at both. The goal of 2 periods is missed. A run of the bench at all 11 corners, outside the row's two (`signoff sim signoff/integrator.toml startup` with every corner, the same day), gives:
+
+| corner | VBIAS level (V) | VCMC − VBIAS at the fall of RST, below / above (mV) | VBIAS against its level at the fall of RST, below / above (mV) | VCMC − VBIAS settled (mV) | periods, below / above |
+|---|---|---|---|---|---|
+| tt | 0.640 | +5.1 / +1.7 | +6.6 / −1.5 | +2.9 | 8 / 6 |
+| tt_cold | 0.674 | +4.2 / +1.0 | +5.2 / −1.4 | +3.6 | 7 / 6 |
+| tt_hot | 0.614 | +5.7 / +2.3 | +8.1 / −1.6 | +2.2 | 8 / 5 |
+| ss_cold | 0.687 | +2.1 / +0.7 | +5.9 / −0.6 | +4.1 | 8 / 7 |
+| ss_hot | 0.627 | +3.2 / +1.4 | +8.9 / −1.1 | +2.8 | 8 / 6 |
+| ff_cold | 0.661 | +5.5 / +2.2 | +4.2 / −1.8 | +3.1 | 8 / 6 |
+| ff_hot | 0.601 | +7.3 / +3.2 | +7.3 / −2.1 | +1.6 | 8 / 10 |
+| sf_cold | 0.644 | +2.8 / +0.0 | +5.5 / −1.2 | +2.9 | 8 / 6 |
+| sf_hot | 0.585 | +4.6 / +1.5 | +8.2 / −1.4 | +1.6 | 8 / 5 |
+| fs_cold | 0.699 | +2.5 / +1.9 | +6.2 / −0.8 | +4.3 | 7 / 6 |
+| fs_hot | 0.639 | +3.4 / +1.1 | +8.9 / −1.1 | +2.9 | 8 / 6 |
+
+Every start from below leaves RST with VBIAS 4 mV to 9 mV above its level, and with VCMC above its settled level, while the start from above leaves VBIAS within 2.1 mV. After RST the output common mode first moves away from VCM: in the scratch run with ratio 16 and a 4 µm switch, VCMC left RST 2.6 mV above its settled level at ss_cold and the common mode fell to 80 mV below VCM in the second period. It then came back by a factor of 0.75 a period over the next two periods and of 0.4 a period after them. The start from above at ff_hot, 10 periods, is the slowest of all, outside the row's corners.
+
+### The 2-period goal
+
+Three attempts were run on the scratch copies above, each at ss_cold and sf_cold (periods below / above):
+
+| attempt | ss_cold | sf_cold |
+|---|---|---|
+| 1. ratio and switch width, 8 to 24 and 2 µm to 8 µm (table above) | 8 / 7 at best | 7 / 6 at best |
+| 2. the diode MNBD narrowed against the copy by 4 %, 6 % and 8 % (ratio 24, 8 µm switch), so that RST leaves VCMC nearer its settled level above VBIAS | 8 / 7, 8 / 6, 8 / 3 | 7 / 5, 7 / 4, 7 / 4 |
+| 3. the VBP branch doubled (mirror_vbp and diode_vbp at 6 fingers, 1.36 µA more from VDDA), ratio 24, 8 µm switch, with the diode as drawn and narrowed by 8 % | 6 / 7, 6 / 3 | 5 / 6, 6 / 4 |
+
+The best point is 6 periods at both corners (attempt 3 with the narrowed diode). Two things bind. First, the settled VCMC lies above VBIAS by an amount that changes with the corner (1.6 mV to 4.3 mV in the table above), because the replica is trimmed to take up the charge of the CMFB's switches. A branch set to VBIAS, or to a fixed step above it, misses that level by a millivolt or more at some corner, and from there the common mode needs more than two periods. Second, the start from below disturbs VBIAS through the bias network. Doubling the VBP branch's current brought VBIAS within 0.2 mV of its level at the fall of RST and took 2 periods off that start. Which device couples the start into VBP was not isolated. Neither the narrowed diode, a trim fitted at two corners, nor the doubled VBP branch, which adds current against the 75 µA goal that is already missed, is drawn. The goal stays on signoff/pending with 8 periods.
 
 ### Before the study
 
@@ -210,12 +255,12 @@ Wider start switches set VCMC closer to VBIAS and do not help. The sweep below c
 | 3 µm | 3 / 5 | 4 / 5 | 0.13 mV |
 | 6 µm | 3 / 6 | 3 / 5 | 0.04 mV |
 
-The width therefore stayed at 0.84 µm. To repeat the sweep, each width is set as `start_width` in the `[cmfb]` table of mirscap/model/ota_sizes.toml, followed by `make netlists` and `signoff sim signoff/integrator.toml startup --corner ss_cold,sf_cold`. At those sizes the 2-period goal needed VCMC near its settled level, not at VBIAS, when the outputs are released, or a faster common-mode correction after RST. Neither has been tried yet.
+The width therefore stayed at 0.84 µm. That sweep was of the switch from VBIAS, which the start-up branch has replaced since, and `start_width` now sizes the branch's switch. At those sizes the 2-period goal needed VCMC near its settled level, not at VBIAS, when the outputs are released, or a faster common-mode correction after RST. The first is attempt 2 of The 2-period goal above, and the second has not been tried.
 
 ## Open items
 
 - DC gain 65.3 dB at sf_cold against the project's 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals on signoff/pending, and the sizing study gives the reasons (doc/ota_sizing.md).
-- Start-up from VCMC away from VBIAS takes 22 to 26 periods at ss_cold and sf_cold with the long sinks, against the row's 25 and the goal's 2 (above, and DR31 on signoff/pending).
-- The common-mode error of the cmfb bench is −4.45 mV to +1.60 mV at the end of P2, inside the ±5 mV row with 0.55 mV to spare at ff_hot. Its spread over the corners comes mostly from the CMFB side and not from the replica (Cascoded replica, above), and what in the CMFB sets it was not isolated.
+- Start-up from VCMC away from VBIAS takes 8 periods at ss_cold and sf_cold with the start-up branch, which meets the row's 25 and misses the goal's 2 (The 2-period goal, above).
+- The common-mode error of the cmfb bench is −4.65 mV to +1.57 mV at the end of P2, inside the ±5 mV row with 0.35 mV to spare at ff_hot. It was −4.45 mV to +1.60 mV before the start-up branch (Start-up from VCMC away from VBIAS). The shift follows the level at which RST leaves VCMC: in scratch runs of the cmfb bench at ff_hot (not committed), start switches of 2 µm and 8 µm gave the same −4.65 mV, and a copy eight times narrower than the replica, which leaves VCMC far lower, gave −2.65 mV. So the bench's read, 22 periods after RST, still carries part of the start, which was not examined further. The replica's trim was not centred again. Its spread over the corners comes mostly from the CMFB side and not from the replica (Cascoded replica, above), and what in the CMFB sets it was not isolated.
 - The phase-margin difference between model and simulation is explained only in part (above).
 - The offset meets its ±3.5 mV aim with the long sinks: −2.21 mV to +2.39 mV at 30 samples, and −2.36 mV to +2.38 mV at 300 (`make mc` of 2026-12-21, doc/ota_offset_mc.md).

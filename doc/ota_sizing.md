@@ -115,7 +115,7 @@ The noise target holds at every corner, and so do settling, phase margin, common
 - Current, 76.2 µA at ff_hot against 75 µA. The chosen point keeps the hand model's currents. The trials below 75 µA missed the offset, settling or common-mode targets.
 - Sink current over tail current, 0.999 at ff_hot against the study's 1.01. The hand model's own check of at least 1 holds (`make ota-model`), as it did at the hand model's point.
 
-The chosen point's figures agree with `signoff run signoff/integrator.toml` of 2026-12-21 to the printed digit at tt and at sf_cold, in DC gain, phase margin, unity-gain frequency, current, settling and noise (`make sizing-compare`). The pick does not depend on the simulator: the study's runs start ngspice with the same settings that signoff uses.
+The chosen point's figures agreed with `signoff run signoff/integrator.toml` of 2026-12-21 to the printed digit at tt and at sf_cold, in DC gain, phase margin, unity-gain frequency, current, settling and noise (`make sizing-compare`). The study ran the CMFB before its start-up branch (doc/ota.md, DR31). With the branch, the sign-off run of the same day gives settling 0.08 % (tt) and 0.09 % (sf_cold) shorter and a phase margin 0.03° larger at sf_cold, and the rest to the printed digit, against the comparison's 1 %. The pick does not depend on the simulator: the study's runs start ngspice with the same settings that signoff uses.
 
 The Pareto front of current against settling margin (doc/ota_sizing/pareto.csv, doc/ota_sizing/pareto.svg) and of current against noise for the trials that settle within 110 ns (doc/ota_sizing/noise_front.csv, doc/ota_sizing/noise_front.svg) are written by `python -m mirscap.sizing.report --seed 1` from the trials as sampled, before centring. Each CSV names its generator in its first line. The chosen point's figures at every corner are in doc/ota_sizing/chosen.csv.
 
