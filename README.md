@@ -43,7 +43,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | folder | contents |
 |---|---|
 | mirscap/primitives | layer and rule table, the generators, and the list of cells built at every size |
-| mirscap/checks | the netlist check of the xschem netlists, and the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors, the dummies of the transmission gate and shapes on layers that a cell kind never holds |
+| mirscap/checks | the netlist check of the xschem netlists, the layout check for closed rings, complete dummy rings, the finger order of pairs and mirrors, the dummies of the transmission gate and shapes on layers that a cell kind never holds, and the wiring balance of differential nets in an extracted netlist |
 | xschem | schematics and symbols of the ota and cmfb, and the Tcl that reads their sizes |
 | mirscap/model | the Pelgrom estimate of a pair's offset from the kit's mismatch model, the device tables at every integrator corner and their generator, the OTA hand model with its search and its sizes, and the OTA operating-point check |
 | mirscap/sizing | the optuna sizing study over the simulated benches, its records and the comparison of its chosen point with the sign-off run |

@@ -50,3 +50,20 @@ The pair bench holds the OTA's pair, diff_pair_pfet_w100_l0p5_f20, extracted wit
 These figures are from `signoff run signoff/primitives.toml` and `python3 benches/pair_pelgrom.py build/signoff/primitives/spec/values.csv` of 2026-12-21, the first run with the row's lower bound. The sigma and the Pelgrom comparison equal those of the run of 2026-12-20, because the bench did not change. The comparison is of sigma, so the row's second bound leaves it as it was. The estimate is read from the kit's continuous models, which signoff loads. There the only mismatch term of pfet_01v8 is a threshold shift of 5.856 mV·µm/√(WL) for each instance, so each 5 × 0.5 µm finger has 3.70 mV, the 20 fingers of a device 0.83 mV, and the pair √2 times that. The comparison passes only between 2/3 and 3/2 of the estimate, which catches a factor of 2 either way. `make` runs it after each sign-off run, on that run's own 30 samples, and fails when the ratio is outside those bounds or a sample is missing. The nfet constant, 3.356 mV·µm, carries a size factor in the kit, which is 1.16 at 5 × 0.5 µm.
 
 Without mismatch the extracted pair's offset is −56 nV at tt, −47 nV at ss_cold and −70 nV at ff_hot (`signoff sim signoff/primitives.toml pair --samples 0 --corner CORNER`, 2026-12-20). Note that the row ends on DA at both sides, so DA carries more diffusion and wiring than DB.
+
+## Wiring balance
+
+`python -m mirscap.checks.balance NETLIST --pair A:B [--pair C:D ...] [--bound PERCENT]` compares the wiring capacitance of the two nets of each differential pair in the netlist that `signoff extract` writes. A net's total is the sum of every C element with a terminal on the net, to ground or to another net, so a capacitor between the two sides counts on both. Gate, overlap and junction capacitance are in the MOS models and are not counted. The check therefore also prints the diffusion of the MOS terminals on each net, as the sum of ad and pd over the drains and of as and ps over the sources. A pair is flagged when its difference exceeds the bound (2 % by default) of the larger side, and the check then exits 1. A missing file or net, an unreadable C value, an empty netlist or one without C elements is an error (exit 2), never a zero.
+
+In a "c" extraction each net is one node that carries the schematic's net name. In an "rc" extraction signoff names the nodes of a net NET__PIECE (DA__label1xn30, DA__label1xt0), joins them to the bare net name with resistors, and spreads the net's capacitance over up to four of the pieces. A node belongs to the net named before its double underscore, and the check adds every node of the net. Extracted both ways, diff_pair_pfet_w100_l0p5_f20 gives the same totals to 6 digits (the c extraction is made from a copy of the configuration without the cell's rc entry).
+
+For the OTA's input pair, extracted with resistance as signoff/primitives.toml sets it, `signoff extract signoff/primitives.toml diff_pair_pfet_w100_l0p5_f20` and `python -m mirscap.checks.balance build/extracted/diff_pair_pfet_w100_l0p5_f20.spice --pair DA:DB` print the following.
+
+| net | nodes | C lines | wiring (fF) | ad (µm²) | as (µm²) | pd (µm) | ps (µm) |
+|---|---|---|---|---|---|---|---|
+| DA | 4 | 20 | 25.850 | 9.750 | 7.500 | 68.900 | 53.000 |
+| DB | 4 | 24 | 22.469 | 7.500 | 7.500 | 53.000 | 53.000 |
+
+DA is the larger side by 3.381 fF, which is 13.08 % of DA, so the pair is flagged. This is the cell alone. The row ends on DA at both sides, and the end dummies add 2.25 µm² of diffusion to DA. Note that the c extraction of the same cell gives one end dummy as = 19.5 µm² and ps = 137.8 µm where the rc extraction gives 0, so the diffusion columns depend on the extraction while the wiring totals do not.
+
+The OTA's pairs will be INP:INN, FOLDP:FOLDN, CSP:CSN (the pfet cascode sources) and OUTP:OUTN. The check has not been run on the OTA, whose layout is not drawn yet, and no make target runs it.
