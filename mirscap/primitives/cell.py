@@ -97,6 +97,10 @@ def _replace(path, write):
         raise
 
 
+def write_layout(drawing, gds_path):
+    _replace(gds_path, drawing.layout.write)
+
+
 def write(drawing, netlist, gds_path, spice_path):
     """Write GDS and SPICE together; a failure leaves neither file behind."""
     _replace(gds_path, drawing.layout.write)

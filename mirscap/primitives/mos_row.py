@@ -31,7 +31,9 @@ class Finger:
 @dataclass(frozen=True)
 class DrawnRow:
     outer: tuple    # the ring's outer box, um
-    buses: dict     # net to the bus's (left, centre, right), um
+    buses: dict     # net to the bus's (left, centre, right), um; a gate bus where a net has both
+    diffusion: dict = field(default_factory=dict)   # the diffusion buses alone
+    gates: dict = field(default_factory=dict)       # the gate buses alone
 
 
 @dataclass
@@ -197,8 +199,9 @@ def draw_row(drawing, device, width, length, fingers, body, bottom_nets, top_net
         if finger.gate == body:
             drawing.box("met1", centre - half_stub, gate_contact - design["m1.5"], centre + half_stub,
                         inner[3] + RING / 2)
-    buses = {net: (bus_left, centre, bus_right) for net, centre in [*bottom_buses.items(), *top_buses.items()]}
-    return DrawnRow(outer, buses)
+    diffusion = {net: (bus_left, centre, bus_right) for net, centre in bottom_buses.items()}
+    gates = {net: (bus_left, centre, bus_right) for net, centre in top_buses.items()}
+    return DrawnRow(outer, {**diffusion, **gates}, diffusion, gates)
 
 
 def netlist_lines(device, width, length, fingers, source, body):

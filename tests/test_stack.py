@@ -1,0 +1,160 @@
+import pytest
+
+from mirscap.layout import cmfb, ota
+from mirscap.layout.stack import (Block, Device, Lead, Stack, assemble, mirrored, row, shared_source_fingers,
+                                  unit_order)
+from mirscap.primitives.cell import Drawing, GeneratorError
+
+
+def diffusions(fingers):
+    return [fingers[0].left] + [finger.right for finger in fingers]
+
+
+# FINGER PLANS
+
+def test_two_equal_devices_alternate_in_abba_order():
+    devices = [Device("A", "DA", "G", 8), Device("B", "DB", "G", 8)]
+    assert unit_order(devices) == ["A", "B", "B", "A", "A", "B", "B", "A"]
+
+
+def test_unequal_devices_mirror_about_the_middle():
+    order = unit_order([Device("SMALL", "D1", "G", 4), Device("BIG", "D2", "G", 8)])
+    assert order == order[::-1]
+    assert order.count("BIG") == 4 and order.count("SMALL") == 2
+    assert unit_order([Device("BIG", "D2", "G", 8), Device("SMALL", "D1", "G", 4)]) == order
+
+
+def test_units_share_the_source_and_dummies_sit_on_it():
+    fingers = shared_source_fingers([Device("A", "DA", "GA", 4), Device("B", "DB", "GB", 4)], "S", "B")
+    nets = diffusions(fingers)
+    assert nets[0] == nets[1] == nets[-1] == nets[-2] == "S"
+    assert nets[2:-1:2] == ["DA", "DB", "DB", "DA"]
+    assert all(net == "S" for net in nets[1::2])
+    for dummy in (fingers[0], fingers[-1]):
+        assert dummy.gate == dummy.left == dummy.right == "S"
+    for index in range(1, len(fingers)):
+        assert fingers[index - 1].right == fingers[index].left
+
+
+@pytest.mark.parametrize("first, second", [(3, 4), (4, 3)])
+def test_an_odd_device_ends_the_row_on_its_drain_in_either_order(first, second):
+    devices = [Device("A", "DA", "G", first), Device("B", "DB", "G", second)]
+    fingers = shared_source_fingers(devices, "S", "VSS")
+    odd = "DA" if first % 2 else "DB"
+    assert fingers[0].left == fingers[0].right == fingers[0].gate == odd
+    assert fingers[-1].gate == "S"
+    counts = {"G": sum(1 for finger in fingers if finger.gate == "G")}
+    assert counts["G"] == first + second
+
+
+def test_two_odd_devices_take_both_ends():
+    fingers = shared_source_fingers([Device("A", "DA", "G", 3), Device("B", "DB", "G", 5)], "S", "VSS")
+    assert (fingers[0].gate, fingers[-1].gate) == ("DA", "DB")
+
+
+def test_a_third_odd_device_is_refused():
+    devices = [Device("A", "DA", "G", 1), Device("B", "DB", "G", 3), Device("C", "DC", "G", 5)]
+    with pytest.raises(GeneratorError, match="odd finger counts"):
+        shared_source_fingers(devices, "S", "VSS")
+
+
+@pytest.mark.parametrize("count", [0, -2])
+def test_a_device_without_fingers_is_refused(count):
+    with pytest.raises(GeneratorError, match="fingers"):
+        shared_source_fingers([Device("A", "DA", "G", count)], "S", "VSS")
+
+
+def test_a_mirrored_row_reads_right_to_left():
+    fingers = shared_source_fingers([Device("A", "DA", "G", 3)], "S", "VSS")
+    assert diffusions(mirrored(fingers)) == diffusions(fingers)[::-1]
+
+
+# ASSEMBLY
+
+def small_stack(sides=None, ports=None):
+    bands = [
+        [row("upper", "pfet", 1.0, 0.15, [Device("MP", "OUT", "IN", 2)], "VDD", "VDD")],
+        [row("left", "nfet", 1.0, 0.15, [Device("MA", "OUTA", "IN", 2)], "VSS", "VSS", side="left"),
+         row("right", "nfet", 1.0, 0.15, [Device("MB", "OUTB", "IN", 2)], "VSS", "VSS", side="right", mirror=True)],
+    ]
+    sides = sides or {"VSS": "left", "VDD": "left", "IN": "right", "OUT": "left", "OUTA": "left", "OUTB": "right"}
+    return Stack("small", bands, sides, ports or {"OUT": "trunk", "IN": "trunk"})
+
+
+def test_a_net_on_both_sides_gets_two_trunks_and_a_join():
+    drawing, placed = assemble(small_stack())
+    assert [item.part.name for item in placed] == ["upper", "left", "right"]
+    assert placed[1].outer[2] < 0 < placed[2].outer[0]
+    joins = drawing.region("met4")
+    assert joins.count() >= 2                       # IN and VSS run on both sides
+
+
+def test_a_net_without_a_side_is_refused():
+    with pytest.raises(GeneratorError, match="no trunk side"):
+        assemble(small_stack(sides={"VSS": "left", "VDD": "left", "OUT": "left", "OUTA": "left", "OUTB": "right"}))
+
+
+def test_a_port_without_a_trunk_is_refused():
+    with pytest.raises(GeneratorError, match="port NONE"):
+        assemble(small_stack(ports={"NONE": "trunk"}))
+
+
+def test_a_label_on_a_missing_bus_is_refused():
+    with pytest.raises(GeneratorError, match="names gate bus"):
+        assemble(small_stack(ports={"IN": ("upper", "NOPE")}))
+
+
+def test_a_band_of_two_centred_rows_is_refused():
+    stack = small_stack()
+    stack.bands[1][1].side = "centre"
+    with pytest.raises(GeneratorError, match="a band holds"):
+        assemble(stack)
+
+
+def test_a_block_lead_reaches_its_trunk():
+    drawing = Drawing("block")
+    drawing.box("met4", 0, 0, 4, 4)
+    block = Block("block", drawing, (0, 0, 4, 4), [Lead("TOP", "met4", 2.0, 0.3, "left")])
+    stack = small_stack(sides={"VSS": "left", "VDD": "left", "IN": "right", "OUT": "left", "OUTA": "left",
+                               "OUTB": "right", "TOP": "left"}, ports={"TOP": "trunk"})
+    stack.bands.insert(0, [block])
+    drawn, placed = assemble(stack)
+    lead = placed[0].leads[0]
+    met4 = drawn.region("met4")
+    assert met4.interacting(drawn.region("via3")).count() >= 1
+    assert lead.y == pytest.approx(placed[0].dy + 2.0)
+
+
+# CELLS
+
+def test_ota_draws_every_device_of_the_sizes_file():
+    stack = ota.ota_stack()
+    gate_fingers = {}
+    for band in stack.bands:
+        for part in band:
+            for finger in part.fingers:
+                if not finger.name.startswith("DUMMY"):
+                    name = finger.name.rsplit("_", 1)[0]
+                    gate_fingers[name] = gate_fingers.get(name, 0) + 1
+    sizes = ota.ota.read_sizes()
+    assert gate_fingers["MSINKP"] == gate_fingers["MSINKN"] == sizes.sink.fingers
+    assert gate_fingers["MINP"] == gate_fingers["MINN"] == sizes.pair.fingers
+    assert gate_fingers["MTAIL"] == sizes.tail.fingers
+    assert gate_fingers["MREP"] == gate_fingers["MREPC"] == 1
+
+
+def test_ota_and_cmfb_assemble(tmp_path):
+    for module, stack in ((ota, ota.ota_stack()), (cmfb, cmfb.cmfb_stack())):
+        drawing, placed = assemble(stack)
+        box = drawing.bbox()
+        assert box.width() > 0 and box.height() > 0
+        labels = {shape.text.string for layer in ("met2_label", "met3_label")
+                  for shape in drawing.top.shapes(drawing._index(layer)).each()}
+        assert labels == set(stack.ports)
+
+
+def test_ota_input_gates_have_no_trunk():
+    drawing, placed = assemble(ota.ota_stack())
+    pair = next(item for item in placed if item.part.name == "pair")
+    top_of_trunks = max(shape.bbox().top for shape in drawing.top.shapes(drawing._index("met3")).each())
+    assert top_of_trunks * 0.001 < min(centre for _, centre, _ in pair.gates.values())
