@@ -15,8 +15,8 @@ BUS_GAP = 1.5       # row top to the first bus
 BUS_PITCH = 0.8
 BUS = 0.4           # bus height
 
-ABBA_GATES = ["B", "GA", "GB", "GB", "GA", "B"]
-ABBA_DIFFUSIONS = ["DA", "DA", "S", "DB", "S", "DA", "DA"]
+PAIR_GATES = ["B", "GA", "GA", "GB", "GB", "B"]
+PAIR_DIFFUSIONS = ["S", "S", "DA", "S", "DB", "S", "S"]
 
 
 # DRAWN ROWS
@@ -76,7 +76,7 @@ class DrawnRow:
         return self
 
 
-def drawn_row(gates=ABBA_GATES, diffusions=ABBA_DIFFUSIONS, name="row", **options):
+def drawn_row(gates=PAIR_GATES, diffusions=PAIR_DIFFUSIONS, name="row", **options):
     unlabelled = options.pop("unlabelled", ())
     drawing = Drawing(name)
     DrawnRow(drawing, gates, diffusions, **options).buses(unlabelled)
@@ -92,11 +92,11 @@ def written(tmp_path, drawing):
 # ORDER
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
-def test_abba_row_reads_back_with_dummies_at_both_ends(tmp_path, kind):
+def test_pair_row_reads_back_with_dummies_at_both_ends(tmp_path, kind):
     row = read_row(written(tmp_path, drawn_row(kind=kind)), "row")
 
-    assert gate_nets(row) == ABBA_GATES
-    assert [(gate.left, gate.right) for gate in row.gates] == list(zip(ABBA_DIFFUSIONS, ABBA_DIFFUSIONS[1:]))
+    assert gate_nets(row) == PAIR_GATES
+    assert [(gate.left, gate.right) for gate in row.gates] == list(zip(PAIR_DIFFUSIONS, PAIR_DIFFUSIONS[1:]))
     assert dummies(row) == [0, 5]
     assert {gate.kind for gate in row.gates} == {kind}
     assert {gate.body for gate in row.gates} == {"B"}
@@ -106,7 +106,7 @@ def test_abba_row_reads_back_with_dummies_at_both_ends(tmp_path, kind):
 def test_finger_sizes_are_gate_height_and_width(tmp_path, width, length):
     row = read_row(written(tmp_path, drawn_row(width=width, length=length)), "row")
 
-    assert finger_sizes(row) == [(width, length)] * len(ABBA_GATES)
+    assert finger_sizes(row) == [(width, length)] * len(PAIR_GATES)
 
 
 def test_gates_drawn_right_to_left_come_out_left_to_right(tmp_path):
@@ -277,8 +277,8 @@ def test_cell_without_a_gate_fails(tmp_path):
 
 @pytest.mark.parametrize("net, what", [
     ("GB", "gate at"),
-    ("DA", "diffusion left of gate at"),
-    ("S", "diffusion right of gate at"),
+    ("S", "diffusion left of gate at"),
+    ("DA", "diffusion right of gate at"),
     ("B", "body of nfet"),
 ])
 def test_net_without_a_label_fails(tmp_path, net, what):

@@ -259,16 +259,18 @@ def test_guard_ring_cut_on_shared_metal_fails(tmp_path):
 
 # PAIRS AND MIRRORS
 
-def pair_row(name, order, left=True, right=True):
-    """A pair cell drawn from an explicit gate order, such as BAAB, with or without its end dummies."""
-    net = "D" + order[0]
-    row = [Finger("DUMMYL", "B", net, net)] if left else []
-    for index, side in enumerate(order):
-        following = "S" if net == "D" + side else "D" + side
-        row.append(Finger(f"{side}{index}", "G" + side, net, following))
-        net = following
+def pair_row(name, units, left=True, right=True):
+    """A pair cell drawn from an explicit unit order, such as BA, with or without its end dummies."""
+    row = [Finger("DUMMYL", "B", "S", "S")] if left else []
+    for index, side in enumerate(units):
+        drain = "D" + side
+        row += [Finger(f"{side}{index}L", "G" + side, "S", drain), Finger(f"{side}{index}R", "G" + side, drain, "S")]
     if right:
-        row.append(Finger("DUMMYR", "B", net, net))
+        row.append(Finger("DUMMYR", "B", "S", "S"))
+    return pair_cell(name, row)
+
+
+def pair_cell(name, row):
     return row_cell(name, "nfet", 1, 0.5, row, body="B", source="S", bottom_nets=["S", "DA", "DB"],
                     top_nets=["GA", "GB"], ports=["DA", "DB", "GA", "GB", "S", "B"], generator="test", kit="sky130")
 
@@ -290,20 +292,69 @@ def test_generated_pairs_and_mirrors_pass(tmp_path, make, size):
     (False, False, "dummy missing at the left and right end"),
 ])
 def test_pair_without_an_end_dummy_fails(tmp_path, left, right, message):
-    cell = pair_row("diff_pair_nfet_w2_l0p5_f2", "ABBA", left=left, right=right)
+    cell = pair_row("diff_pair_nfet_w2_l0p5_f2", "AB", left=left, right=right)
     assert failures(check_files([written(tmp_path, cell)])) == [f"FAIL diff_pair_nfet_w2_l0p5_f2: {message}"]
 
 
-def test_pair_in_baab_order_fails(tmp_path):
-    cell = pair_row("diff_pair_nfet_w2_l0p5_f2", "BAAB")
-    assert failures(check_files([written(tmp_path, cell)])) == [
-        "FAIL diff_pair_nfet_w2_l0p5_f2: finger order BAAB is not the ABBA that the name calls for"]
+@pytest.mark.parametrize("name, units, order", [
+    ("diff_pair_nfet_w2_l0p5_f2", "AB", "AABB"),
+    ("diff_pair_nfet_w4_l0p5_f4", "ABBA", "AABBBBAA"),
+    ("diff_pair_nfet_w8_l0p5_f8", "ABBAABBA", "AABBBBAA..."),
+])
+def test_pair_in_units_passes(tmp_path, name, units, order):
+    findings = check_files([written(tmp_path, pair_row(name, units))])
+    assert failures(findings) == []
+    count = len(units)
+    assert f"{name}: fingers {order} in two-finger units, {count} of each device" in [finding.line
+                                                                                     for finding in findings]
 
 
-def test_pair_with_fewer_fingers_than_its_name_fails(tmp_path):
-    cell = pair_row("diff_pair_nfet_w4_l0p5_f4", "ABBA")
-    assert failures(check_files([written(tmp_path, cell)])) == [
-        "FAIL diff_pair_nfet_w4_l0p5_f4: finger order ABBA is not the ABBAABBA that the name calls for"]
+@pytest.mark.parametrize("name, units, message", [
+    ("diff_pair_nfet_w2_l0p5_f2", "BA", "finger order BBAA is not the AABB that the name calls for"),
+    ("diff_pair_nfet_w4_l0p5_f4", "BAAB", "finger order BBAAAABB is not the AABBBBAA that the name calls for"),
+    ("diff_pair_nfet_w4_l0p5_f4", "AABB", "finger order AAAABBBB is not the AABBBBAA that the name calls for"),
+    ("diff_pair_nfet_w4_l0p5_f4", "AB", "finger order AABB is not the AABBBBAA that the name calls for"),
+    ("diff_pair_nfet_w2_l0p5_f2", "ABBA", "finger order AABBBBAA is not the AABB that the name calls for"),
+])
+def test_pair_in_another_order_than_its_name_fails(tmp_path, name, units, message):
+    assert failures(check_files([written(tmp_path, pair_row(name, units))])) == [f"FAIL {name}: {message}"]
+
+
+@pytest.mark.parametrize("count", [1, 3, 6, 10])
+def test_pair_named_with_a_count_that_is_never_drawn_fails(tmp_path, count):
+    name = f"diff_pair_nfet_w2_l0p5_f{count}"
+    assert failures(check_files([written(tmp_path, pair_row(name, "AB"))])) == [
+        f"FAIL {name}: finger count {count} in the name is neither 2 nor a multiple of 4"]
+
+
+def test_pair_in_single_fingers_with_dummies_on_a_drain_fails(tmp_path):
+    # The former drawing: one-finger ABBA with S between A and B, so the row ends on DA.
+    row = [Finger("DUMMYL", "B", "DA", "DA"), Finger("A1", "GA", "DA", "S"), Finger("B1", "GB", "S", "DB"),
+           Finger("B2", "GB", "DB", "S"), Finger("A2", "GA", "S", "DA"), Finger("DUMMYR", "B", "DA", "DA")]
+    assert failures(check_files([written(tmp_path, pair_cell("diff_pair_nfet_w2_l0p5_f2", row))])) == [
+        "FAIL diff_pair_nfet_w2_l0p5_f2: dummy at the left end joins DA and DA, both sides on S were expected",
+        "FAIL diff_pair_nfet_w2_l0p5_f2: dummy at the right end joins DA and DA, both sides on S were expected"]
+
+
+def test_pair_dummy_with_one_side_on_a_drain_fails(tmp_path):
+    row = [Finger("DUMMYL", "B", "S", "S"), Finger("A1", "GA", "S", "DA"), Finger("A2", "GA", "DA", "S"),
+           Finger("B1", "GB", "S", "DB"), Finger("B2", "GB", "DB", "S"), Finger("B3", "GB", "S", "DB"),
+           Finger("DUMMYR", "B", "DB", "S")]
+    assert failures(check_files([written(tmp_path, pair_cell("diff_pair_nfet_w2_l0p5_f2", row))])) == [
+        "FAIL diff_pair_nfet_w2_l0p5_f2: dummy at the right end joins DB and S, both sides on S were expected"]
+
+
+@pytest.mark.parametrize("row, message", [
+    ([("GA", "S", "DA"), ("GA", "DA", "S"), ("GB", "S", "DA"), ("GB", "DA", "S")],
+     "finger 3 on GB joins S and DA, its unit calls for S and DB"),
+    ([("GA", "S", "DB"), ("GA", "DB", "S"), ("GB", "S", "DB"), ("GB", "DB", "S")],
+     "finger 1 on GA joins S and DB, its unit calls for S and DA"),
+])
+def test_pair_unit_off_its_own_drain_fails(tmp_path, row, message):
+    fingers = [Finger(f"F{index}", gate, left, right) for index, (gate, left, right) in enumerate(row)]
+    cell = pair_cell("diff_pair_nfet_w2_l0p5_f2", [Finger("DUMMYL", "B", "S", "S"), *fingers,
+                                                   Finger("DUMMYR", "B", "S", "S")])
+    assert failures(check_files([written(tmp_path, cell)])) == [f"FAIL diff_pair_nfet_w2_l0p5_f2: {message}"]
 
 
 @pytest.mark.parametrize("drawn, named", [(2, 4), (4, 2)])

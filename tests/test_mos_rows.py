@@ -9,7 +9,8 @@ from mirscap.checks.fingers import dummies, finger_sizes, gate_nets, read_row
 from mirscap.primitives import library, rules
 from mirscap.primitives.cell import Drawing, GeneratorError
 from mirscap.primitives.current_mirror import current_mirror, unit_order
-from mirscap.primitives.diff_pair import abba, diff_pair
+from mirscap.primitives.diff_pair import diff_pair, pair_fingers
+from mirscap.primitives.diff_pair import unit_order as pair_units
 from mirscap.primitives.mos_row import PITCH, SMALLEST_WIDTH, Finger, draw_row
 from tests.layouts import written
 
@@ -47,9 +48,43 @@ def nm(value):
 
 # ORDER
 
-@pytest.mark.parametrize("fingers, order", [(2, "ABBA"), (4, "ABBAABBA"), (6, "ABBAABBAABBA")])
-def test_abba_order(fingers, order):
-    assert abba(fingers) == order
+@pytest.mark.parametrize("fingers, order", [(2, "AB"), (4, "ABBA"), (8, "ABBAABBA"), (20, "ABBA" * 5)])
+def test_pair_units_run_in_abba_order_past_one_unit_a_device(fingers, order):
+    assert pair_units(fingers) == order
+
+
+def diffusions(row):
+    return [row[0].left] + [finger.right for finger in row]
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 8, 20])
+def test_pair_fingers_put_each_drain_between_two_fingers_of_its_own_device(fingers):
+    row = pair_fingers(fingers)
+    nets = diffusions(row)
+    assert len(row) == 2 * fingers + 2
+    assert {finger.gate for finger in row} == {"GA", "GB", "B"}
+    assert set(nets) == {"S", "DA", "DB"}
+    assert [(finger.name, finger.gate, finger.left, finger.right) for finger in (row[0], row[-1])] == [
+        ("DUMMYL", "B", "S", "S"), ("DUMMYR", "B", "S", "S")]
+    assert nets[:2] == nets[-2:] == ["S", "S"]
+    assert nets.count("DA") == nets.count("DB") == fingers // 2
+    for index, net in enumerate(nets):
+        if net != "S":
+            assert {row[index - 1].gate, row[index].gate} == {"G" + net[1]}
+    for side in "AB":
+        assert sorted(finger.name for finger in row if finger.gate == "G" + side) == sorted(
+            f"{side}{number}" for number in range(1, fingers + 1))
+
+
+def test_pair_of_one_unit_a_device_runs_a_then_b():
+    assert [(finger.gate, finger.left, finger.right) for finger in pair_fingers(2)] == [
+        ("B", "S", "S"), ("GA", "S", "DA"), ("GA", "DA", "S"), ("GB", "S", "DB"), ("GB", "DB", "S"), ("B", "S", "S")]
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 6, 10, 0, -4, 4.0, True, "4", None])
+def test_pair_fingers_refuse_a_count_that_cannot_be_drawn(fingers):
+    with pytest.raises(GeneratorError, match="must be 2 or a multiple of 4"):
+        pair_fingers(fingers)
 
 
 @pytest.mark.parametrize("ratio, order", [(1, "RO"), (2, "ORO"), (3, "OROO"), (4, "OOROO")])
@@ -74,7 +109,7 @@ def test_pair_netlist_holds_each_device_in_its_fingers(device, width, length, fi
         assert sum(line[6] for line in mine) == pytest.approx(width)
     dummies = [line for line in found if line[2] == "B"]
     assert [line[0] for line in dummies] == ["DUMMYL", "DUMMYR"]
-    assert {line[1:5] for line in dummies} == {("DA", "B", "DA", "B")}
+    assert {line[1:5] for line in dummies} == {("S", "B", "S", "B")}
     assert {(line[5], line[6], line[7]) for line in found} == {(model, round(width / fingers, 6), length)}
 
 
@@ -144,10 +179,14 @@ def test_pfet_poly_contacts_keep_their_distance_to_p_diff(tmp_path):
 # BAD ARGUMENTS
 
 @pytest.mark.parametrize("arguments, message", [
-    (("nfet", 4, 0.5, 3), "even whole number"),
-    (("nfet", 4, 0.5, 0), "even whole number"),
-    (("nfet", 4, 0.5, 2.0), "even whole number"),
-    (("nfet", 4, 0.5, True), "even whole number"),
+    (("nfet", 4, 0.5, 3), "2 or a multiple of 4"),
+    (("nfet", 4, 0.5, 0), "2 or a multiple of 4"),
+    (("nfet", 4, 0.5, 1), "2 or a multiple of 4"),
+    (("nfet", 6, 0.5, 6), "2 or a multiple of 4"),
+    (("nfet", 10, 0.5, 10), "2 or a multiple of 4"),
+    (("nfet", 4, 0.5, 2.0), "2 or a multiple of 4"),
+    (("nfet", 4, 0.5, True), "2 or a multiple of 4"),
+    (("nfet", 4, 0.5, None), "2 or a multiple of 4"),
     (("nfet", 0.83, 0.5, 2), "under 0.42"),
     (("nfet", 2.01, 0.5, 4), "off the"),
     (("nfet", 4, 0.145, 2), "under 0.15"),
@@ -191,11 +230,12 @@ def test_wrong_kit_stops():
         current_mirror("nfet", 2, 4, 0.5, kit="nokit")
 
 
-def test_a_bad_size_in_the_library_writes_no_file(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(library, "PAIRS", library.PAIRS + [("pfet", 40, 1, 5)])
+@pytest.mark.parametrize("fingers", [5, 6])
+def test_a_bad_size_in_the_library_writes_no_file(tmp_path, monkeypatch, capsys, fingers):
+    monkeypatch.setattr(library, "PAIRS", library.PAIRS + [("pfet", 48, 1, fingers)])
     gds, spice = tmp_path / "gds", tmp_path / "spice"
     assert library.main(["--gds", str(gds), "--spice", str(spice)]) == 1
-    assert "even whole number" in capsys.readouterr().err
+    assert "must be 2 or a multiple of 4" in capsys.readouterr().err
     assert not gds.exists() and not spice.exists()
 
 
@@ -213,13 +253,15 @@ def test_row_refuses_fingers_that_do_not_join(fingers, message):
 # READ BACK FROM THE GDS
 
 @pytest.mark.parametrize("device, width, length, fingers", library.PAIRS)
-def test_pair_reads_back_abba_with_a_dummy_at_each_end(tmp_path, device, width, length, fingers):
+def test_pair_reads_back_in_units_with_a_dummy_on_s_at_each_end(tmp_path, device, width, length, fingers):
     cell = diff_pair(device, width, length, fingers)
     row = read_row(str(written(tmp_path, cell)), cell.name)
 
-    assert gate_nets(row) == ["B"] + ["G" + side for side in abba(fingers)] + ["B"]
+    assert gate_nets(row) == ["B"] + ["G" + side for side in pair_units(fingers) for _ in range(2)] + ["B"]
     assert dummies(row) == [0, 2 * fingers + 1]
-    assert {(gate.left, gate.right) for gate in (row.gates[0], row.gates[-1])} == {("DA", "DA")}
+    assert {(gate.left, gate.right) for gate in (row.gates[0], row.gates[-1])} == {("S", "S")}
+    nets = [row.gates[0].left] + [gate.right for gate in row.gates]
+    assert nets.count("DA") == nets.count("DB") == fingers // 2
     assert {gate.kind for gate in row.gates} == {device} and {gate.body for gate in row.gates} == {"B"}
     assert set(finger_sizes(row)) == {(round(width / fingers, 6), length)}
     for gate in row.gates[1:-1]:

@@ -259,7 +259,7 @@ def _nwell_covers(cell, read, ring, ring_name):
 
 
 def check_row(cell, row, match):
-    """Dummies at both ends and nowhere else, and the active fingers in the order that the name calls for."""
+    """Dummies on S at both ends and nowhere else, and the active fingers in the order that the name calls for."""
     gates = row.gates
     places = fingers.dummies(row)
     findings = []
@@ -276,16 +276,17 @@ def check_row(cell, row, match):
         findings.append(Finding(cell, "; ".join(text), False))
         return findings
 
+    # LVS drops a dummy only when both its sides are on one net, and the row's ends are on the source.
+    ends = [(end, gate) for end, gate in (("left", gates[0]), ("right", gates[-1]))
+            if (gate.left, gate.right) != ("S", "S")]
+    if ends:
+        findings.extend(Finding(cell, f"dummy at the {end} end joins {gate.left} and {gate.right}, "
+                                      f"both sides on S were expected", False) for end, gate in ends)
+        return findings
+
     active = gates[1:-1]
     if match.group(1) == "diff_pair":
-        count = int(match.group(3))
-        order = "".join(gate.gate[1:] if gate.gate in ("GA", "GB") else "?" for gate in active)
-        wanted = "ABBA" * (count // 2)
-        if order == wanted:
-            findings.append(Finding(cell, f"fingers {order[:8]}{'...' if len(order) > 8 else ''} "
-                                          f"({count} of each device)", True))
-        else:
-            findings.append(Finding(cell, f"finger order {order} is not the {wanted} that the name calls for", False))
+        findings.append(check_pair_units(cell, active, int(match.group(3))))
     else:
         ratio = int(match.group(3))
         drains = [{gate.left, gate.right} - {"S"} for gate in active]
@@ -297,6 +298,36 @@ def check_row(cell, row, match):
             findings.append(Finding(cell, f"fingers {reference} reference and {output} output of {len(active)}, "
                                           f"the name calls for 2 and {2 * ratio}", False))
     return findings
+
+
+def pair_units(count):
+    """Unit order of a pair of `count` fingers a device, or None where no such pair is drawn."""
+    if count == 2:
+        return "AB"
+    if count >= 4 and count % 4 == 0:
+        return "ABBA" * (count // 4)
+    return None
+
+
+def check_pair_units(cell, active, count):
+    """Two-finger units in the order that the name calls for, each around its own device's drain."""
+    units = pair_units(count)
+    if units is None:
+        return Finding(cell, f"finger count {count} in the name is neither 2 nor a multiple of 4", False)
+    order = "".join(gate.gate[1:] if gate.gate in ("GA", "GB") else "?" for gate in active)
+    wanted = "".join(unit * 2 for unit in units)
+    if order != wanted:
+        return Finding(cell, f"finger order {order} is not the {wanted} that the name calls for", False)
+
+    # The drain sits inside each unit, so the first finger of a unit has S on its left.
+    for index, gate in enumerate(active):
+        drain = "D" + gate.gate[1]
+        sides = ("S", drain) if index % 2 == 0 else (drain, "S")
+        if (gate.left, gate.right) != sides:
+            return Finding(cell, f"finger {index + 1} on {gate.gate} joins {gate.left} and {gate.right}, "
+                                 f"its unit calls for {sides[0]} and {sides[1]}", False)
+    shown = order if len(order) <= 8 else order[:8] + "..."
+    return Finding(cell, f"fingers {shown} in two-finger units, {count} of each device", True)
 
 
 # DEEP N-WELL RINGS
