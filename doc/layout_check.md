@@ -19,7 +19,7 @@ The deep n-well must cover the n-well ring's opening and nwell.6 beyond it, and 
 | cell | dummies |
 |---|---|
 | mim_array_{rows}x{cols} | the capm units fill every place of the grid spanned by their centres, the outer places form a complete dummy ring, the grid is the (rows + 2) × (cols + 2) that the name calls for, and the guard ring encloses every unit |
-| diff_pair_\*, current_mirror_\* | one row of fingers read back by connectivity (mirscap/checks/fingers.py), a dummy at each end and nowhere else, ABBA order for a pair and 2 reference and 2 × ratio output fingers for a mirror |
+| diff_pair_\*, current_mirror_\* | one row of fingers read back by connectivity (mirscap/checks/fingers.py), a dummy at each end and nowhere else with both sides on S, and 2 reference and 2 × ratio output fingers for a mirror. A pair's fingers form two-finger units, each with S outside and its own device's drain inside, in the order that the name's finger count calls for (AB at 2, ABBA groups at a multiple of 4). A pair named with any other count fails |
 | tgate_w{w} | each row in its own body ring, switch fingers between A and B on their own clock, dummies of half the switch width on B on the opposite clock |
 | test_ptap_ring_\*, test_dnw_ring_\* | one transistor inside the ring and no diff outside it |
 
@@ -49,7 +49,7 @@ The faults of signoff/primitives.toml are patches in tests/faults that `signoff 
 | tgate_dummy_clock | the switch's dummies on its own clock | dummy ... sits on B with its gate on CLK |
 | dnw_absent | the deep n-well of every deep n-well ring | deep n-well absent (no dnwell shapes) |
 
-The tests in tests/test_layout_check.py and tests/test_dnw_ring.py hold the limits of each verdict: a gap of one grid step (5 nm) across each layer of every ring kind fails, and the same cut one grid step short of the opening passes. Further cases are a tap cut under whole metal, two rings in one cell with either one open, a missing dummy at a corner, at an edge and at each row end, and a garbled, truncated or missing GDS.
+The tests in tests/test_layout_check.py and tests/test_dnw_ring.py hold the limits of each verdict: a gap of one grid step (5 nm) across each layer of every ring kind fails, and the same cut one grid step short of the opening passes. Further cases are a tap cut under whole metal, two rings in one cell with either one open, a missing dummy at a corner, at an edge and at each row end, a pair dummy with a side on a drain, a pair unit around the other device's drain, a pair in another unit order than its name, a pair named with 1, 3, 6 or 10 fingers, and a garbled, truncated or missing GDS.
 
 ## Random draw
 
