@@ -2,12 +2,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/integrator.toml
 
-.PHONY: all cells netlists decks check-layout signoff pelgrom ota-model ota-compare ota-op tgate-cold crossings fault-draw tables test clean mc size sizing-compare
+.PHONY: all cells layouts netlists decks check-layout signoff pelgrom ota-model ota-compare ota-op tgate-cold crossings fault-draw tables test clean mc size sizing-compare
 
 all: check-layout signoff pelgrom ota-model ota-compare sizing-compare
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
+
+# The OTA and the CMFB are drawn from the sizes file that the schematics read.
+layouts:
+	$(PYTHON) -m mirscap.layout.ota --gds build/gds/ota.gds
+	$(PYTHON) -m mirscap.layout.cmfb --gds build/gds/cmfb.gds
 
 # xschem waits on its prompt without -q and needs a writable HOME, so it gets one under build.
 XSCHEM = HOME=$(CURDIR)/build/xschem_home xschem -n -x -q -s --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
@@ -45,7 +50,7 @@ fault-draw: cells
 	$(PYTHON) -m mirscap.checks.fault_draw --seed $(SEED) $(LIBRARY_GDS)
 
 # OPEN exits 0 and FAIL or ERROR exit non-zero, so the loop stops on the first failing configuration.
-signoff: cells netlists decks
+signoff: cells layouts netlists decks
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

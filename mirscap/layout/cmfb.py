@@ -130,7 +130,7 @@ def bands(sizes, table):
 def cmfb_stack(sizes_file=ota.SIZES_FILE, kit="sky130"):
     sizes = ota.read_sizes(sizes_file)
     table = ota.corner_table.read_toml(sizes_file, "the sizes", GeneratorError)["cmfb"]
-    return Stack("cmfb", bands(sizes, table), SIDES, PORTS, kit)
+    return Stack("cmfb", bands(sizes, table), SIDES, PORTS, kit=kit)
 
 
 def main(argv=None):

@@ -6,63 +6,83 @@ import sys
 from mirscap.model import ota
 from mirscap.model.corners import ROOT
 from mirscap.primitives.cell import GeneratorError, write_layout
-from mirscap.layout.stack import Device, Stack, assemble, row
+from mirscap.layout.stack import Device, Row, Stack, assemble, row
+from mirscap.primitives.diff_pair import pair_fingers
+from mirscap.primitives.mos_row import BUS_SPACE, Finger
 
 FINGER = 5.0            # um, every device of the sizes file's device tables
-SINK_ROWS = 4           # the 10 um sinks would make one row 700 um long
+SINK_ROWS = 4           # a sink's 34 fingers of 10 um in one row would be 350 um long
+FOLD_SPACE = 1.0        # um between the sink rows' buses, against the folding nodes' coupling
+INPUT_SPACE = 0.6       # um between the pair's buses, where INP and INN then couple alike to COMMON
 
 # Differential nets run in mirror order on both sides, the OTA's P half on the left.
 SIDES = {
     "VSS": "both", "VDDA": "both", "VBPC": "both", "VBNC": "both",
-    "OUTP": "left", "OUTN": "right", "FOLDP": "left", "FOLDN": "right", "CSP": "left", "CSN": "right",
+    "OUTP": "left", "OUTN": "right", "CSP": "left", "CSN": "right",
     "COMMON": "left", "VCMC": "right", "VBP": "left", "VBIAS": "right", "REPD": "left", "IBIAS": "right",
     "LEVEL": "left",
 }
+# The folding nodes run inside the gap between the halves, from the pair's drains straight down to the
+# cascodes and sinks, which keeps their wiring short.
+INNER = {"FOLDP": "left", "FOLDN": "right"}
 PORTS = {"INP": ("pair", "INP"), "INN": ("pair", "INN"), "OUTP": "trunk", "OUTN": "trunk", "VCMC": "trunk",
          "VBIAS": "trunk", "IBIAS": "trunk", "VDDA": "trunk", "VSS": "trunk"}
 
 
-def split_pair(fingers, rows):
-    """Finger counts of two matched devices in each of `rows` rows, equal in every row."""
-    counts = [fingers // rows + (1 if index < fingers % rows else 0) for index in range(rows)]
-    return [(count, count) for count in counts]
+def split(fingers, rows):
+    """Finger counts of one device spread over `rows` rows, the larger shares first."""
+    return [fingers // rows + (1 if index < fingers % rows else 0) for index in range(rows)]
+
+
+def halves(name, device, width, length, drains, gate, sources, body, fingers, rows=1, bus_space=BUS_SPACE):
+    """Bands of the P device on the left and the N device mirrored on the right."""
+    bands = []
+    for index, count in enumerate(split(fingers, rows)):
+        suffix = f"_{index}" if rows > 1 else ""
+        bands.append([
+            row(f"{name}_p{suffix}", device, width, length, [Device(f"{name.upper()}P", drains[0], gate, count)],
+                sources[0], body, side="left", bus_space=bus_space),
+            row(f"{name}_n{suffix}", device, width, length, [Device(f"{name.upper()}N", drains[1], gate, count)],
+                sources[1], body, side="right", mirror=True, bus_space=bus_space)])
+    return bands
+
+
+def input_pair(sizes):
+    """The interdigitated pair primitive's row on the OTA's nets: device A is MINP, device B MINN. A COMMON bus
+    below the input buses gives INP the neighbours that the ring gives INN, so that both inputs see one COMMON
+    line and each other."""
+    nets = {"DA": "FOLDN", "DB": "FOLDP", "GA": "INP", "GB": "INN", "S": "COMMON", "B": "COMMON"}
+    fingers = [Finger(finger.name, nets[finger.gate], nets[finger.left], nets[finger.right])
+               for finger in pair_fingers(sizes.pair.fingers)]
+    return Row("pair", "pfet", FINGER, sizes.pair.length, fingers, "COMMON", ["COMMON", "FOLDN", "FOLDP"],
+               ["COMMON", "INP", "INN"], bus_space=INPUT_SPACE)
 
 
 def bands(sizes, cmfb):
-    """The rows, top band first: the input pair, the pfets, then the nfets."""
-    d = {name: device for name, device in sizes.devices().items()}
+    """The rows, top band first. The pair sits between the pfets and the nfets, so that the folding nodes
+    run short from its drains to the cascodes and sinks below it."""
+    d = sizes.devices()
     fingers = lambda name: d[name].fingers
     length = lambda name: d[name].length
-    pfet_rows = [
-        [row("pair", "pfet", FINGER, length("pair"),
-             [Device("MINP", "FOLDN", "INP", fingers("pair")), Device("MINN", "FOLDP", "INN", fingers("pair"))],
-             "COMMON", "COMMON")],
-        [row("tail", "pfet", FINGER, length("tail"), [Device("MTAIL", "COMMON", "VBP", fingers("tail"))],
-             "VDDA", "VDDA")],
-        [row("sources", "pfet", FINGER, length("source"),
-             [Device("MSRCP", "CSP", "VBP", fingers("source")), Device("MSRCN", "CSN", "VBP", fingers("source"))],
-             "VDDA", "VDDA")],
+    return [
         [row("bias_p", "pfet", FINGER, length("diode_vbp"),
              [Device("MDVBP", "VBP", "VBP", fingers("diode_vbp")),
               Device("MSREP", "VBIAS", "VBP", fingers("source_replica")),
               Device("MSVBNC", "VBNC", "VBP", fingers("source_vbnc"))],
              "VDDA", "VDDA")],
-        [row("pcascode_p", "pfet", FINGER, length("pcascode"), [Device("MPCP", "OUTP", "VBPC", fingers("pcascode"))],
-             "CSP", "VDDA", side="left"),
-         row("pcascode_n", "pfet", FINGER, length("pcascode"), [Device("MPCN", "OUTN", "VBPC", fingers("pcascode"))],
-             "CSN", "VDDA", side="right", mirror=True)],
         [row("diode_vbpc", "pfet", FINGER, length("diode_vbpc"),
              [Device("MDVBPC", "VBPC", "VBPC", fingers("diode_vbpc"))], "VDDA", "VDDA")],
-    ]
-    nfet_rows = [
-        [row("ncascode_p", "nfet", FINGER, length("ncascode"), [Device("MNCP", "OUTP", "VBNC", fingers("ncascode"))],
-             "FOLDP", "VSS", side="left"),
-         row("ncascode_n", "nfet", FINGER, length("ncascode"), [Device("MNCN", "OUTN", "VBNC", fingers("ncascode"))],
-             "FOLDN", "VSS", side="right", mirror=True)],
-        *([row(f"sinks_{index}", "nfet", FINGER, length("sink"),
-               [Device("MSINKP", "FOLDP", "VCMC", count), Device("MSINKN", "FOLDN", "VCMC", other)],
-               "VSS", "VSS", mirror=bool(index % 2))]
-          for index, (count, other) in enumerate(split_pair(fingers("sink"), SINK_ROWS))),
+        *halves("msrc", "pfet", FINGER, length("source"), ("CSP", "CSN"), "VBP", ("VDDA", "VDDA"), "VDDA",
+                fingers("source")),
+        *halves("mpc", "pfet", FINGER, length("pcascode"), ("OUTP", "OUTN"), "VBPC", ("CSP", "CSN"), "VDDA",
+                fingers("pcascode")),
+        [row("tail", "pfet", FINGER, length("tail"), [Device("MTAIL", "COMMON", "VBP", fingers("tail"))],
+             "VDDA", "VDDA")],
+        [input_pair(sizes)],
+        *halves("mnc", "nfet", FINGER, length("ncascode"), ("OUTP", "OUTN"), "VBNC", ("FOLDP", "FOLDN"), "VSS",
+                fingers("ncascode")),
+        *halves("msink", "nfet", FINGER, length("sink"), ("FOLDP", "FOLDN"), "VCMC", ("VSS", "VSS"), "VSS",
+                fingers("sink"), rows=SINK_ROWS, bus_space=FOLD_SPACE),
         [row("replica_cascode", "nfet", cmfb["replica_cascode_width"], length("ncascode"),
              [Device("MREPC", "VBIAS", "VBNC", 1)], "REPD", "VSS")],
         [row("replica", "nfet", cmfb["replica_width"], length("sink"), [Device("MREP", "REPD", "VBIAS", 1)],
@@ -77,13 +97,12 @@ def bands(sizes, cmfb):
         [row("level_vbnc", "nfet", FINGER, length("level_vbnc"),
              [Device("MLVBNC", "LEVEL", "LEVEL", fingers("level_vbnc"))], "VSS", "VSS")],
     ]
-    return pfet_rows + nfet_rows
 
 
 def ota_stack(sizes_file=ota.SIZES_FILE, kit="sky130"):
     sizes = ota.read_sizes(sizes_file)
     cmfb = ota.corner_table.read_toml(sizes_file, "the sizes", GeneratorError)["cmfb"]
-    return Stack("ota", bands(sizes, cmfb), SIDES, PORTS, kit)
+    return Stack("ota", bands(sizes, cmfb), SIDES, PORTS, INNER, kit=kit)
 
 
 def main(argv=None):

@@ -4,14 +4,15 @@ from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
 from mirscap.primitives.cell import Drawing, GeneratorError
-from mirscap.primitives.mos_row import RING, Finger, draw_row
+from mirscap.primitives.mos_row import BUS_SPACE, RING, Finger, draw_row
 
 TRUNK = 0.5             # metal 3 trunk width
 TRUNK_PITCH = 1.2
 TRUNK_LEAST = 1.0       # trunk length, for the metal 3 area rule where a trunk has one connection
 CHANNEL_GAP = 2.0       # widest ring to the first trunk
 BAND_GAP = 2.0          # ring to ring between bands, wide enough for n-wells on different nets
-HALF_GAP = 2.0          # ring to ring between the two rows of a mirrored band
+HALF_GAP = 6.0          # ring to ring between the two rows of a mirrored band, room for the inner trunks
+INNER = 1.5             # inner trunks' distance from the axis
 JOIN = 0.6              # metal 4 line that joins a net's two trunks
 JOIN_PITCH = 1.4
 VIA2 = 0.2
@@ -102,15 +103,16 @@ class Row:
     bottom_nets: list
     top_nets: list
     side: str = "centre"        # centre, left or right of the axis
+    bus_space: float = BUS_SPACE
 
     def draw(self, kit):
         drawing = Drawing(self.name)
         drawn = draw_row(drawing, self.device, self.width, self.length, self.fingers, self.body,
-                         self.bottom_nets, self.top_nets, kit=kit)
+                         self.bottom_nets, self.top_nets, kit=kit, bus_space=self.bus_space)
         return drawing, drawn
 
 
-def row(name, device, width, length, devices, source, body, side="centre", mirror=False):
+def row(name, device, width, length, devices, source, body, side="centre", mirror=False, bus_space=BUS_SPACE):
     """A row of devices that share a source, with one bus for every diffusion and gate net."""
     fingers = shared_source_fingers(devices, source, body)
     if mirror:
@@ -124,7 +126,7 @@ def row(name, device, width, length, devices, source, body, side="centre", mirro
     for finger in fingers:
         if finger.gate != body and finger.gate not in gates:
             gates.append(finger.gate)
-    return Row(name, device, width, length, fingers, body, [source, *drains], gates, side)
+    return Row(name, device, width, length, fingers, body, [source, *drains], gates, side, bus_space)
 
 
 @dataclass(frozen=True)
@@ -170,6 +172,7 @@ class Stack:
     bands: list                 # top to bottom, each a list of one centred part or a left and a right row
     sides: dict                 # net to the side of its trunk for a centred row: "left", "right" or "both"
     ports: dict = field(default_factory=dict)  # port to "trunk" or the (row name, gate bus) that carries its label
+    inner: dict = field(default_factory=dict)  # net to the side of the axis where its trunk runs inside the gap
     kit: str = "sky130"
 
 
@@ -222,7 +225,8 @@ def _preferred(stack, net):
 
 
 def connections(stack, placed, labelled):
-    """(net, side, layer, y, x) of every bus end, ring stub and block lead that runs out to a trunk."""
+    """(net, side, layer, y, x) of every bus end, ring stub and block lead that runs out to a trunk. A net of
+    stack.inner has side "inner", and a centred row's bus that crosses its trunk gets layer "tap"."""
     found = []
     for _, item in placed:
         part = item.part
@@ -232,6 +236,18 @@ def connections(stack, placed, labelled):
             continue
         for net, (left, centre, right) in item.buses():
             if (part.name, net) in labelled:
+                continue
+            if net in stack.inner:
+                x = INNER if stack.inner[net] == "right" else -INNER
+                if part.side == "centre":
+                    if not left + 0.5 < x < right - 0.5:
+                        raise GeneratorError(f"{stack.name}: bus {net} of {part.name} does not cross its trunk")
+                    found.append((net, "inner", "tap", centre, x))
+                elif (part.side == "left") != (stack.inner[net] == "left"):
+                    raise GeneratorError(f"{stack.name}: {net} runs inside the gap on the {stack.inner[net]}, "
+                                         f"out of reach of {part.name}")
+                else:
+                    found.append((net, "inner", "met2", centre, right if part.side == "left" else left))
                 continue
             sides = [part.side] if part.side != "centre" else _preferred(stack, net)
             for side in sides:
@@ -248,10 +264,11 @@ def _trunk_columns(stack, placed, found):
     extent = max(max(abs(item.outer[0]), abs(item.outer[2])) for _, item in placed)
     first = rules.snap(extent + CHANNEL_GAP + TRUNK / 2)
     needed = {(net, side) for net, side, *_ in found}
-    unknown = sorted({net for net, _ in needed if net not in stack.sides})
+    unknown = sorted({net for net, side in needed if side != "inner" and net not in stack.sides})
     if unknown:
         raise GeneratorError(f"{stack.name}: nets with no trunk side: {', '.join(unknown)}")
-    columns = {}
+    columns = {(net, "inner"): INNER if side == "right" else -INNER for net, side in stack.inner.items()
+               if (net, "inner") in needed}
     for side, sign in (("left", -1), ("right", 1)):
         nets = [net for net in stack.sides if (net, side) in needed]
         for index, net in enumerate(nets):
@@ -288,8 +305,10 @@ def assemble(stack):
     # Ring stubs leave at the height of the diff, where no bus crosses the ring.
     for net, side, layer, y, x_start in found:
         x = columns[(net, side)]
-        outward = -1 if side == "left" else 1
-        if layer == "met4":
+        outward = -1 if x < x_start else 1
+        if layer == "tap":
+            _via2(drawing, x, y)
+        elif layer == "met4":
             end = x + outward * via3_reach
             drawing.box("met4", x_start, y - JOIN / 2, end, y + JOIN / 2)
             _via3(drawing, x, y)

@@ -115,11 +115,13 @@ def _via(drawing, x, y, design):
     drawing.box("via", x - half, y - half, x + half, y + half)
 
 
-def draw_row(drawing, device, width, length, fingers, body, bottom_nets, top_nets, kit="sky130"):
+def draw_row(drawing, device, width, length, fingers, body, bottom_nets, top_nets, kit="sky130",
+             bus_space=BUS_SPACE):
     """Draw the fingers left to right from x = 0 with the diff's bottom edge at y = 0, buses and ring.
 
     bottom_nets are the diffusion buses from the diff outwards, top_nets the gate buses; a gate
     on the body net is tied straight to the ring. Returns the ring's outer box and the buses.
+    A wider bus_space lowers the coupling between neighbouring buses of a long row.
     """
     design = check_device("mos_row", device, width, length, kit)
     _check_fingers(fingers, body, bottom_nets, top_nets)
@@ -137,7 +139,9 @@ def draw_row(drawing, device, width, length, fingers, body, bottom_nets, top_net
 
     # BUSES
     bus_left, bus_right = -RING_CLEARANCE / 2, diff_length + RING_CLEARANCE / 2
-    step = BUS + BUS_SPACE
+    if not isinstance(bus_space, (int, float)) or isinstance(bus_space, bool) or bus_space < BUS_SPACE - 1e-9:
+        raise GeneratorError(f"mos_row: bus spacing {bus_space!r} must be a number of at least {BUS_SPACE} um")
+    step = rules.snap(BUS + bus_space)
     bottom_top = min(plan["strap"][0], 0.0) - BUS_CLEARANCE
     bottom_buses = {net: bottom_top - index * step - BUS / 2 for index, net in enumerate(bottom_nets)}
     top_bottom = gate_contact + contact + design["li.5"] + BUS_CLEARANCE
