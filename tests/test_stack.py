@@ -127,20 +127,42 @@ def test_a_block_lead_reaches_its_trunk():
 
 # CELLS
 
-def test_ota_draws_every_device_of_the_sizes_file():
-    stack = ota.ota_stack()
-    gate_fingers = {}
+def gate_fingers(stack):
+    """Fingers of every gate net of the stack, dummies left out."""
+    found = {}
     for band in stack.bands:
         for part in band:
-            for finger in part.fingers:
+            for finger in getattr(part, "fingers", []):
                 if not finger.name.startswith("DUMMY"):
-                    name = finger.name.rsplit("_", 1)[0]
-                    gate_fingers[name] = gate_fingers.get(name, 0) + 1
+                    found[finger.gate] = found.get(finger.gate, 0) + 1
+    return found
+
+
+def test_ota_draws_every_device_of_the_sizes_file():
     sizes = ota.ota.read_sizes()
-    assert gate_fingers["MSINKP"] == gate_fingers["MSINKN"] == sizes.sink.fingers
-    assert gate_fingers["MINP"] == gate_fingers["MINN"] == sizes.pair.fingers
-    assert gate_fingers["MTAIL"] == sizes.tail.fingers
-    assert gate_fingers["MREP"] == gate_fingers["MREPC"] == 1
+    found = gate_fingers(ota.ota_stack())
+    assert found["VCMC"] == 2 * sizes.sink.fingers
+    assert found["INP"] == found["INN"] == sizes.pair.fingers
+    assert found["VBP"] == (sizes.tail.fingers + 2 * sizes.source.fingers + sizes.diode_vbp.fingers
+                            + sizes.source_replica.fingers + sizes.source_vbnc.fingers)
+    assert found["VBPC"] == 2 * sizes.pcascode.fingers + sizes.diode_vbpc.fingers
+    assert found["VBNC"] == 2 * sizes.ncascode.fingers + sizes.diode_vbnc.fingers + 1
+    assert found["IBIAS"] == sizes.reference.fingers + sizes.mirror_vbp.fingers + sizes.mirror_vbpc.fingers
+    assert found["VBIAS"] == 1
+
+
+def test_ota_halves_mirror_about_the_axis():
+    _, placed = assemble(ota.ota_stack())
+    lefts = [item for item in placed if item.part.side == "left"]
+    rights = {item.part.name: item for item in placed if item.part.side == "right"}
+    assert len(lefts) == len(rights) > 0
+    for item in lefts:
+        other = rights[item.part.name.replace("_p", "_n", 1)]
+        assert item.outer[0] == pytest.approx(-other.outer[2], abs=0.01)
+        assert item.outer[1] == pytest.approx(other.outer[1], abs=0.01)
+        twin = lambda net: {"CSP": "CSN", "OUTP": "OUTN", "FOLDP": "FOLDN"}.get(net, net)
+        assert [twin(finger.gate) for finger in item.part.fingers] == \
+            [finger.gate for finger in other.part.fingers][::-1]
 
 
 def test_ota_and_cmfb_assemble(tmp_path):
@@ -153,8 +175,12 @@ def test_ota_and_cmfb_assemble(tmp_path):
         assert labels == set(stack.ports)
 
 
-def test_ota_input_gates_have_no_trunk():
+def test_ota_input_gates_have_no_trunk_beside_or_across_them():
     drawing, placed = assemble(ota.ota_stack())
     pair = next(item for item in placed if item.part.name == "pair")
-    top_of_trunks = max(shape.bbox().top for shape in drawing.top.shapes(drawing._index("met3")).each())
-    assert top_of_trunks * 0.001 < min(centre for _, centre, _ in pair.gates.values())
+    left, bottom, right, top = pair.outer
+    inputs = [pair.gates[net][1] for net in ("INP", "INN")]
+    for shape in drawing.top.shapes(drawing._index("met3")).each():
+        box = shape.dbbox()
+        crosses = box.left < right and box.right > left and box.bottom < max(inputs) and box.top > min(inputs)
+        assert not crosses, box
