@@ -84,16 +84,23 @@ ota-op: netlists
 tgate-cold: cells
 	$(SIGNOFF) sim benches/tgate_cold.toml tgate --corner ss_cold,sf_cold,fs_cold
 
-# Every primitive bench once at the four crossings, outside CI, for the crossings note. signoff sim exits
+# Every primitive bench, and the OTA's loop and cmfb benches, once at the four crossings, outside CI, for the
+# crossings note and the OTA and CMFB note. signoff sim exits
 # non-zero when a run fails or a figure misses its row, and every bench runs before the target fails.
 CROSSINGS = ss_cold_typical,ff_hot_low_vdd,ss_cap_low,ff_cap_high
 CROSSING_BENCHES = mim pair mirror tgate
+OTA_CROSSING_BENCHES = loop cmfb
 
-crossings: cells decks
+crossings: cells layouts netlists decks
 	@mkdir -p build
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "== signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS)"; \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) > build/crossings.$$bench.txt 2>&1 || status=1; \
+		cat build/crossings.$$bench.txt; \
+	done; \
+	for bench in $(OTA_CROSSING_BENCHES); do \
+		echo "== signoff sim benches/crossings_ota.toml $$bench --corner $(CROSSINGS)"; \
+		$(SIGNOFF) sim benches/crossings_ota.toml $$bench --corner $(CROSSINGS) > build/crossings.$$bench.txt 2>&1 || status=1; \
 		cat build/crossings.$$bench.txt; \
 	done; \
 	if [ $$status -ne 0 ]; then echo "make: a crossing run failed or missed its row"; fi; \

@@ -80,9 +80,11 @@ ECM6 SENSE6 0 VOL={v(VB6) + 100*((v(FP6) + v(FN6))/2 - vcm)}
 LCM6 SENSE6 CMC6 1e12
 
 * START OF THE OPERATING POINT
-* Newton starts with every output at VCM. Without it the operating point failed at tt_hot and fs_hot
-* ("Transient op failed") once the CMFB's start-up branch, off while RST is low, joined VCMC.
-.nodeset v(OP0)={vcm} v(ON0)={vcm} v(FP0)={vcm} v(FN0)={vcm} v(XP0)={vcm} v(XN0)={vcm} v(OP6)={vcm} v(ON6)={vcm} v(FP6)={vcm} v(FN6)={vcm} v(XP6)={vcm} v(XN6)={vcm}
+* Newton starts with every output at VCM and VCMC and VBIAS at 0.6 V, inside the 0.59 V to 0.70 V of VBIAS over
+* the corners. Without the outputs the operating point failed at tt_hot and fs_hot once the CMFB's start-up
+* branch, off while RST is low, joined VCMC, and without VCMC and VBIAS it failed at ff_hot on the extracted
+* cells ("Transient op failed"). A nodeset only starts the iteration and moves no settled level.
+.nodeset v(OP0)={vcm} v(ON0)={vcm} v(FP0)={vcm} v(FN0)={vcm} v(XP0)={vcm} v(XN0)={vcm} v(OP6)={vcm} v(ON6)={vcm} v(FP6)={vcm} v(FN6)={vcm} v(XP6)={vcm} v(XN6)={vcm} v(CMC0)=0.6 v(VB0)=0.6 v(CMC6)=0.6 v(VB6)=0.6
 
 .control
 set num_threads=1

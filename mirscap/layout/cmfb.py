@@ -19,13 +19,14 @@ PAD_MARGIN = 0.235      # capm edge to the top plate's metal 4
 NARROWEST = 0.42        # finger width, below which a switch stays one finger
 
 # Nets of the P half run on the left of the axis and those of the N half on the right.
+# The level nets' trunks run nearest the stack and the clocks' farthest out, with the supplies between them.
 SIDES = {
-    "VSS": "both", "VDDD": "both", "VCMC": "both", "VBIAS": "both", "VCM": "both",
-    "P1": "both", "P1D": "both", "P2": "both", "P2D": "both",
-    "OUTP": "left", "OUTN": "right", "XP": "left", "XN": "right", "YP": "left", "YN": "right",
+    "VCMC": "both", "VBIAS": "both", "YP": "left", "YN": "right", "START": "right", "STARTC": "right",
+    "VSS": "both", "VDDD": "both", "VCM": "both",
+    "OUTP": "left", "OUTN": "right", "XP": "left", "XN": "right", "STARTP": "left",
+    "P1": "both", "P1D": "both", "P2": "both", "P2D": "both", "RST": "left",
     "P1B_CP": "left", "P1B_CN": "right", "P1DB_OP": "left", "P1DB_ON": "right",
     "P2B_BP": "left", "P2B_BN": "right", "P2DB_MP": "left", "P2DB_MN": "right",
-    "RST": "left", "STARTP": "left", "STARTC": "right", "START": "right",
 }
 PORTS = {name: "trunk" for name in ("OUTP", "OUTN", "VCM", "VBIAS", "VCMC", "P1", "P1D", "P2", "P2D", "RST",
                                     "VDDD", "VSS")}
@@ -70,13 +71,17 @@ def capacitors(side, kit="sky130"):
 
 
 def switch(name, device, width, length, drain, gate, source, side, body):
-    """One switch, inverter half or dummy in a row of its own, drawn as two fingers where the width allows."""
+    """One switch, inverter half or dummy in a row of its own, drawn as two fingers where the width allows.
+
+    A switch row has no end dummies. Their gates would need a bus of the switch's own level net beside the clock
+    bus, and that coupling put the output common mode 70 mV low (doc/ota.md, Layout).
+    """
     halves = width / 2 >= NARROWEST - 1e-9 and abs(rules.snap(width / 2) - width / 2) < 1e-9
     if halves and drain != source:
         return row(name, device, width / 2, length, [Device(name, drain, gate, 2)], source, body, side=side,
-                   mirror=side == "right")
+                   mirror=side == "right", dummies=False)
     return row(name, device, width, length, [Device(name, drain, gate, 1)], source, body, side=side,
-               mirror=side == "right")
+               mirror=side == "right", dummies=False)
 
 
 def bands(sizes, table):

@@ -49,10 +49,11 @@ def unit_order(devices):
     return left + middle + right[::-1]
 
 
-def shared_source_fingers(devices, source, body):
+def shared_source_fingers(devices, source, body, dummies=True):
     """Fingers of devices that share one source, two to a unit around each drain. A device with an odd finger
     count puts its last finger at a row end, where the end dummy sits on its drain; other ends have the dummy on
-    the source. Every dummy has its gate and both diffusions on one net, so that LVS drops it as shorted."""
+    the source. Every dummy has its gate and both diffusions on one net, so that LVS drops it as shorted.
+    Without dummies the row ends on the bare diffusions."""
     if not devices:
         raise GeneratorError("stack: a row needs at least one device")
     odd = [device for device in devices if device.fingers % 2]
@@ -67,9 +68,10 @@ def shared_source_fingers(devices, source, body):
     left_lone = odd[0] if odd else None
     right_lone = odd[1] if len(odd) == 2 else None
     if left_lone:
-        fingers.append(Finger("DUMMYL", left_lone.drain, left_lone.drain, left_lone.drain))
+        if dummies:
+            fingers.append(Finger("DUMMYL", left_lone.drain, left_lone.drain, left_lone.drain))
         fingers.append(Finger(f"{left_lone.name}_{left_lone.fingers}", left_lone.gate, left_lone.drain, source))
-    else:
+    elif dummies:
         fingers.append(Finger("DUMMYL", source, source, source))
     count = {device.name: 0 for device in devices}
     for name in unit_order(devices):
@@ -79,8 +81,9 @@ def shared_source_fingers(devices, source, body):
             fingers.append(Finger(f"{name}_{count[name]}", device.gate, left, right))
     if right_lone:
         fingers.append(Finger(f"{right_lone.name}_{right_lone.fingers}", right_lone.gate, source, right_lone.drain))
-        fingers.append(Finger("DUMMYR", right_lone.drain, right_lone.drain, right_lone.drain))
-    else:
+        if dummies:
+            fingers.append(Finger("DUMMYR", right_lone.drain, right_lone.drain, right_lone.drain))
+    elif dummies:
         fingers.append(Finger("DUMMYR", source, source, source))
     return fingers
 
@@ -112,9 +115,10 @@ class Row:
         return drawing, drawn
 
 
-def row(name, device, width, length, devices, source, body, side="centre", mirror=False, bus_space=BUS_SPACE):
+def row(name, device, width, length, devices, source, body, side="centre", mirror=False, bus_space=BUS_SPACE,
+        dummies=True):
     """A row of devices that share a source, with one bus for every diffusion and gate net."""
-    fingers = shared_source_fingers(devices, source, body)
+    fingers = shared_source_fingers(devices, source, body, dummies)
     if mirror:
         fingers = mirrored(fingers)
     drains = []
