@@ -34,9 +34,10 @@ decks:
 
 # The file list comes from the library, so a cell that was not written fails as a missing GDS.
 LIBRARY_GDS = $$($(PYTHON) -m mirscap.primitives.library --list | sed 's|.*|build/gds/&.gds|')
+LAYOUT_GDS = build/gds/ota.gds build/gds/cmfb.gds
 
-check-layout: cells
-	$(PYTHON) -m mirscap.checks.layout $(LIBRARY_GDS)
+check-layout: cells layouts
+	$(PYTHON) -m mirscap.checks.layout $(LIBRARY_GDS) $(LAYOUT_GDS)
 
 # A score of the layout check outside CI, never a gate. Ring gaps and dropped dummies are drawn at random
 # in copies of the built cells. The seed is checked when the Makefile is read, so nothing is built without one.

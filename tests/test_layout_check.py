@@ -428,7 +428,7 @@ def test_unknown_cell_name_fails(tmp_path):
     path = written(tmp_path, ptap_ring(10, 10, name="guard_ring"))
     assert failures(check_files([path])) == [
         "FAIL guard_ring: unknown cell name, the check knows ptap_ring_*, test_ptap_ring_*, mim_array_*, "
-        "diff_pair_*, current_mirror_*, dnw_ring_*, test_dnw_ring_*, tgate_* only"]
+        "diff_pair_*, current_mirror_*, dnw_ring_*, test_dnw_ring_*, tgate_*, ota, cmfb only"]
 
 
 def test_two_top_cells_fail(tmp_path):

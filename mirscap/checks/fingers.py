@@ -8,7 +8,7 @@ import klayout.db as kdb
 from mirscap.checks import GDS_HEADER
 from mirscap.primitives import rules
 
-METALS = ("li", "met1", "met2", "met3")     # each with its own label layer
+METALS = ("li", "met1", "met2", "met3", "met4")     # each with its own label layer
 
 
 class FingerError(ValueError):
@@ -73,7 +73,7 @@ def _open(path, cell_name):
 
 
 class _Nets:
-    """Connectivity of one flat cell, from diffusion and taps up to metal 3."""
+    """Connectivity of one flat cell, from diffusion and taps up to metal 4."""
 
     def __init__(self, layout, cell):
         self.dbu = layout.dbu
@@ -94,14 +94,22 @@ class _Nets:
         for name, region in (("diffusion", self.diffusion), ("ntap", self.ntap), ("ptap", self.ptap)):
             self.l2n.register(region, name)
 
-        licon, mcon, via, via2 = shapes("licon"), shapes("mcon"), shapes("via"), shapes("via2")
+        licon, mcon, via, via2, via3 = (shapes(name) for name in ("licon", "mcon", "via", "via2", "via3"))
         self.metals = {name: shapes(name) for name in METALS}
+
+        # A via3 on capm lands on the top plate, so it must not join the metal 3 bottom plate below.
+        capm = shapes("capm")
+        plate_via = via3 & capm
+        metal_via = via3 - capm
+        for name, region in (("plate_via", plate_via), ("metal_via", metal_via)):
+            self.l2n.register(region, name)
         self.labels = {name: self.l2n.make_text_layer(layout.layer(*rules.layer(f"{name}_label")), f"{name}_label")
                        for name in METALS}
         self.label_indexes = [self.l2n.layer_index(texts) for texts in self.labels.values()]
 
         # CONNECTIVITY
-        for layer in (self.diffusion, poly, self.ntap, self.ptap, nwell, licon, mcon, via, via2, *self.metals.values()):
+        for layer in (self.diffusion, poly, self.ntap, self.ptap, nwell, licon, mcon, via, via2, capm, plate_via,
+                      metal_via, *self.metals.values()):
             self.l2n.connect(layer)
         for lower in (self.diffusion, poly, self.ntap, self.ptap):
             self.l2n.connect(lower, licon)
@@ -113,6 +121,10 @@ class _Nets:
         self.l2n.connect(via, self.metals["met2"])
         self.l2n.connect(self.metals["met2"], via2)
         self.l2n.connect(via2, self.metals["met3"])
+        self.l2n.connect(self.metals["met3"], metal_via)
+        self.l2n.connect(metal_via, self.metals["met4"])
+        self.l2n.connect(capm, plate_via)
+        self.l2n.connect(plate_via, self.metals["met4"])
         for name in METALS:
             self.l2n.connect(self.metals[name], self.labels[name])
 
@@ -127,13 +139,17 @@ class _Nets:
     def probe(self, layer, x, y):
         return self.l2n.probe_net(layer, kdb.Point(x, y))
 
+    def texts(self, net):
+        found = set()
+        for index in self.label_indexes:
+            found.update(text.string for text in self.l2n.texts_of_net(net, index, True).each())
+        return found
+
     def name(self, net, what):
         """The one label text on a net."""
         if net is None:
             raise FingerError(f"{what} is on no net")
-        texts = set()
-        for index in self.label_indexes:
-            texts.update(text.string for text in self.l2n.texts_of_net(net, index, True).each())
+        texts = self.texts(net)
         if not texts:
             raise FingerError(f"{what} is on a net with no label")
         if len(texts) > 1:
@@ -169,7 +185,8 @@ def _body(nets, box, where):
     return "pfet", nets.name(nets.probe(nets.nwell, box.center().x, box.center().y), f"body of pfet {where}")
 
 
-def _gate(nets, polygon):
+def _gate(nets, polygon, name, body):
+    """One gate, its nets named by name(net, what) and its kind and body given by body(box, where)."""
     box = polygon.bbox()
     where = f"at ({nets.um(box.center().x):g}, {nets.um(box.center().y):g}) um"
     if not polygon.is_box():
@@ -182,14 +199,14 @@ def _gate(nets, polygon):
         if net is None:
             raise FingerError(f"gate {where} has no diffusion on its {side}")
 
-    kind, body = _body(nets, box, where)
+    kind, body_net = body(box, where)
     return Gate(
         kind=kind,
         box=tuple(nets.um(value) for value in (box.left, box.bottom, box.right, box.top)),
-        gate=nets.name(nets.probe(nets.poly, box.center().x, middle), f"gate {where}"),
-        left=nets.name(left, f"diffusion left of gate {where}"),
-        right=nets.name(right, f"diffusion right of gate {where}"),
-        body=body,
+        gate=name(nets.probe(nets.poly, box.center().x, middle), f"gate {where}"),
+        left=name(left, f"diffusion left of gate {where}"),
+        right=name(right, f"diffusion right of gate {where}"),
+        body=body_net,
     )
 
 
@@ -220,7 +237,8 @@ def rows_of(layout, cell, where):
             continue
         box = strip.bbox()
         found.append(Row(tuple(nets.um(value) for value in (box.left, box.bottom, box.right, box.top)),
-                         tuple(_gate(nets, polygon) for polygon in inside)))
+                         tuple(_gate(nets, polygon, nets.name, lambda box, where: _body(nets, box, where))
+                               for polygon in inside)))
     return found
 
 
@@ -230,6 +248,95 @@ def read_row(path, cell_name):
     if len(found) != 1:
         raise FingerError(f"{path}: cell {cell_name} has {len(found)} rows, one was expected")
     return found[0]
+
+
+# PLANNED ROWS
+
+UNNAMED = "?"       # prefix of a net that neither a planned bus nor a label names; never a net name
+
+
+@dataclass(frozen=True)
+class Planned:
+    name: str
+    device: str     # nfet or pfet
+    box: tuple      # the ring's outer box in the cell, um
+    buses: tuple    # (net, x, y) of a point on each bus, um
+    body: str
+
+
+def planned_rows(layout, cell, plans):
+    """The row inside each planned box of an assembled cell, one Row or FingerError for each plan.
+
+    An assembled cell keeps labels on its ports only, so each net takes the name of the planned bus or ring
+    that it reaches inside the box, as a primitive's net takes its label.
+    """
+    layout.flatten(cell.cell_index(), -1, True)
+    nets = _Nets(layout, cell)
+    gates = nets.gates.merged()
+    found = []
+    for plan in plans:
+        try:
+            found.append(_planned_row(nets, gates, plan))
+        except FingerError as error:
+            found.append(error)
+    return found
+
+
+def _planned_row(nets, gates, plan):
+    box = kdb.DBox(*plan.box).to_itype(nets.dbu)
+    names = _planned_names(nets, box, plan)
+
+    def name(net, what):
+        if net is None:
+            raise FingerError(f"{what} is on no net")
+        if net.cluster_id in names:
+            return names[net.cluster_id]
+        texts = nets.texts(net)
+        return texts.pop() if len(texts) == 1 else f"{UNNAMED}{net.cluster_id}"
+
+    def body(gate_box, where):
+        inside = kdb.Region(gate_box) & nets.nwell
+        if inside.is_empty():
+            return "nfet", plan.body
+        if inside.area() != gate_box.area():
+            raise FingerError(f"gate {where} lies partly in the n-well")
+        return "pfet", name(nets.probe(nets.nwell, gate_box.center().x, gate_box.center().y), f"n-well {where}")
+
+    strips = list(nets.rows.interacting(kdb.Region(box)).each())
+    if len(strips) != 1:
+        raise FingerError(f"{len(strips)} diff strips in the box, one was expected")
+    inside = sorted(gates.interacting(kdb.Region(strips[0])).each(), key=lambda polygon: polygon.bbox().left)
+    strip = strips[0].bbox()
+    return Row(tuple(nets.um(value) for value in (strip.left, strip.bottom, strip.right, strip.top)),
+               tuple(_gate(nets, polygon, name, body) for polygon in inside))
+
+
+def _planned_names(nets, box, plan):
+    """Cluster id to net name for the row's ring and buses."""
+    names = {}
+
+    def claim(net, net_name, what):
+        taken = names.setdefault(net.cluster_id, net_name)
+        if taken != net_name:
+            raise FingerError(f"{what} of {net_name} is on one net with {taken}")
+        if sum(1 for other in names.values() if other == net_name) > 1:
+            raise FingerError(f"{what} of {net_name} is apart from the rest of {net_name} in the row")
+        labels = nets.texts(net) - {net_name}
+        if labels:
+            raise FingerError(f"{what} of {net_name} is on the net labelled {', '.join(sorted(labels))}")
+
+    tap = nets.ptap if plan.device == "nfet" else nets.ntap
+    inside = tap & kdb.Region(box)
+    if inside.is_empty():
+        raise FingerError("no tap in the box")
+    claim(nets.probe(tap, *_inner_point(next(inside.each()))), plan.body, "the ring")
+
+    for net_name, x, y in plan.buses:
+        net = nets.probe(nets.metals["met2"], round(x / nets.dbu), round(y / nets.dbu))
+        if net is None:
+            raise FingerError(f"no metal 2 where the {net_name} bus runs, at ({x:g}, {y:g}) um")
+        claim(net, net_name, "the bus")
+    return names
 
 
 # VIEWS OF A ROW

@@ -6,6 +6,7 @@ from typing import Callable
 import klayout.db as kdb
 
 from mirscap.checks import GDS_HEADER, fingers
+from mirscap.layout import stack
 from mirscap.primitives import rules
 
 SMALLEST_GRID = 3
@@ -42,6 +43,10 @@ def merged(region):
     # Merge with minimum coherence: shapes that only kiss at a corner stay apart,
     # so a ring joined at a single point counts as open.
     return region.merged(True, 0)
+
+
+def _a(word):
+    return f"an {word}" if word[0] in "aeiou" else f"a {word}"
 
 
 def _plural(count, word):
@@ -485,12 +490,185 @@ def check_switch_row(cell, row, width):
     return findings
 
 
+# ASSEMBLED CELLS
+
+# Verdicts on each stacked row, printed as one line for the cell where every row passes
+STACK_TOPICS = ("ring", "well", "encloses", "dummies", "order")
+
+
+class Clipped:
+    """The shapes of a Reader inside one box."""
+
+    def __init__(self, read, box):
+        self.read = read
+        self.box = kdb.Region(box)
+
+    def __call__(self, name):
+        return self.read(name) & self.box
+
+
+def stack_plan(cell):
+    """The placed parts of an assembled cell, as its generator plans them."""
+    # Imported here because the OTA model reads the locked limits on import, which no primitive needs.
+    from mirscap.layout import cmfb, ota
+    plans = {"ota": ota.ota_stack, "cmfb": cmfb.cmfb_stack}
+    return [item for _, item in stack.place(plans[cell]())]
+
+
+def _stack_cell(cell, read, match):
+    # The generators and the model raise their own ValueErrors on sizes that they cannot read.
+    try:
+        placed = stack_plan(cell)
+    except (ValueError, OSError) as error:
+        return [Finding(cell, f"plan unreadable ({error})", False)]
+    return check_stack(cell, read, placed)
+
+
+def check_stack(cell, read, placed):
+    """Every planned MOS row in its own closed ring, with dummies at both ends and its fingers as planned."""
+    rows = [item for item in placed if isinstance(item.part, stack.Row)]
+    if not rows:
+        return [Finding(cell, "the plan holds no MOS row", False)]
+    scale = read.layout.dbu
+    boxes = [kdb.DBox(*item.outer).to_itype(scale) for item in rows]
+    topics = {topic: [] for topic in STACK_TOPICS}
+
+    # RINGS
+    for item, box in zip(rows, boxes):
+        for topic, findings in _stack_ring(cell, Clipped(read, box), item.part).items():
+            topics[topic].append((item.part, findings))
+
+    # FINGERS
+    plans = [row_plan(item) for item in rows]
+    for item, found in zip(rows, fingers.planned_rows(read.layout, read.top, plans)):
+        for topic, findings in check_planned_row(cell, item.part, found).items():
+            topics[topic].append((item.part, findings))
+
+    findings = []
+    for topic in STACK_TOPICS:
+        entries = [(part, found) for part, found in topics[topic] if found]
+        if not entries:
+            continue
+        if all(finding.passed for _, found in entries for finding in found):
+            findings.append(Finding(cell, _stack_summary(topic, [part for part, _ in entries]), True))
+            continue
+        for part, found in entries:
+            if not all(finding.passed for finding in found):
+                findings.extend(Finding(cell, f"row {part.name}: {finding.text}", finding.passed) for finding in found)
+
+    outside = merged(read("diff")) - kdb.Region(boxes)
+    if outside.is_empty():
+        findings.append(Finding(cell, "no diff outside the planned rows", True))
+    else:
+        findings.append(Finding(cell, f"{_plural(outside.count(), 'diff shape')} outside every planned row", False))
+    return findings
+
+
+def row_plan(item):
+    """What the finger reader needs of a placed row: its box, the middle of each bus, and its body net."""
+    part = item.part
+    buses = tuple((net, (left + right) / 2, centre) for net, (left, centre, right) in item.buses())
+    return fingers.Planned(part.name, part.device, item.outer, buses, part.body)
+
+
+def _stack_summary(topic, parts):
+    count = _plural(len(parts), "row")
+    if topic == "ring":
+        nfets = sum(1 for part in parts if part.device == "nfet")
+        return (f"rings of {count} closed on each layer "
+                f"({nfets} p-tap, {len(parts) - nfets} n-tap)")
+    if topic == "well":
+        return f"n-well covers the ring and its opening of {_plural(len(parts), 'pfet row')}"
+    if topic == "encloses":
+        return f"the ring of each of {count} encloses its diff strip"
+    if topic == "dummies":
+        return f"dummies at both ends of {count}, each with its gate and both diffusions on one net"
+    total = sum(len(part.fingers) for part in parts)
+    return f"fingers of {count} in the planned order, {total} in all"
+
+
+def _stack_ring(cell, read, part):
+    """One row's body ring, by topic; a row whose ring is open gets no further ring verdicts."""
+    kind = PTAP if part.device == "nfet" else NTAP
+    ring, anchor = check_ring(cell, read, kind, shared=True)
+    topics = {"ring": ring}
+    if not all(finding.passed for finding in ring):
+        return topics
+    if part.device == "pfet":
+        topics["well"] = [_nwell_covers(cell, read, anchor, "ring")]
+    strips = merged(read("diff"))
+    if strips.is_empty():
+        topics["encloses"] = [Finding(cell, "no transistor inside the ring", False)]
+        return topics
+    outside = strips - opening(anchor)
+    if outside.is_empty():
+        topics["encloses"] = [Finding(cell, f"ring tap encloses {_plural(strips.count(), 'diff strip')}", True)]
+    else:
+        topics["encloses"] = [Finding(cell, f"ring tap leaves {_plural(outside.count(), 'diff shape')} outside",
+                                      False)]
+    return topics
+
+
+def _shown(net):
+    return "an unnamed net" if net.startswith(fingers.UNNAMED) else net
+
+
+def _is_stack_dummy(gate):
+    return gate.gate == gate.left == gate.right and not gate.gate.startswith(fingers.UNNAMED)
+
+
+def check_planned_row(cell, part, found):
+    """Dummies at both ends of the row read from the GDS, then its fingers against the plan, by topic."""
+    if isinstance(found, fingers.FingerError):
+        return {"order": [Finding(cell, f"fingers unreadable ({found})", False)]}
+    gates = found.gates
+    if len(gates) < 3:
+        return {"dummies": [Finding(cell, f"{_plural(len(gates), 'finger')}, too few for a dummy at each end "
+                                          f"and a finger between", False)]}
+    missing = [end for end, gate in (("left", gates[0]), ("right", gates[-1])) if not _is_stack_dummy(gate)]
+    if missing:
+        return {"dummies": [Finding(cell, f"dummy missing at the {' and '.join(missing)} end", False)]}
+    topics = {"dummies": [Finding(cell, "dummies at both ends", True)]}
+
+    planned = part.fingers
+    if len(gates) != len(planned):
+        topics["order"] = [Finding(cell, f"{len(gates)} fingers, the plan has {len(planned)}", False)]
+        return topics
+    problems = []
+    kinds = sorted({gate.kind for gate in gates} - {part.device})
+    if kinds:
+        problems.append(f"{' and '.join(kinds)} fingers in a {part.device} row")
+    for index, (gate, finger) in enumerate(zip(gates, planned)):
+        where = f"finger {index + 1} of {len(gates)} ({finger.name})"
+        if (gate.width, gate.length) != (round(part.width, 6), round(part.length, 6)):
+            problems.append(f"{where} is {gate.width:g} x {gate.length:g} um, "
+                            f"the plan has {part.width:g} x {part.length:g} um")
+            break
+    for index, (gate, finger) in enumerate(zip(gates, planned)):
+        where = f"finger {index + 1} of {len(gates)} ({finger.name})"
+        sides = [(side, read, plan) for side, read, plan in (("gate", gate.gate, finger.gate),
+                                                             ("left diffusion", gate.left, finger.left),
+                                                             ("right diffusion", gate.right, finger.right),
+                                                             ("body", gate.body, part.body))
+                 if read != plan]
+        if sides:
+            problems.append(f"{where} has its {' and its '.join(f'{side} on {_shown(read)}' for side, read, _ in sides)}"
+                            f", the plan has {' and '.join(plan for _, _, plan in sides)}")
+            break
+    if problems:
+        topics["order"] = [Finding(cell, problem, False) for problem in problems]
+    else:
+        topics["order"] = [Finding(cell, f"fingers in the planned order, {len(gates)} of them", True)]
+    return topics
+
+
 # LAYERS OF EACH KIND
 
 RING_LAYERS = frozenset({"tap", "psdm", "licon", "li", "mcon", "met1", "met1_label"})
 DEVICE_LAYERS = RING_LAYERS | {"diff", "poly", "npc", "nsdm"}
 ROW_LAYERS = DEVICE_LAYERS | {"nwell", "via", "met2", "met2_label"}
 DNW_LAYERS = RING_LAYERS | {"nsdm", "nwell", "dnwell"}
+STACK_LAYERS = ROW_LAYERS | {"via2", "met3", "met3_label", "via3", "met4"}
 MIM_LAYERS = RING_LAYERS | {"capm", "via", "met2", "via2", "met3", "met3_label", "via3", "met4", "met4_label",
                             "via4", "met5", "met5_label"}
 
@@ -516,11 +694,11 @@ def check_layers(cell, layout, top, allowed, family):
             findings.append(Finding(cell, f"{_plural(count, 'shape')} on {number[0]}/{number[1]}, "
                                           f"a layer outside the kit table", False))
         elif name not in allowed:
-            findings.append(Finding(cell, f"{_plural(count, 'shape')} on {name}, a layer that a {family} cell "
+            findings.append(Finding(cell, f"{_plural(count, 'shape')} on {name}, a layer that {_a(family)} cell "
                                           f"never holds", False))
     if not findings:
         findings.append(Finding(cell, f"{_plural(sum(counts.values()), 'shape')} on "
-                                      f"{_plural(len(counts), 'layer')} of a {family} cell", True))
+                                      f"{_plural(len(counts), 'layer')} of {_a(family)} cell", True))
     return findings
 
 
@@ -534,6 +712,8 @@ CELL_KINDS = (
     ("dnw_ring_*", re.compile(r"dnw_ring_\w+"), _dnw_ring_cell, DNW_LAYERS),
     ("test_dnw_ring_*", re.compile(r"test_dnw_ring_\w+"), _dnw_ring_test_cell, DNW_LAYERS | DEVICE_LAYERS),
     ("tgate_*", re.compile(r"tgate_w([0-9]+(?:p[0-9]+)?)"), _tgate_cell, ROW_LAYERS | {"via2", "met3"}),
+    ("ota", re.compile(r"ota"), _stack_cell, STACK_LAYERS),
+    ("cmfb", re.compile(r"cmfb"), _stack_cell, STACK_LAYERS | {"capm"}),
 )
 
 

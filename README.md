@@ -12,7 +12,7 @@ On a fresh machine with the tools below:
 make          # builds every layout, netlist and generated deck, runs the layout check and `signoff run` on each configuration, prints signoff/pending, compares the pair's Monte Carlo spread with its Pelgrom estimate, prints the OTA hand model and compares the sizing study's chosen point with the sign-off run
 make test     # pytest, then make
 make crossings      # each primitive bench once at the four crossing corners, outside CI (crossings note)
-make check-layout   # the layout check alone, on every cell of the library (doc/layout_check.md)
+make check-layout   # the layout check alone, on every cell of the library and the assembled ota and cmfb (doc/layout_check.md)
 make fault-draw SEED=7   # ring gaps and dropped dummies drawn at random in copies of the cells, scored by the layout check, outside CI
 make tables   # rebuilds the committed device tables of mirscap/model/tables at every integrator corner
 make ota-model   # the OTA hand model of mirscap/model/ota_sizes.toml at every integrator corner (part of make)
