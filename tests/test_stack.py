@@ -1,3 +1,4 @@
+import klayout.db as kdb
 import pytest
 
 from mirscap.layout import cmfb, ota
@@ -130,15 +131,18 @@ def test_a_block_lead_reaches_its_trunk():
 def test_ota_draws_every_device_of_the_sizes_file():
     stack = ota.ota_stack()
     gate_fingers = {}
+    inputs = {}
     for band in stack.bands:
         for part in band:
             for finger in part.fingers:
-                if not finger.name.startswith("DUMMY"):
+                if part.name == "pair":
+                    inputs[finger.gate] = inputs.get(finger.gate, 0) + 1
+                elif not finger.name.startswith("DUMMY"):
                     name = finger.name.rsplit("_", 1)[0]
                     gate_fingers[name] = gate_fingers.get(name, 0) + 1
     sizes = ota.ota.read_sizes()
     assert gate_fingers["MSINKP"] == gate_fingers["MSINKN"] == sizes.sink.fingers
-    assert gate_fingers["MINP"] == gate_fingers["MINN"] == sizes.pair.fingers
+    assert inputs["INP"] == inputs["INN"] == sizes.pair.fingers
     assert gate_fingers["MTAIL"] == sizes.tail.fingers
     assert gate_fingers["MREP"] == gate_fingers["MREPC"] == 1
 
@@ -156,5 +160,11 @@ def test_ota_and_cmfb_assemble(tmp_path):
 def test_ota_input_gates_have_no_trunk():
     drawing, placed = assemble(ota.ota_stack())
     pair = next(item for item in placed if item.part.name == "pair")
-    top_of_trunks = max(shape.bbox().top for shape in drawing.top.shapes(drawing._index("met3")).each())
-    assert top_of_trunks * 0.001 < min(centre for _, centre, _ in pair.gates.values())
+    metal = drawing.region("met2").merged()
+    for net in ("INP", "INN"):
+        left, centre, right = pair.gates[net]
+        middle = kdb.DPoint((left + right) / 2, centre).to_itype(drawing.layout.dbu)
+        bus = metal.interacting(kdb.Region(kdb.Box(middle, middle).enlarged(1, 1)))
+        assert bus.count() == 1
+        assert drawing.region("via2").interacting(bus).is_empty()
+        assert bus.bbox().to_dtype(drawing.layout.dbu).right <= pair.outer[2]
