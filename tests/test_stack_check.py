@@ -99,7 +99,8 @@ def test_built_cell_passes(built, cell):
         f"{cell}: rings of {len(rows)} rows closed on each layer ({nfets} p-tap, {len(rows) - nfets} n-tap)",
         f"{cell}: n-well covers the ring and its opening of {len(rows) - nfets} pfet rows",
         f"{cell}: the ring of each of {len(rows)} rows encloses its diff strip",
-        f"{cell}: dummies at both ends of {len(rows)} rows, each with its gate and both diffusions on one net",
+        f"{cell}: dummies at both ends of {sum(1 for part in rows if part.dummies)} rows, each with its gate and "
+        f"both diffusions on one net",
         f"{cell}: fingers of {len(rows)} rows in the planned order, {sum(len(part.fingers) for part in rows)} in all",
         f"{cell}: no diff outside the planned rows",
     ]
@@ -133,7 +134,7 @@ def test_same_band_one_grid_step_short_of_the_opening_passes(built, tmp_path, ce
 # DUMMIES AND FINGERS
 
 @pytest.mark.parametrize("cell, row, end", [("ota", "pair", "right"), ("ota", "bias_n", "left"),
-                                            ("cmfb", "start_mirror", "left"), ("cmfb", "MNCN", "right")])
+                                            ("cmfb", "start_mirror", "left"), ("cmfb", "start_diode_b", "right")])
 def test_end_dummy_removed_fails(built, tmp_path, cell, row, end):
     path, placed = built[cell]
     gates = gates_of(path, placed[row])

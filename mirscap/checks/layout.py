@@ -618,17 +618,20 @@ def _is_stack_dummy(gate):
 
 
 def check_planned_row(cell, part, found):
-    """Dummies at both ends of the row read from the GDS, then its fingers against the plan, by topic."""
+    """Dummies at both ends of the row read from the GDS where the row is drawn with them (a switch row is not),
+    then its fingers against the plan, by topic."""
     if isinstance(found, fingers.FingerError):
         return {"order": [Finding(cell, f"fingers unreadable ({found})", False)]}
     gates = found.gates
-    if len(gates) < 3:
-        return {"dummies": [Finding(cell, f"{_plural(len(gates), 'finger')}, too few for a dummy at each end "
-                                          f"and a finger between", False)]}
-    missing = [end for end, gate in (("left", gates[0]), ("right", gates[-1])) if not _is_stack_dummy(gate)]
-    if missing:
-        return {"dummies": [Finding(cell, f"dummy missing at the {' and '.join(missing)} end", False)]}
-    topics = {"dummies": [Finding(cell, "dummies at both ends", True)]}
+    topics = {}
+    if part.dummies:
+        if len(gates) < 3:
+            return {"dummies": [Finding(cell, f"{_plural(len(gates), 'finger')}, too few for a dummy at each end "
+                                              f"and a finger between", False)]}
+        missing = [end for end, gate in (("left", gates[0]), ("right", gates[-1])) if not _is_stack_dummy(gate)]
+        if missing:
+            return {"dummies": [Finding(cell, f"dummy missing at the {' and '.join(missing)} end", False)]}
+        topics["dummies"] = [Finding(cell, "dummies at both ends", True)]
 
     planned = part.fingers
     if len(gates) != len(planned):

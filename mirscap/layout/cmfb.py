@@ -13,15 +13,20 @@ from mirscap.layout.stack import Block, Device, Lead, Stack, assemble, row
 PLATE = 0.14            # metal 3 bottom plate beyond the capm, capm.3
 TAB = 0.7               # bottom plate below the capm that carries the via2 of its lead
 VIA_CLEARANCE = 0.3     # capm edge to a via2 on the tab or a via3 on the capm's edge
-UNIT_GAP = 2.5          # capm to capm across the axis, past capm.11 to the other plate
+UNIT_GAP = 12.0         # capm to capm across the axis, the inner trunks and capm.11 to them
 ROW_GAP = 3.0           # capm to capm between the rows, past the upper tab
 PAD_MARGIN = 0.235      # capm edge to the top plate's metal 4
 NARROWEST = 0.42        # finger width, below which a switch stays one finger
 
 # Nets of the P half run on the left of the axis and those of the N half on the right.
-# The level nets' trunks run nearest the stack and the clocks' farthest out, with the supplies between them.
+# A clock edge coupled onto VCMC moves the output common mode by the coupled charge over the sense capacitors,
+# about 7 mV a femtofarad, so the level nets run in trunks inside the gap between the halves and never cross
+# a clock line, and the clocks run in the side channels.
+INNER = {"YP": -3.0, "VCMC": -1.0, "VBIAS": 1.0, "YN": 3.0}
+HALF_GAP = 9.0
+
 SIDES = {
-    "VCMC": "both", "VBIAS": "both", "YP": "left", "YN": "right", "START": "right", "STARTC": "right",
+    "START": "right", "STARTC": "right",
     "VSS": "both", "VDDD": "both", "VCM": "both",
     "OUTP": "left", "OUTN": "right", "XP": "left", "XN": "right", "STARTP": "left",
     "P1": "both", "P1D": "both", "P2": "both", "P2D": "both", "RST": "left",
@@ -35,7 +40,8 @@ PORTS = {name: "trunk" for name in ("OUTP", "OUTN", "VCM", "VBIAS", "VCMC", "P1"
 def capacitors(side, kit="sky130"):
     """Four MiM units in two rows, the sense capacitors above the refreshed ones, the P half on the left.
 
-    Each top plate leaves on metal 4 and each bottom plate on metal 2 from its tab, both toward its own side.
+    Each top plate leaves on metal 4 toward the axis, where the level nets' trunks run, and each bottom plate
+    on metal 2 from its tab toward its own side.
     """
     design = rules.rules_for(kit)
     via3, via2 = design["via3.1"], design["via2.1a"]
@@ -56,9 +62,9 @@ def capacitors(side, kit="sky130"):
             for y in cut_row(y0 + VIA_CLEARANCE, y0 + side - VIA_CLEARANCE, via3, design["via3.2"]):
                 drawing.box("via3", x, y, x + via3, y + via3)
         drawing.box("met4", x0 + PAD_MARGIN, y0 + PAD_MARGIN, x0 + side - PAD_MARGIN, y0 + side - PAD_MARGIN)
-        edge = x0 + PAD_MARGIN if half == "left" else x0 + side - PAD_MARGIN
-        inward = 0.3 if half == "left" else -0.3
-        leads.append(Lead(top, "met4", rules.snap(y0 + side / 2), rules.snap(edge + inward), half))
+        edge = x0 + side - PAD_MARGIN if half == "left" else x0 + PAD_MARGIN
+        inward = -0.3 if half == "left" else 0.3
+        leads.append(Lead(top, "met4", rules.snap(y0 + side / 2), rules.snap(edge + inward), "inner"))
 
         # bottom plate
         tab_y = rules.snap(y0 - VIA_CLEARANCE - via2 / 2)
@@ -135,7 +141,7 @@ def bands(sizes, table):
 def cmfb_stack(sizes_file=ota.SIZES_FILE, kit="sky130"):
     sizes = ota.read_sizes(sizes_file)
     table = ota.corner_table.read_toml(sizes_file, "the sizes", GeneratorError)["cmfb"]
-    return Stack("cmfb", bands(sizes, table), SIDES, PORTS, kit=kit)
+    return Stack("cmfb", bands(sizes, table), SIDES, PORTS, INNER, kit=kit, half_gap=HALF_GAP)
 
 
 def main(argv=None):

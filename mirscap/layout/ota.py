@@ -24,7 +24,7 @@ SIDES = {
 }
 # The folding nodes run inside the gap between the halves, from the pair's drains straight down to the
 # cascodes and sinks, which keeps their wiring short.
-INNER = {"FOLDP": "left", "FOLDN": "right"}
+INNER = {"FOLDP": -1.5, "FOLDN": 1.5}
 PORTS = {"INP": ("pair", "INP"), "INN": ("pair", "INN"), "OUTP": "trunk", "OUTN": "trunk", "VCMC": "trunk",
          "VBIAS": "trunk", "IBIAS": "trunk", "VDDA": "trunk", "VSS": "trunk"}
 

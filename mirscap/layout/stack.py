@@ -12,7 +12,7 @@ TRUNK_LEAST = 1.0       # trunk length, for the metal 3 area rule where a trunk 
 CHANNEL_GAP = 2.0       # widest ring to the first trunk
 BAND_GAP = 2.0          # ring to ring between bands, wide enough for n-wells on different nets
 HALF_GAP = 6.0          # ring to ring between the two rows of a mirrored band, room for the inner trunks
-INNER = 1.5             # inner trunks' distance from the axis
+INNER_CLEARANCE = 1.0   # inner trunk to the rings beside the gap
 JOIN = 0.6              # metal 4 line that joins a net's two trunks
 JOIN_PITCH = 1.4
 VIA2 = 0.2
@@ -107,6 +107,7 @@ class Row:
     top_nets: list
     side: str = "centre"        # centre, left or right of the axis
     bus_space: float = BUS_SPACE
+    dummies: bool = True        # a dummy at each end, which the layout check requires
 
     def draw(self, kit):
         drawing = Drawing(self.name)
@@ -130,7 +131,7 @@ def row(name, device, width, length, devices, source, body, side="centre", mirro
     for finger in fingers:
         if finger.gate != body and finger.gate not in gates:
             gates.append(finger.gate)
-    return Row(name, device, width, length, fingers, body, [source, *drains], gates, side, bus_space)
+    return Row(name, device, width, length, fingers, body, [source, *drains], gates, side, bus_space, dummies)
 
 
 @dataclass(frozen=True)
@@ -176,8 +177,9 @@ class Stack:
     bands: list                 # top to bottom, each a list of one centred part or a left and a right row
     sides: dict                 # net to the side of its trunk for a centred row: "left", "right" or "both"
     ports: dict = field(default_factory=dict)  # port to "trunk" or the (row name, gate bus) that carries its label
-    inner: dict = field(default_factory=dict)  # net to the side of the axis where its trunk runs inside the gap
+    inner: dict = field(default_factory=dict)  # net to the x of its trunk inside the gap between the halves
     kit: str = "sky130"
+    half_gap: float = HALF_GAP
 
 
 # ASSEMBLY
@@ -204,9 +206,9 @@ def place(stack):
             if part.side == "centre":
                 dx = -left - width / 2
             elif part.side == "left":
-                dx = -HALF_GAP / 2 - right
+                dx = -stack.half_gap / 2 - right
             else:
-                dx = HALF_GAP / 2 - left
+                dx = stack.half_gap / 2 - left
             dx = rules.snap(dx)
             dy = rules.snap(top - height - bottom)
             outer = (left + dx, bottom + dy, right + dx, upper + dy)
@@ -230,26 +232,31 @@ def _preferred(stack, net):
 
 def connections(stack, placed, labelled):
     """(net, side, layer, y, x) of every bus end, ring stub and block lead that runs out to a trunk. A net of
-    stack.inner has side "inner", and a centred row's bus that crosses its trunk gets layer "tap"."""
+    stack.inner has side "inner", and a centred row's bus that crosses its trunk gets layer "tap"; a narrower
+    one runs out to it."""
+    for net, x in stack.inner.items():
+        if abs(x) + TRUNK / 2 + INNER_CLEARANCE > stack.half_gap / 2 + 1e-9:
+            raise GeneratorError(f"{stack.name}: the inner trunk of {net} at {x} um leaves the "
+                                 f"{stack.half_gap} um gap")
     found = []
     for _, item in placed:
         part = item.part
         if isinstance(part, Block):
             for lead in item.leads:
+                if (lead.side == "inner") != (lead.net in stack.inner):
+                    raise GeneratorError(f"{stack.name}: lead {lead.net} of {part.name} and its trunk disagree "
+                                         f"on the inner channel")
                 found.append((lead.net, lead.side, lead.layer, lead.y, lead.x))
             continue
         for net, (left, centre, right) in item.buses():
             if (part.name, net) in labelled:
                 continue
             if net in stack.inner:
-                x = INNER if stack.inner[net] == "right" else -INNER
-                if part.side == "centre":
-                    if not left + 0.5 < x < right - 0.5:
-                        raise GeneratorError(f"{stack.name}: bus {net} of {part.name} does not cross its trunk")
+                x = stack.inner[net]
+                if part.side == "centre" and left + 0.5 < x < right - 0.5:
                     found.append((net, "inner", "tap", centre, x))
-                elif (part.side == "left") != (stack.inner[net] == "left"):
-                    raise GeneratorError(f"{stack.name}: {net} runs inside the gap on the {stack.inner[net]}, "
-                                         f"out of reach of {part.name}")
+                elif part.side == "centre":
+                    found.append((net, "inner", "met2", centre, right if x > right else left))
                 else:
                     found.append((net, "inner", "met2", centre, right if part.side == "left" else left))
                 continue
@@ -271,8 +278,7 @@ def _trunk_columns(stack, placed, found):
     unknown = sorted({net for net, side in needed if side != "inner" and net not in stack.sides})
     if unknown:
         raise GeneratorError(f"{stack.name}: nets with no trunk side: {', '.join(unknown)}")
-    columns = {(net, "inner"): INNER if side == "right" else -INNER for net, side in stack.inner.items()
-               if (net, "inner") in needed}
+    columns = {(net, "inner"): x for net, x in stack.inner.items() if (net, "inner") in needed}
     for side, sign in (("left", -1), ("right", 1)):
         nets = [net for net in stack.sides if (net, side) in needed]
         for index, net in enumerate(nets):
@@ -348,7 +354,7 @@ def assemble(stack):
     # PORTS
     for port, target in stack.ports.items():
         if target == "trunk":
-            side = "left" if (port, "left") in reach else "right"
+            side = next((side for side in ("left", "right", "inner") if (port, side) in reach), "left")
             if (port, side) not in reach:
                 raise GeneratorError(f"{stack.name}: port {port} has no trunk")
             heights = reach[(port, side)]
