@@ -87,8 +87,10 @@ VDACN DACN 0 PWL(0 {vcm} {slew_at} {vcm} {slew_at+edge} {vcm-0.8})
 
 .control
 set num_threads=1
-option reltol=1e-5
-tran 0.1n $&stop 0 0.5n
+* On the extracted cells a run at reltol 1e-5 and 0.5 ns took four times as long, for the same figures
+* within 0.1 mV at tt (doc/ota.md, Layout).
+option reltol=1e-4
+tran 0.1n $&stop 0 2n
 
 * COMMON MODE
 foreach read before_p1 step_p1 before_p2 first_p1 read_p1 read_p2

@@ -82,13 +82,15 @@ BRSTN_HIGH OUTN_HIGH CM I = v(outn_high, cm) * v(rst) / v(vddd) * 10m
 
 .control
 set num_threads=1
-option reltol=1e-5
+* On the extracted cells reltol 1e-5 and a 0.5 ns step took four times as long for the cmfb bench, with
+* its figures within 0.1 mV at tt (doc/ota.md, Layout).
+option reltol=1e-4
 op
 let level = v(vbias_low)
 set level_text = $&level
 alterparam vbias_level = $&level
 reset
-tran 0.1n $&stop 0 0.5n
+tran 0.1n $&stop 0 2n
 
 * RUN LENGTH
 * A transient that stops before the last read, on a time step too small for instance, voids the run

@@ -84,7 +84,7 @@ def test_vcmc_starts_away_from_vbias_on_both_sides():
     ("start_offset=0.3", "start_offset=0.2", "vcmc_low starts at"),
     ("{vbias_level+start_offset}", "{vbias_level-start_offset}", "vcmc_high starts at"),
     (" v(VCMC_HIGH)={vbias_level+start_offset}", "", ".ic sets"),
-    ("tran 0.1n $&stop 0 0.5n", "tran 0.1n $&stop 0 0.5n uic", "tran lines"),
+    ("tran 0.1n $&stop 0 2n", "tran 0.1n $&stop 0 2n uic", "tran lines"),
     ("alterparam vbias_level = $&level\n", "", "vbias_level is not"),
 ])
 def test_a_start_off_its_level_is_found(old, new, message):

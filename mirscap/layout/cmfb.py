@@ -13,22 +13,21 @@ from mirscap.layout.stack import Block, Device, Lead, Stack, assemble, row
 PLATE = 0.14            # metal 3 bottom plate beyond the capm, capm.3
 TAB = 0.7               # bottom plate below the capm that carries the via2 of its lead
 VIA_CLEARANCE = 0.3     # capm edge to a via2 on the tab or a via3 on the capm's edge
-UNIT_GAP = 12.0         # capm to capm across the axis, the inner trunks and capm.11 to them
+UNIT_GAP = 16.0         # capm to capm across the axis, the inner trunks and capm.11 to them
 ROW_GAP = 3.0           # capm to capm between the rows, past the upper tab
 PAD_MARGIN = 0.235      # capm edge to the top plate's metal 4
 NARROWEST = 0.42        # finger width, below which a switch stays one finger
 
 # Nets of the P half run on the left of the axis and those of the N half on the right.
 # A clock edge coupled onto VCMC moves the output common mode by the coupled charge over the sense capacitors,
-# about 7 mV a femtofarad, so the level nets run in trunks inside the gap between the halves and never cross
-# a clock line, and the clocks run in the side channels.
-INNER = {"YP": -3.0, "VCMC": -1.0, "VBIAS": 1.0, "YN": 3.0}
-HALF_GAP = 9.0
+# about 7 mV a femtofarad, so the level nets and the refreshed capacitors' plates run in trunks inside the gap
+# between the halves and never cross a clock line, and the clocks run in the side channels.
+INNER = {"XP": -5.0, "YP": -3.0, "VCMC": -1.0, "VBIAS": 1.0, "YN": 3.0, "XN": 5.0}
+HALF_GAP = 13.0
 
 SIDES = {
-    "START": "right", "STARTC": "right",
-    "VSS": "both", "VDDD": "both", "VCM": "both",
-    "OUTP": "left", "OUTN": "right", "XP": "left", "XN": "right", "STARTP": "left",
+    "START": "right", "STARTC": "right", "OUTP": "left", "OUTN": "right",
+    "VSS": "both", "VDDD": "both", "VCM": "both", "STARTP": "left",
     "P1": "both", "P1D": "both", "P2": "both", "P2D": "both", "RST": "left",
     "P1B_CP": "left", "P1B_CN": "right", "P1DB_OP": "left", "P1DB_ON": "right",
     "P2B_BP": "left", "P2B_BN": "right", "P2DB_MP": "left", "P2DB_MN": "right",
@@ -40,8 +39,9 @@ PORTS = {name: "trunk" for name in ("OUTP", "OUTN", "VCM", "VBIAS", "VCMC", "P1"
 def capacitors(side, kit="sky130"):
     """Four MiM units in two rows, the sense capacitors above the refreshed ones, the P half on the left.
 
-    Each top plate leaves on metal 4 toward the axis, where the level nets' trunks run, and each bottom plate
-    on metal 2 from its tab toward its own side.
+    Each top plate leaves on metal 4 toward the axis, where the level nets' trunks run. Each bottom plate leaves
+    on metal 2 from its tab, the refreshed capacitors' toward the axis and the sense capacitors' toward their
+    own side.
     """
     design = rules.rules_for(kit)
     via3, via2 = design["via3.1"], design["via2.1a"]
@@ -68,10 +68,14 @@ def capacitors(side, kit="sky130"):
 
         # bottom plate
         tab_y = rules.snap(y0 - VIA_CLEARANCE - via2 / 2)
-        tab_x = rules.snap(x0 + 0.5 if half == "left" else x0 + side - 0.5)
+        inner = bottom.startswith("X")
+        tab_x = rules.snap(x0 + 0.5 if (half == "left") != inner else x0 + side - 0.5)
         drawing.box("via2", tab_x - via2 / 2, tab_y - via2 / 2, tab_x + via2 / 2, tab_y + via2 / 2)
         enclosed = via2 / 2 + design["via2.5"]
-        leads.append(Lead(bottom, "met2", tab_y, rules.snap(tab_x + (enclosed if half == "left" else -enclosed)), half))
+        inner = bottom.startswith("X")
+        outward = enclosed if half == "left" else -enclosed
+        leads.append(Lead(bottom, "met2", tab_y, rules.snap(tab_x - outward if inner else tab_x + outward),
+                          "inner" if inner else half))
     box = drawing.bbox()
     return Block("capacitors", drawing, (box.left, box.bottom, box.right, box.top), leads)
 
@@ -112,17 +116,20 @@ def bands(sizes, table):
     first = ratio // 2
     return [
         [capacitors(table["capacitor_side"])],
+
+        # Each dummy or pfet half sits beside the inverter that drives it, because a long inverted clock is slow
+        # at ss_cold and the dummy then no longer takes its switch's charge in step.
         pair("MNC", "nfet", level, ("YP", "YN"), "P1", ("VCMC", "VCMC"), "VSS"),
         pair("MNDC", "nfet", dummy, ("VCMC", "VCMC"), ("P1B_CP", "P1B_CN"), ("VCMC", "VCMC"), "VSS"),
+        *inverter("C", "P1", ("P1B_CP", "P1B_CN")),
         pair("MNB", "nfet", level, ("YP", "YN"), "P2", ("VBIAS", "VBIAS"), "VSS"),
         pair("MNDB", "nfet", dummy, ("YP", "YN"), ("P2B_BP", "P2B_BN"), ("YP", "YN"), "VSS"),
+        *inverter("B", "P2", ("P2B_BP", "P2B_BN")),
         pair("MNO", "nfet", nfet, ("XP", "XN"), "P1D", ("OUTP", "OUTN"), "VSS"),
         pair("MPO", "pfet", pfet, ("XP", "XN"), ("P1DB_OP", "P1DB_ON"), ("OUTP", "OUTN"), "VDDD"),
+        *inverter("O", "P1D", ("P1DB_OP", "P1DB_ON")),
         pair("MNM", "nfet", nfet, ("XP", "XN"), "P2D", ("VCM", "VCM"), "VSS"),
         pair("MPM", "pfet", pfet, ("XP", "XN"), ("P2DB_MP", "P2DB_MN"), ("VCM", "VCM"), "VDDD"),
-        *inverter("C", "P1", ("P1B_CP", "P1B_CN")),
-        *inverter("O", "P1D", ("P1DB_OP", "P1DB_ON")),
-        *inverter("B", "P2", ("P2B_BP", "P2B_BN")),
         *inverter("M", "P2D", ("P2DB_MP", "P2DB_MN")),
 
         # start-up branch
