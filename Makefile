@@ -2,9 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/integrator.toml
 
-.PHONY: all cells layouts netlists decks check-layout signoff pelgrom ota-model ota-compare ota-op tgate-cold crossings fault-draw tables test clean mc size sizing-compare
+.PHONY: all cells layouts netlists decks check-layout signoff schematic-run extracted-compare pelgrom ota-model ota-compare ota-op tgate-cold crossings fault-draw tables test clean mc size sizing-compare
 
-all: check-layout signoff pelgrom ota-model ota-compare sizing-compare
+all: check-layout signoff pelgrom ota-model ota-compare sizing-compare extracted-compare
 
 cells:
 	$(PYTHON) -m mirscap.primitives.library --gds build/gds --spice build/spice
@@ -73,9 +73,24 @@ pelgrom: signoff
 ota-model:
 	$(PYTHON) -m mirscap.model.ota
 
-# The OTA's simulated figures of the sign-off run beside the hand model's, at every corner (doc/ota.md).
-ota-compare: signoff
-	$(PYTHON) benches/ota_compare.py build/signoff/integrator/spec
+# The sign-off run judges the extracted cells, so the comparisons with the hand model and with the sizing
+# study read the same benches run on the schematics. signoff sim exits non-zero when a figure misses a stretch
+# row (the OTA's current does), so its exit is not taken. A run that failed leaves its figures missing, and
+# each comparison then fails on them.
+SCHEMATIC_BENCHES = loop cmfb step ota_noise ota_offset
+
+schematic-run: netlists decks
+	-$(SIGNOFF) sim signoff/integrator.toml $(SCHEMATIC_BENCHES) --schematic --out build/schematic > build/schematic.txt 2>&1
+	@tail -n 3 build/schematic.txt
+
+# The OTA's simulated figures on the schematic beside the hand model's, at every corner (doc/ota.md).
+ota-compare: schematic-run
+	$(PYTHON) benches/ota_compare.py build/schematic/spec
+
+# The OTA-level figures on the schematic against the extracted cells of the sign-off run. It fails where
+# extraction costs more than 5 degrees of phase margin or 2 dB of DC gain at a corner.
+extracted-compare: signoff schematic-run
+	$(PYTHON) benches/extracted_compare.py build/schematic/spec/values.csv build/signoff/integrator/spec/values.csv
 
 # The OTA's operating point at every corner with the summing nodes at VCMI - 0.1 V and VCMI + 0.1 V.
 ota-op: netlists
@@ -143,7 +158,7 @@ size:
 	$(PYTHON) -m mirscap.sizing.centre --seed $(SEED)
 	$(PYTHON) -m mirscap.sizing.report --seed $(SEED) --output doc/ota_sizing
 
-# The study's record of the chosen point against the sign-off run at tt and sf_cold, within 1 %, and its
-# settling figure against the hand calculation at tt, within 15 %.
-sizing-compare: signoff
-	$(PYTHON) -m mirscap.sizing.compare doc/ota_sizing/chosen.csv build/signoff/integrator/spec/values.csv
+# The study's record of the chosen point against the same benches on the schematic at tt and sf_cold, within
+# 1 %, and its settling figure against the hand calculation at tt, within 15 %.
+sizing-compare: schematic-run
+	$(PYTHON) -m mirscap.sizing.compare doc/ota_sizing/chosen.csv build/schematic/spec/values.csv

@@ -95,7 +95,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Schematic against extracted figures of the OTA and CMFB.")
     parser.add_argument("schematic", help="values.csv of a run on the schematic")
     parser.add_argument("extracted", help="values.csv of a run on the extracted cells")
-    parser.add_argument("--netlist", default="extracted", help="netlist kind of the extracted run's rows")
+    parser.add_argument("--netlist", default="layout", help="netlist kind of the extracted run's rows")
     options = parser.parse_args(argv)
     try:
         schematic = read_values(options.schematic, "schematic")

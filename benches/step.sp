@@ -91,8 +91,10 @@ XHIGH OUTPH OUTNH HIGHP HIGHN CMI CM BIASHIGH P1 P1D P2 P2D P3 RST VDDA VDDD ste
 
 .control
 set num_threads=1
-option reltol=1e-5
-tran 0.05n $&stop 0 0.25n
+* On the extracted cells at tt, reltol 1e-4 and a 0.5 ns step move the settling by 0.002 ns against 1e-5 and
+* 0.25 ns, in under half the time (doc/ota.md, Extraction).
+option reltol=1e-4
+tran 0.05n $&stop 0 0.5n
 
 * SETTLING
 * The band is 0.1 % of the step that the copy took, about its value at the end of the following P1, and

@@ -48,8 +48,11 @@ runs the cases of DR1, DR4, DR6, DR10 and DR12 through its device tables in
 CMFB note) add the ``loop``, ``cmfb``, ``step``, ``startup``, ``ota_offset``
 and ``ota_noise`` benches and the OTA's operating-point test, which cover DR1,
 DR4, DR6, DR8, DR10, DR12, DR13 and DR27 on the schematic at the level of the
-OTA. None of these covers a finding in full, so each of those entries also
-names the integrator bench or the extraction that is still to come. DR9 is
+OTA. The OTA and the CMFB are now drawn, and ``signoff run`` runs those
+benches on the extracted cells (see the OTA and CMFB note, section Layout),
+while the operating-point test still reads the schematic. None of these
+covers a finding in full, so each of those entries also names the integrator
+bench or the extraction that is still to come. DR9 is
 covered in full, and so are DR29 and DR30 by the sizing study (see the OTA
 sizing note) and DR31 by the ``startup`` bench and the CMFB's start-up
 branch, whose fixes are about the OTA and CMFB alone. Every

@@ -37,7 +37,7 @@ def test_the_cases_compare_within_the_bounds(capsys):
 
 
 def test_hand_count_of_one_corner():
-    lines, losses = compare.compare(values(SCHEMATIC, "schematic"), values(EXTRACTED, "extracted"), ["ff_hot"])
+    lines, losses = compare.compare(values(SCHEMATIC, "schematic"), values(EXTRACTED, "layout"), ["ff_hot"])
     assert lines == [["ff_hot", "67.00 / 66.50", "77.00 / 74.00", "11.5 / 10.5", "73.00 / 73.10", "-1.00 / -2.00"]]
     assert losses == []
 
@@ -51,7 +51,7 @@ def test_the_least_margin_is_taken_in_either_order(tmp_path, order):
             row["value"] = str(order[seen["count"]])
             seen["count"] += 1
     path = edited(tmp_path, EXTRACTED, change)
-    assert compare.worst(values(path, "extracted"), "phase_margin", "tt", "x") == 74.0
+    assert compare.worst(values(path, "layout"), "phase_margin", "tt", "x") == 74.0
 
 
 @pytest.mark.parametrize("order", [(-3.0, 1.0), (1.0, -3.0)])
@@ -66,7 +66,7 @@ def test_a_margin_loss_just_past_five_degrees_fails(tmp_path, margin, failed):
         if row["row"] == "phase_margin" and row["where"] == "sf_hot" and float(row["value"]) < 80:
             row["value"] = str(margin)
     path = edited(tmp_path, EXTRACTED, change)
-    _, losses = compare.compare(values(SCHEMATIC, "schematic"), values(path, "extracted"))
+    _, losses = compare.compare(values(SCHEMATIC, "schematic"), values(path, "layout"))
     assert bool(losses) == failed
     if failed:
         assert losses[0].startswith("sf_hot: phase margin 77.00 to 71.99")
@@ -78,7 +78,7 @@ def test_a_gain_loss_just_past_two_decibels_fails(tmp_path, gain, failed):
         if row["row"] == "dc_gain" and row["where"] == "ss_cold":
             row["value"] = str(gain)
     path = edited(tmp_path, EXTRACTED, change)
-    _, losses = compare.compare(values(SCHEMATIC, "schematic"), values(path, "extracted"))
+    _, losses = compare.compare(values(SCHEMATIC, "schematic"), values(path, "layout"))
     assert bool(losses) == failed
 
 
@@ -88,7 +88,7 @@ def test_a_missing_corner_fails(tmp_path):
             row["where"] = "fs_cold"
     path = edited(tmp_path, EXTRACTED, change)
     with pytest.raises(compare.CompareError, match="no dc_gain at fs_hot"):
-        compare.compare(values(SCHEMATIC, "schematic"), values(path, "extracted"))
+        compare.compare(values(SCHEMATIC, "schematic"), values(path, "layout"))
 
 
 def test_a_garbled_value_fails(tmp_path):
@@ -97,13 +97,13 @@ def test_a_garbled_value_fails(tmp_path):
             row["value"] = "7x3"
     path = edited(tmp_path, EXTRACTED, change)
     with pytest.raises(compare.CompareError, match="ota_current at tt"):
-        values(path, "extracted")
+        values(path, "layout")
 
 
 def test_a_missing_file_or_kind_fails(tmp_path, capsys):
     assert compare.main([str(SCHEMATIC), str(tmp_path / "none.csv")]) == 2
-    with pytest.raises(compare.CompareError, match="no extracted figures"):
-        values(SCHEMATIC, "extracted")
+    with pytest.raises(compare.CompareError, match="no layout figures"):
+        values(SCHEMATIC, "layout")
 
 
 def test_an_offset_without_both_ends_fails(tmp_path):

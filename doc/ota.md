@@ -82,9 +82,9 @@ The probe was checked against a loop cut the plain way (tests/cases/loop_open.sp
 
 ## Results
 
-Every locked row that belongs to the OTA holds on the schematic at all 11 corners in `signoff run signoff/integrator.toml` of 2026-12-21, at the sizes of the sizing study (doc/ota_sizing.md): DC gain 65.3 dB to 68.3 dB against 60 dB, and phase margin at least 70.5° (ff_hot) against 60°, differential and common-mode. The rows themselves stay open until the layout is extracted.
+Every locked row that belongs to the OTA holds on the extracted cells at all 11 corners in `signoff run signoff/integrator.toml` of 2026-12-21 (Layout, below). On the schematic, `make schematic-run` of the same day gives DC gain 65.3 dB to 68.3 dB against 60 dB, and phase margin at least 70.5° (ff_hot) against 60°, differential and common-mode, at the sizes of the sizing study (doc/ota_sizing.md).
 
-The table is the output of `make ota-compare` (`python3 benches/ota_compare.py build/signoff/integrator/spec`) after that run. Each cell reads simulated / hand model.
+The table is the output of `make ota-compare` (`python3 benches/ota_compare.py build/schematic/spec`) after that run, which is `signoff sim signoff/integrator.toml loop cmfb step ota_noise ota_offset --schematic`. Each cell reads simulated / hand model.
 
 | corner | DC gain (dB) | phase margin, code 0 (deg) | unity gain, code 6 (MHz) | current (uA) | slew up, code 0 (V/us) | slew down, code 0 (V/us) | noise at 1 kHz (nV/rtHz) | noise 20 Hz to 20 kHz (uV) | common-mode margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -257,10 +257,114 @@ Wider start switches set VCMC closer to VBIAS and do not help. The sweep below c
 
 The width therefore stayed at 0.84 µm. That sweep was of the switch from VBIAS, which the start-up branch has replaced since, and `start_width` now sizes the branch's switch. At those sizes the 2-period goal needed VCMC near its settled level, not at VBIAS, when the outputs are released, or a faster common-mode correction after RST. The first is attempt 2 of The 2-period goal above, and the second has not been tried.
 
+## Layout
+
+Both cells are drawn by klayout.db generators from the MOS row primitive (mirscap/primitives/mos_row.py), the interdigitated pair's finger list (`pair_fingers`) and MiM units. Their sizes come from the sizes file that the schematics read (mirscap/model/ota_sizes.toml), so a new sizing needs no retyping. `make layouts` runs `python -m mirscap.layout.ota` and `python -m mirscap.layout.cmfb` and writes build/gds/ota.gds and build/gds/cmfb.gds. The LVS schematic of each cell is its xschem netlist.
+
+### Stack of rows
+
+mirscap/layout/stack.py places rows in bands about one vertical axis, the top band first. A band holds one centred row, or a row of the P half on the left and its mirror image for the N half on the right. Every row is a mos_row: one diff strip, one metal 2 bus for each diffusion net below it and for each gate net above it, and its own closed tap ring (p-tap for an nfet row, n-tap in n-well for a pfet row). Devices that share a source are drawn as two-finger units around their own drains, in ABBA order for two matched devices. A device with an odd finger count puts its last finger at a row end.
+
+Each end of a row carries a dummy whose gate and both diffusions are on one net. signoff's LVS drops such shorted dummies, so the schematics need none. A dummy with its gate on the body and its diffusions on a signal net is not shorted, and the first drawing, which had them, failed LVS with 23 nfet and 17 pfet classes against 11 and 11.
+
+Every bus runs out on metal 2 to a metal 3 trunk of its net in a channel beside the stack, and a ring joins the trunk of its body by a metal 2 stub at the height of its diff, where no bus crosses it. Differential nets run in mirror order in the two channels. A net that needs a trunk on both sides has its two trunks joined by a metal 4 line below the stack. Some nets run in trunks inside the gap between the two halves instead (below). Ports are labelled on their trunks, and the OTA's inputs on the pair's gate buses.
+
+### OTA
+
+| band, top first | rows |
+|---|---|
+| 1 | bias_p: the VBP diode, the replica's source and the VBNC source (pfet, 2 µm) |
+| 2 | diode_vbpc (pfet, 1 µm) |
+| 3 | pfet sources, P left and N right (2 µm) |
+| 4 | pfet cascodes, P left and N right (0.15 µm) |
+| 5 | tail (pfet, 2 µm) |
+| 6 | input pair, interdigitated, in its own n-well tied to COMMON (0.5 µm) |
+| 7 | nfet cascodes, P left and N right (1 µm) |
+| 8 to 11 | sinks, P left and N right, 9, 9, 8 and 8 fingers a side (10 µm) |
+| 12, 13 | replica cascode (2.34/1 µm), replica (8.11/10 µm) |
+| 14 | bias_n: the IBIAS reference and the VBP and VBPC mirrors (nfet, 2 µm) |
+| 15, 16 | diode_vbnc, level_vbnc (nfet, 0.5 µm) |
+
+The pair sits between the pfets and the nfets, and FOLDP and FOLDN run in two trunks inside the gap between the halves, 1.5 µm either side of the axis. The folding nodes therefore go straight down from the pair's drains to the cascodes and sinks below it. The input buses lie above the pair's diff, with a COMMON bus below them and the pair's COMMON ring above them, so that each input has one COMMON neighbour and the other input as its other neighbour. No trunk reaches the pair above its drain buses, so no output, clock or bias line runs beside or across the inputs (tests/test_stack.py).
+
+### CMFB
+
+The four MiM units of `capacitor_side` sit in two rows at the top, the sense capacitors above the refreshed ones and the P half on the left. They are drawn directly, because the mim_array primitive places units in point-symmetric pairs and refuses four single units on four bottom buses. Every switch, switch dummy and inverter half is a row of its own, in mirrored bands. Each dummy switch or pfet half sits in the bands just below its switch, next to the inverter that drives it, and the start-up branch follows in centred rows at the bottom. The transmission gates are drawn as an nfet row and a pfet row. The tgate primitive was not used, because its hold-side dummies are not part of the CMFB's schematic, whose late-opening side needs none (see CMFB). The switch rows have no end dummies.
+
+A clock edge coupled onto VCMC moves the output common mode by the coupled charge over the two sense capacitors, about 7 mV for each femtofarad of 1.8 V clock. Coupling into the refreshed capacitors' plates acts in the same way. The level nets VCMC and VBIAS and the refreshed capacitors' plates YP, YN, XP and XN therefore run in six trunks inside a 13 µm gap between the halves, at ±1 µm, ±3 µm and ±5 µm, and the capacitors' top plates and the refreshed capacitors' bottom plates lead inward to them. Every clock runs outward to the side channels, so no clock line crosses or runs beside a level line. In the side channels the supply trunks run between the outputs and the clocks. The largest clock couplings left are 0.20 fF, from P1 to VCMC and from P2 to VBIAS.
+
+Three drawings came before this one. Each was run on the cmfb bench with copies of the extracted netlists, in which parts were swapped for the schematic or capacitors were removed (scratch runs of 2026-12-21, not committed). The error is the output common mode against VCM at the end of P2, and the schematic gives −1.24 mV at tt and +1.38 mV at ss_cold.
+
+| drawing | run | tt | ss_cold |
+|---|---|---|---|
+| switch rows with end dummies, level and plate trunks in the side channels | both cells extracted | −71.9 mV | |
+| | extracted OTA, schematic CMFB | −0.62 mV | +1.90 mV |
+| | schematic OTA, extracted CMFB | −72.3 mV | |
+| | the same, capacitors from clocks to VCMC, VBIAS, YP and YN removed | +0.67 mV | |
+| | the 0.84 µm level switches of the schematic as two 0.42 µm fingers, no layout | −1.26 mV | |
+| switch rows without end dummies | schematic OTA, extracted CMFB | −14.9 mV | |
+| level trunks inside the gap | both cells extracted | −3.03 mV | −15.5 mV |
+| | schematic OTA, extracted CMFB | | −15.4 mV |
+| | the same, every capacitor on XP, XN, OUTP and OUTN removed | | +0.26 mV |
+| | the same, every capacitor on a clock removed | | +1.46 mV |
+| plate trunks inside the gap as well, inverters beside their switches | both cells extracted | −0.92 mV | +1.28 mV |
+
+The first drawing coupled 11.8 fF from P1 to VCMC, 11.1 fF from P2 to VBIAS and 6.9 fF from P2B to each top plate. The dummies' gates had needed a bus of the switch's level net beside the clock bus, and clock buses crossed the level trunks. In the third drawing P1 still coupled 8.4 fF to XN and 4.6 fF to XP, whose trunks ran beside P1's.
+
+### Extraction
+
+`signoff run signoff/integrator.toml` extracts both cells with capacitance only, and every bench of the configuration runs on the extracted cells. Magic's resistance extraction of the OTA gave 82,560 resistors, 72,000 of them on VSS in the rows' tap rings. The loop bench then took 351 s at tt with rings contacted every 5 µm (12,614 resistors, a scratch drawing), against 16 s with capacitance only and 4.9 s on the schematic (single runs on one core, 2026-12-21). With the transient benches at 11 corners that cannot fit CI's hour, so the cells are extracted with capacitance only, and the resistance extraction of the OTA is open on signoff/pending.
+
+The extracted cells hold every finger as a device of its own, 476 in the OTA with its dummies against 22 instances with multipliers in the schematic. The cmfb bench took 413 s at tt with both cells extracted and 50 s with the OTA's schematic and the extracted CMFB. The transient benches therefore run at reltol 1e-4 instead of 1e-5, the cmfb and startup benches with a largest step of 2 ns instead of 0.5 ns and the step bench with 0.5 ns instead of 0.25 ns. Each setting was run against the former one on the extracted cells at tt (2026-12-21, one core a run on a shared machine):
+
+| bench | figure | former settings | new settings |
+|---|---|---|---|
+| cmfb | common-mode error, end of P2 | −0.938 mV | −0.926 mV |
+| cmfb | current | 73.1534 µA | 73.1534 µA |
+| cmfb | slew up, slew down | 10.1905 V/µs, 8.7872 V/µs | 10.1896 V/µs, 8.7884 V/µs |
+| cmfb | run time, side by side | 413 s | 154 s |
+| step | settling, both copies | 75.903 ns, 75.856 ns | 75.905 ns, 75.858 ns |
+| step | slew up, slew down | 8.1541 V/µs, 7.0176 V/µs | 8.1549 V/µs, 7.0166 V/µs |
+| step | slew times | 6.467 ns, 6.484 ns | 6.631 ns, 6.649 ns |
+| step | run time, at different loads | 825 s | 305 s |
+
+The slew times of the step bench move by 0.16 ns, a third of the new step, and they bound no row. A pulse train that put a breakpoint every 0.125 ns into the measured period alone, with a 2 ns step before it, took longer than the former settings (1002 s) and was dropped.
+
+### Net balance
+
+`python -m mirscap.checks.balance` (mirscap/checks/balance.py) adds the wiring capacitance of each side of a differential pair in the netlist that `signoff extract` writes, and flags a pair whose sides differ by more than 2 % of the larger. It counts C elements only, so the devices' own capacitance is not in it. On the drawing of 2026-12-21 (`signoff extract signoff/integrator.toml ota` and `cmfb`):
+
+| cell | pair | sides (fF) | difference |
+|---|---|---|---|
+| ota | INP, INN | 59.77, 60.47 | 1.15 % |
+| ota | FOLDP, FOLDN | 177.87, 177.56 | 0.17 % |
+| ota | CSP, CSN | 94.16, 94.23 | 0.08 % |
+| ota | OUTP, OUTN | 72.99, 73.02 | 0.05 % |
+| cmfb | YP, YN | 16.96, 16.52 | 2.59 % |
+| cmfb | XP, XN | 25.41, 25.43 | 0.06 % |
+| cmfb | OUTP, OUTN | 35.94, 36.58 | 1.75 % |
+
+The OTA's four pairs are within 2 %. The first OTA drawing had every sink row with both sides interleaved, a folding trunk of its own in each side channel and the input buses in the order INP, INN beside the pair's ring. It gave 354 fF and 342 fF on the folding nodes and 51.8 fF against 56.4 fF on the inputs (8.2 %), and extraction cost 7.5° of phase margin at tt. The pair moved down beside the cascodes and sinks, the sinks split into left and right halves, their buses spaced 1 µm apart and the folding trunks moved into the gap. The folding nodes then fell to 178 fF, and the loss to 3.8°. A COMMON bus below the input buses, 0.6 µm bus spacing on the pair, brought the inputs within 1.2 %. In the CMFB, YP runs beside the VCMC trunk and YN beside the VBIAS trunk, so their sides differ by 0.44 fF. The 2 % rule applies to the OTA's pairs, and this pair was not mended.
+
+### Area
+
+| cell | drawn | area |
+|---|---|---|
+| ota | 23 rows in 16 bands, 266.8 µm × 224.7 µm | 59,934 µm² |
+| cmfb | 38 rows and 4 MiM units, 152.7 µm × 233.9 µm | 35,715 µm² |
+
+The areas are signoff's lvs figures (ota.area_um2 and cmfb.area_um2) of `signoff run signoff/integrator.toml` of 2026-12-21.
+
+### After extraction
+
+AFTER_EXTRACTION_TABLE
+
 ## Open items
 
 - DC gain 65.3 dB at sf_cold against the project's 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals on signoff/pending, and the sizing study gives the reasons (doc/ota_sizing.md).
 - Start-up from VCMC away from VBIAS takes 8 periods at ss_cold and sf_cold with the start-up branch, which meets the row's 25 and misses the goal's 2 (The 2-period goal, above).
-- The common-mode error of the cmfb bench is −4.65 mV to +1.57 mV at the end of P2, inside the ±5 mV row with 0.35 mV to spare at ff_hot. It was −4.45 mV to +1.60 mV before the start-up branch (Start-up from VCMC away from VBIAS). The shift follows the level at which RST leaves VCMC: in scratch runs of the cmfb bench at ff_hot (not committed), start switches of 2 µm and 8 µm gave the same −4.65 mV, and a copy eight times narrower than the replica, which leaves VCMC far lower, gave −2.65 mV. So the bench's read, 22 periods after RST, still carries part of the start, which was not examined further. The replica's trim was not centred again. Its spread over the corners comes mostly from the CMFB side and not from the replica (Cascoded replica, above), and what in the CMFB sets it was not isolated.
+- The common-mode error of the cmfb bench is −4.03 mV to +1.84 mV at the end of P2 on the extracted cells (After extraction, below), and −4.65 mV to +1.57 mV on the schematic, inside the ±5 mV row with 0.35 mV to spare at ff_hot on the schematic. On the schematic it was −4.45 mV to +1.60 mV before the start-up branch (Start-up from VCMC away from VBIAS). The shift follows the level at which RST leaves VCMC: in scratch runs of the cmfb bench at ff_hot (not committed), start switches of 2 µm and 8 µm gave the same −4.65 mV, and a copy eight times narrower than the replica, which leaves VCMC far lower, gave −2.65 mV. So the bench's read, 22 periods after RST, still carries part of the start, which was not examined further. The replica's trim was not centred again. Its spread over the corners comes mostly from the CMFB side and not from the replica (Cascoded replica, above), and what in the CMFB sets it was not isolated.
 - The phase-margin difference between model and simulation is explained only in part (above).
-- The offset meets its ±3.5 mV aim with the long sinks: −2.21 mV to +2.39 mV at 30 samples, and −2.36 mV to +2.38 mV at 300 (`make mc` of 2026-12-21, doc/ota_offset_mc.md).
+- The offset meets its ±3.5 mV aim with the long sinks: −2.21 mV to +2.39 mV at 30 samples, and −2.36 mV to +2.38 mV at 300 (`make mc` of 2026-12-21, doc/ota_offset_mc.md), both on the schematic.
+- The OTA is judged after capacitance-only extraction, and its resistance extraction is open (Extraction, above).
+- The loop and cmfb benches have not been run at the four crossings on the extracted cells yet (`make crossings`, which now runs them).
