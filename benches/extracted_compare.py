@@ -56,8 +56,10 @@ def worst(values, row, corner, label):
 
 
 def offset_sigma(values, label):
-    """Sigma and mean of the offset at tt from the two 3-sigma ends that the offset row prints."""
-    ends = values.get("ota_offset", {}).get("tt", [])
+    """Sigma and mean of the offset at tt from the two 3-sigma ends that the offset row prints, whose place
+    signoff writes as "tt, 3sigma of N samples"."""
+    ends = [value for where, found in values.get("ota_offset", {}).items()
+            if where == "tt" or where.startswith("tt,") for value in found]
     if len(ends) != 2:
         raise CompareError(f"{label}: ota_offset at tt has {len(ends)} values, not the two 3-sigma ends")
     low, high = sorted(ends)

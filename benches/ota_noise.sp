@@ -70,6 +70,11 @@ LIC IC CMI 1e12
 ECM SENSE 0 VOL={v(VB) + 100*((v(OP) + v(ON))/2 - vcm)}
 LCM SENSE CMC 1e12
 
+* START OF THE OPERATING POINT
+* As in the loop bench: without a start the operating point failed at ff_hot on the extracted cells
+* ("Transient op failed"). A nodeset only starts the iteration and moves no settled level.
+.nodeset v(OP)={vcm} v(ON)={vcm} v(CMC)=0.6 v(VB)=0.6
+
 * ngspice's meas refuses noise plots ("measure limited to tran, dc, sp, or ac analysis"), so each figure
 * is read at a frequency that the sweep itself holds, and every read is checked. A check that fails
 * echoes an Error line, and a vector that is not there stops ngspice with one; either voids the run.

@@ -88,26 +88,26 @@ The table is the output of `make ota-compare` (`python3 benches/ota_compare.py b
 
 | corner | DC gain (dB) | phase margin, code 0 (deg) | unity gain, code 6 (MHz) | current (uA) | slew up, code 0 (V/us) | slew down, code 0 (V/us) | noise at 1 kHz (nV/rtHz) | noise 20 Hz to 20 kHz (uV) | common-mode margin (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 67.97 / 67.96 | 77.16 / 82.13 | 11.54 / 12.3 | 73.15 / 73.15 | 9.735 / 10.51 | 9.878 / 10.51 | 83.31 / 82.87 | 7.498 / 7.426 | 96.3 |
-| tt_cold | 68.02 / 68.03 | 77.52 / 83.27 | 13.65 / 14.49 | 71.35 / 71.29 | 9.331 / 10.04 | 9.799 / 10.04 | 74.22 / 74.23 | 6.548 / 6.527 | 96.8 |
-| tt_hot | 67.83 / 67.83 | 73.15 / 77.06 | 10.74 / 11.44 | 74.33 / 74.32 | 10.05 / 10.79 | 9.726 / 10.79 | 84.86 / 84.44 | 7.771 / 7.698 | 96.4 |
-| ss_cold | 67.36 / 67.09 | 78.32 / 83.2 | 11.83 / 13.02 | 68.75 / 68.66 | 7.99 / 8.979 | 8.437 / 8.979 | 74.99 / 74.63 | 6.629 / 6.576 | 96.9 |
-| ss_hot | 67.83 / 67.81 | 75.24 / 78.62 | 9.456 / 10.41 | 72.43 / 72.43 | 8.609 / 9.782 | 8.648 / 9.782 | 85.45 / 84.99 | 7.842 / 7.76 | 95.5 |
-| ff_cold | 67.9 / 67.88 | 76.7 / 83.38 | 15.7 / 16.09 | 73.9 / 73.88 | 11.09 / 11.22 | 11.3 / 11.22 | 73.55 / 73.68 | 6.476 / 6.466 | 97.8 |
-| ff_hot | 67.09 / 67.06 | 70.53 / 75.08 | 12.16 / 12.51 | 76.2 / 76.18 | 11.96 / 11.9 | 10.59 / 11.9 | 84.27 / 83.94 | 7.7 / 7.644 | 98.0 |
-| sf_cold | 65.32 / 65.06 | 77.82 / 83.46 | 12.99 / 13.82 | 68.82 / 68.78 | 8.838 / 9.585 | 9.396 / 9.585 | 75.11 / 74.84 | 6.634 / 6.588 | 99.3 |
-| sf_hot | 66.04 / 65.98 | 70.75 / 74.09 | 10.32 / 10.99 | 72.56 / 72.56 | 9.676 / 10.44 | 9.391 / 10.44 | 85.01 / 84.85 | 7.797 / 7.757 | 97.6 |
-| fs_cold | 68.31 / 68.31 | 77.53 / 83.24 | 13.2 / 14.02 | 69.47 / 69.43 | 9.104 / 9.718 | 9.464 / 9.718 | 74.97 / 74.9 | 6.623 / 6.594 | 96.8 |
-| fs_hot | 67.99 / 67.94 | 74.82 / 79.22 | 10.55 / 11.24 | 72.99 / 72.98 | 9.848 / 10.55 | 9.584 / 10.55 | 85.58 / 85.25 | 7.847 / 7.78 | 96.1 |
+| tt | 67.97 / 67.96 | 77.16 / 82.13 | 11.54 / 12.3 | 73.15 / 73.15 | 9.738 / 10.51 | 9.872 / 10.51 | 83.31 / 82.87 | 7.498 / 7.426 | 96.3 |
+| tt_cold | 68 / 68.03 | 77.47 / 83.27 | 13.64 / 14.49 | 71.35 / 71.29 | 9.337 / 10.04 | 9.791 / 10.04 | 74.22 / 74.23 | 6.548 / 6.527 | 96.8 |
+| tt_hot | 67.83 / 67.83 | 73.18 / 77.06 | 10.74 / 11.44 | 74.33 / 74.32 | 10.05 / 10.79 | 9.721 / 10.79 | 84.86 / 84.44 | 7.771 / 7.698 | 96.4 |
+| ss_cold | 67.36 / 67.09 | 78.27 / 83.2 | 11.82 / 13.02 | 68.75 / 68.66 | 7.989 / 8.979 | 8.435 / 8.979 | 74.99 / 74.63 | 6.629 / 6.576 | 96.9 |
+| ss_hot | 67.83 / 67.81 | 75.23 / 78.62 | 9.455 / 10.41 | 72.43 / 72.43 | 8.611 / 9.782 | 8.64 / 9.782 | 85.45 / 84.99 | 7.842 / 7.76 | 95.5 |
+| ff_cold | 67.9 / 67.88 | 76.7 / 83.38 | 15.7 / 16.09 | 73.9 / 73.88 | 11.09 / 11.22 | 11.29 / 11.22 | 73.55 / 73.68 | 6.476 / 6.466 | 97.8 |
+| ff_hot | 67.09 / 67.06 | 70.53 / 75.08 | 12.16 / 12.51 | 76.2 / 76.18 | 11.96 / 11.9 | 10.58 / 11.9 | 84.28 / 83.94 | 7.7 / 7.644 | 98.0 |
+| sf_cold | 65.32 / 65.06 | 77.8 / 83.46 | 12.99 / 13.82 | 68.82 / 68.78 | 8.843 / 9.585 | 9.388 / 9.585 | 75.11 / 74.84 | 6.634 / 6.588 | 99.3 |
+| sf_hot | 66.04 / 65.98 | 70.75 / 74.09 | 10.32 / 10.99 | 72.56 / 72.56 | 9.68 / 10.44 | 9.389 / 10.44 | 85.01 / 84.85 | 7.797 / 7.757 | 97.6 |
+| fs_cold | 68.31 / 68.31 | 77.47 / 83.24 | 13.2 / 14.02 | 69.47 / 69.43 | 9.107 / 9.718 | 9.46 / 9.718 | 74.97 / 74.9 | 6.623 / 6.594 | 96.8 |
+| fs_hot | 67.99 / 67.94 | 74.8 / 79.22 | 10.55 / 11.24 | 72.99 / 72.98 | 9.85 / 10.55 | 9.58 / 10.55 | 85.58 / 85.25 | 7.847 / 7.78 | 96.1 |
 
 | figure | simulated against hand model, least | greatest | at |
 | --- | --- | --- | --- |
-| DC gain (dB) | -0.01 | +0.27 | tt_cold, ss_cold |
+| DC gain (dB) | -0.03 | +0.27 | tt_cold, ss_cold |
 | phase margin, code 0 (deg) | -6.68 | -3.35 | ff_cold, sf_hot |
 | unity gain, code 6 (MHz) | -9.2 % | -2.4 % | ss_cold, ff_cold |
 | current (uA) | +0.0 % | +0.1 % | sf_hot, ss_cold |
 | slew up, code 0 (V/us) | -12.0 % | +0.5 % | ss_hot, ff_hot |
-| slew down, code 0 (V/us) | -11.6 % | +0.7 % | ss_hot, ff_cold |
+| slew down, code 0 (V/us) | -11.7 % | +0.6 % | ss_hot, ff_cold |
 | noise at 1 kHz (nV/rtHz) | -0.2 % | +0.5 % | ff_cold, ss_hot |
 | noise 20 Hz to 20 kHz (uV) | +0.2 % | +1.1 % | ff_cold, ss_hot |
 
@@ -357,7 +357,28 @@ The areas are signoff's lvs figures (ota.area_um2 and cmfb.area_um2) of `signoff
 
 ### After extraction
 
-AFTER_EXTRACTION_TABLE
+`make extracted-compare` (`python3 benches/extracted_compare.py build/schematic/spec/values.csv build/signoff/integrator/spec/values.csv`) sets the figures of `signoff run signoff/integrator.toml` of 2026-12-21, on the extracted cells, beside those of `make schematic-run` of the same day on the schematics. It fails where extraction costs more than 5° of phase margin or 2 dB of DC gain at a corner. Each cell reads schematic / extracted. The phase margin is the least of the differential and common-mode loops at code 0, and the common-mode error is the cmfb bench's at the end of P2.
+
+| corner | DC gain (dB) | phase margin (deg) | unity gain (MHz) | current (uA) | common-mode error (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 67.97 / 67.97 | 77.16 / 73.34 | 11.5 / 10.5 | 73.15 / 73.15 | -1.21 / -0.93 |
+| tt_cold | 68.00 / 68.00 | 77.47 / 73.37 | 13.6 / 12.5 | 71.35 / 71.35 | -0.24 / -0.03 |
+| tt_hot | 67.83 / 67.83 | 73.18 / 69.89 | 10.7 / 9.79 | 74.33 / 74.33 | -2.11 / -1.71 |
+| ss_cold | 67.36 / 67.36 | 78.27 / 74.33 | 11.8 / 10.9 | 68.75 / 68.75 | +1.37 / +1.28 |
+| ss_hot | 67.83 / 67.83 | 75.23 / 71.80 | 9.46 / 8.72 | 72.43 / 72.43 | +0.01 / +0.36 |
+| ff_cold | 67.90 / 67.90 | 76.70 / 72.48 | 15.7 / 14.2 | 73.90 / 73.91 | -2.61 / -2.28 |
+| ff_hot | 67.09 / 67.09 | 70.53 / 67.55 | 12.2 / 10.9 | 76.20 / 76.20 | -4.65 / -4.03 |
+| sf_cold | 65.32 / 65.32 | 77.80 / 73.81 | 13 / 11.9 | 68.82 / 68.82 | -0.50 / -0.20 |
+| sf_hot | 66.04 / 66.04 | 70.75 / 68.00 | 10.3 / 9.42 | 72.56 / 72.56 | -2.34 / -1.84 |
+| fs_cold | 68.31 / 68.31 | 77.47 / 73.31 | 13.2 / 12.1 | 69.47 / 69.47 | +1.58 / +1.84 |
+| fs_hot | 67.99 / 67.99 | 74.80 / 71.14 | 10.6 / 9.62 | 72.99 / 72.99 | -0.09 / +0.36 |
+
+| offset at tt | sigma (mV) | mean (mV) |
+| --- | --- | --- |
+| schematic | 0.767 | +0.088 |
+| extracted | 0.653 | -0.185 |
+
+Extraction costs 2.8° to 4.2° of phase margin (ff_cold the most) and no DC gain, and the least margin is 67.55° at ff_hot against the 60° row. The unity-gain frequency falls by 8 % to 11 %, from the wiring on the outputs and the folding nodes. The current does not move, and the common-mode error stays within −4.03 mV to +1.84 mV. The offset's sigma at tt comes from 30 Monte Carlo samples of each netlist, whose draws differ, so the two sigmas differ within the ±13 % that 30 samples allow at one sigma, and no layout effect can be read from them. The startup bench gives 9 and 7 periods at ss_cold and 8 and 6 at sf_cold on the extracted cells, against 8 and 7 and 8 and 6 on the schematic.
 
 ## Open items
 
