@@ -11,6 +11,7 @@ from pathlib import Path
 # noise gain is flat over the band and the input shares are the output shares. share_total_pct is the devices'
 # power over inoise_total squared, which shows that no device was left out or read twice.
 TOTALS = "ota_noise_totals.txt"
+CELLS = "cells.spice"   # the netlists of the run, beside the totals; on extracted cells the OTA's devices are X0, X1...
 TOTAL = "inoise_total"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^([A-Za-z_][\w.]*) = ({NUMBER})$")
@@ -69,23 +70,69 @@ def parse(text):
     return values[TOTAL], devices
 
 
-def group(device):
-    """The group of a device, from its instance path (m.xota.xminp.msky130_fd_pr__pfet_01v8)."""
+def extracted_devices(path):
+    """{instance: (drain, gate, source)} of the ota subcircuit of an extracted netlist, nets in lower case; {} when
+    the file is not there, as for a run on the schematic."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        return {}
+    except OSError as error:
+        raise ShareError(f"{path}: cannot read the cells ({error.strerror})") from None
+    found, inside = {}, False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "ota"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].startswith("x") and len(words) >= 6:
+            found[words[0]] = tuple(words[1:4])
+    return found
+
+
+def classify(drain, gate, source):
+    """The group of an extracted OTA device, by its nets."""
+    ends = {drain, source}
+    if drain == gate == source:
+        return "bias"       # a dummy, whose terminals are one net and which carries no noise
+    if gate in ("inp", "inn"):
+        return "pair"
+    if gate == "vcmc":
+        return "sink"
+    if gate == "vbp" and ends & {"csp", "csn"}:
+        return "source"
+    if gate == "vbp" and "common" in ends:
+        return "tail"
+    if gate == "vbpc" and ends & {"outp", "outn"}:
+        return "pcascode"
+    if gate == "vbnc" and ends & {"outp", "outn"}:
+        return "ncascode"
+    if gate in ("vbp", "vbpc", "vbnc", "ibias", "level", "vbias"):
+        return "bias"
+    raise ShareError(f"a device on {drain}, {gate}, {source} fits no group")
+
+
+def group(device, extracted=None):
+    """The group of a device, from its instance path (m.xota.xminp.msky130_fd_pr__pfet_01v8), or for an extracted
+    OTA from the nets of its instance in the extracted netlist."""
     path = device.split(".")
     if len(path) >= 3 and path[1] == OTA:
-        if path[2] not in GROUP_OF:
-            raise ShareError(f"{device}: OTA instance {path[2]} is in no group; add it to GROUPS")
-        return GROUP_OF[path[2]]
+        if path[2] in GROUP_OF:
+            return GROUP_OF[path[2]]
+        if extracted and path[2] in extracted:
+            return classify(*extracted[path[2]])
+        raise ShareError(f"{device}: OTA instance {path[2]} is in no group; add it to GROUPS")
     if len(path) >= 3 and path[1] == CMFB:
         return "cmfb"
     return "other"
 
 
-def shares(total, devices):
+def shares(total, devices, extracted=None):
     """Percent of the devices' summed power by group, in ORDER, and that sum over the total's power."""
     powers = dict.fromkeys(ORDER, 0.0)
     for device, value in devices.items():
-        powers[group(device)] += value ** 2
+        powers[group(device, extracted)] += value ** 2
     summed = sum(powers.values())
     if summed <= 0:
         raise ShareError("the devices carry no noise")
@@ -111,7 +158,7 @@ def main(argv=None):
             text = path.read_text()
         except OSError as error:
             raise ShareError(f"{path}: cannot read the noise totals ({error.strerror})") from None
-        found = shares(*parse(text))
+        found = shares(*parse(text), extracted_devices(path.parent / CELLS))
     except ShareError as error:
         print(f"ota_noise_post: {error}", file=sys.stderr)
         return 1

@@ -263,3 +263,72 @@ def test_post_prints_every_group(tmp_path, capsys):
     assert post.main([str(path)]) == 0
     printed = dict(FIGURE.findall(capsys.readouterr().out))
     assert list(printed) == [f"share_{name}_pct" for name in (*post.ORDER, "total")]
+
+
+# EXTRACTED CELLS
+# On extracted cells the OTA's devices are X0, X1 and so on, and the post reads their nets from the run's
+# cells.spice, which signoff writes beside the totals.
+
+EXTRACTED_CELLS = """\
+* ota, extracted by Magic
+.subckt ota INP INN OUTP OUTN VCMC VBIAS IBIAS VDDA VSS
+X0 common INP foldn common sky130_fd_pr__pfet_01v8 w=5 l=0.5
+X1 foldp VCMC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10
+X2 csn vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2
+X3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10
+.ends
+.subckt cmfb OUTP OUTN VCM VBIAS VCMC P1 P1D P2 P2D RST VDDD VSS
+X0 yp P1 VCMC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+EXTRACTED_TOTALS = """\
+inoise_total = 5.0e-06
+inoise_total.m.xota.x0.msky130_fd_pr__pfet_01v8 = 3.0e-06
+inoise_total.m.xota.x1.msky130_fd_pr__nfet_01v8 = 4.0e-06
+inoise_total.m.xota.x3.msky130_fd_pr__nfet_01v8 = 0.0
+inoise_total.m.xcmfb.x0.msky130_fd_pr__nfet_01v8 = 0.0
+"""
+
+
+@pytest.mark.parametrize("nets, group", [
+    (("common", "inp", "foldn"), "pair"), (("foldn", "inn", "common"), "pair"),
+    (("foldp", "vcmc", "vss"), "sink"), (("vss", "vcmc", "foldn"), "sink"),
+    (("csp", "vbp", "vdda"), "source"), (("vdda", "vbp", "csn"), "source"),
+    (("common", "vbp", "vdda"), "tail"),
+    (("outp", "vbpc", "csp"), "pcascode"), (("foldn", "vbnc", "outn"), "ncascode"),
+    (("vbp", "vbp", "vdda"), "bias"), (("vbias", "vbnc", "repd"), "bias"), (("outp", "outp", "outp"), "bias"),
+])
+def test_extracted_devices_fall_in_their_groups(nets, group):
+    assert post.classify(*nets) == group
+
+
+def test_an_extracted_device_on_unknown_nets_fails():
+    with pytest.raises(post.ShareError, match="fits no group"):
+        post.classify("outp", "p1", "foldp")
+
+
+def test_shares_of_an_extracted_run(tmp_path, capsys):
+    (tmp_path / post.CELLS).write_text(EXTRACTED_CELLS)
+    path = tmp_path / post.TOTALS
+    path.write_text(EXTRACTED_TOTALS)
+    assert post.main([str(path)]) == 0
+    printed = {name: float(value) for name, value in FIGURE.findall(capsys.readouterr().out)}
+    assert printed["share_pair_pct"] == pytest.approx(36.0, rel=1e-3)
+    assert printed["share_sink_pct"] == pytest.approx(64.0, rel=1e-3)
+
+
+def test_an_extracted_device_missing_from_the_cells_fails(tmp_path, capsys):
+    (tmp_path / post.CELLS).write_text(EXTRACTED_CELLS.replace("X1 foldp VCMC VSS VSS", "X9 foldp VCMC VSS VSS"))
+    path = tmp_path / post.TOTALS
+    path.write_text(EXTRACTED_TOTALS)
+    assert post.main([str(path)]) == 1
+    assert "x1 is in no group" in capsys.readouterr().err
+
+
+def test_extracted_devices_read_only_the_ota(tmp_path):
+    (tmp_path / post.CELLS).write_text(EXTRACTED_CELLS)
+    found = post.extracted_devices(tmp_path / post.CELLS)
+    assert found == {"x0": ("common", "inp", "foldn"), "x1": ("foldp", "vcmc", "vss"), "x2": ("csn", "vbp", "vdda"),
+                     "x3": ("vss", "vss", "vss")}
+    assert post.extracted_devices(tmp_path / "none.spice") == {}

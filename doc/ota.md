@@ -380,6 +380,19 @@ The areas are signoff's lvs figures (ota.area_um2 and cmfb.area_um2) of `signoff
 
 Extraction costs 2.8° to 4.2° of phase margin (ff_cold the most) and no DC gain, and the least margin is 67.55° at ff_hot against the 60° row. The unity-gain frequency falls by 8 % to 11 %, from the wiring on the outputs and the folding nodes. The current does not move, and the common-mode error stays within −4.03 mV to +1.84 mV. The offset's sigma at tt comes from 30 Monte Carlo samples of each netlist, whose draws differ, so the two sigmas differ within the ±13 % that 30 samples allow at one sigma, and no layout effect can be read from them. The startup bench gives 9 and 7 periods at ss_cold and 8 and 6 at sf_cold on the extracted cells, against 8 and 7 and 8 and 6 on the schematic.
 
+### Crossings
+
+The loop and cmfb benches ran once on the extracted cells at the four crossings of the crossings note (`signoff sim benches/crossings_ota.toml loop cmfb --corner ss_cold_typical,ff_hot_low_vdd,ss_cap_low,ff_cap_high` of 2026-12-21, which `make crossings` runs with the primitive benches):
+
+| crossing | DC gain (dB) | phase margin (deg) | unity gain (MHz) | common-mode error, end of P2 (mV) | current (µA) |
+|---|---|---|---|---|---|
+| ss_cold_typical: ss, −40 °C, 1.62 V | 67.36 | 73.24 | 11.91 | +1.28 | 68.75 |
+| ff_hot_low_vdd: ff, 85 °C, 1.62 V, low res and cap | 65.97 | 67.84 | 10.40 | −1.91 | 73.13 |
+| ss_cap_low: ss, −40 °C, 1.62 V, low res and cap | 67.36 | 72.11 | 12.99 | +1.19 | 68.75 |
+| ff_cap_high: ff, 85 °C, 1.98 V, high res and cap | 67.09 | 70.25 | 9.20 | −2.88 | 76.20 |
+
+The DC gain and phase-margin rows are met at all four, and the common-mode error stays within ±5 mV. The current of 76.20 µA at ff_cap_high is above the project's 75 µA goal, as at ff_hot, which is already on signoff/pending.
+
 ## Open items
 
 - DC gain 65.3 dB at sf_cold against the project's 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals on signoff/pending, and the sizing study gives the reasons (doc/ota_sizing.md).
@@ -388,4 +401,3 @@ Extraction costs 2.8° to 4.2° of phase margin (ff_cold the most) and no DC gai
 - The phase-margin difference between model and simulation is explained only in part (above).
 - The offset meets its ±3.5 mV aim with the long sinks: −2.21 mV to +2.39 mV at 30 samples, and −2.36 mV to +2.38 mV at 300 (`make mc` of 2026-12-21, doc/ota_offset_mc.md), both on the schematic.
 - The OTA is judged after capacitance-only extraction, and its resistance extraction is open (Extraction, above).
-- The loop and cmfb benches have not been run at the four crossings on the extracted cells yet (`make crossings`, which now runs them).
