@@ -184,3 +184,15 @@ def test_ota_input_gates_have_no_trunk_beside_or_across_them():
         box = shape.dbbox()
         crosses = box.left < right and box.right > left and box.bottom < max(inputs) and box.top > min(inputs)
         assert not crosses, box
+
+
+def test_a_cell_from_a_missing_sizes_file_fails(tmp_path, capsys):
+    assert ota.main(["--sizes", str(tmp_path / "none.toml"), "--gds", str(tmp_path / "ota.gds")]) == 1
+    assert "cannot read the sizes" in capsys.readouterr().err
+    assert not (tmp_path / "ota.gds").exists()
+
+
+def test_both_cells_write_their_gds(tmp_path, capsys):
+    assert ota.main(["--gds", str(tmp_path / "ota.gds")]) == 0
+    assert cmfb.main(["--gds", str(tmp_path / "cmfb.gds")]) == 0
+    assert (tmp_path / "ota.gds").stat().st_size > 0 and (tmp_path / "cmfb.gds").stat().st_size > 0

@@ -1,13 +1,13 @@
 """The cmfb cell from MOS rows and MiM units, its sizes read from the sizes file that the schematics read."""
 
-import argparse
 import sys
 
 from mirscap.model import ota
 from mirscap.model.corners import ROOT
 from mirscap.primitives import rules
-from mirscap.primitives.cell import Drawing, GeneratorError, cut_row, write_layout
-from mirscap.layout.stack import Block, Device, Lead, Stack, assemble, row
+from mirscap.primitives.cell import Drawing, GeneratorError, cut_row
+from mirscap.layout import stack
+from mirscap.layout.stack import Block, Device, Lead, Stack, row
 
 # MIM UNITS (um)
 PLATE = 0.14            # metal 3 bottom plate beyond the capm, capm.3
@@ -152,19 +152,7 @@ def cmfb_stack(sizes_file=ota.SIZES_FILE, kit="sky130"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the cmfb cell's GDS from the sizes file.")
-    parser.add_argument("--sizes", default=ota.SIZES_FILE)
-    parser.add_argument("--gds", default=ROOT / "build" / "gds" / "cmfb.gds")
-    options = parser.parse_args(argv)
-    try:
-        drawing, placed = assemble(cmfb_stack(options.sizes))
-    except (GeneratorError, ota.ModelError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    box = drawing.bbox()
-    write_layout(drawing, str(options.gds))
-    print(f"wrote {options.gds}: {len(placed)} parts, {box.width():.1f} x {box.height():.1f} um")
-    return 0
+    return stack.main("cmfb", cmfb_stack, ota.SIZES_FILE, ROOT / "build" / "gds" / "cmfb.gds", (ota.ModelError,), argv)
 
 
 if __name__ == "__main__":

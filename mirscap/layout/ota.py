@@ -1,12 +1,12 @@
 """The ota cell from MOS rows, its sizes read from the sizes file that the schematics read."""
 
-import argparse
 import sys
 
 from mirscap.model import ota
 from mirscap.model.corners import ROOT
-from mirscap.primitives.cell import GeneratorError, write_layout
-from mirscap.layout.stack import Device, Row, Stack, assemble, row
+from mirscap.primitives.cell import GeneratorError
+from mirscap.layout import stack
+from mirscap.layout.stack import Device, Row, Stack, row
 from mirscap.primitives.diff_pair import pair_fingers
 from mirscap.primitives.mos_row import BUS_SPACE, Finger
 
@@ -106,19 +106,7 @@ def ota_stack(sizes_file=ota.SIZES_FILE, kit="sky130"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the ota cell's GDS from the sizes file.")
-    parser.add_argument("--sizes", default=ota.SIZES_FILE)
-    parser.add_argument("--gds", default=ROOT / "build" / "gds" / "ota.gds")
-    options = parser.parse_args(argv)
-    try:
-        drawing, placed = assemble(ota_stack(options.sizes))
-    except (GeneratorError, ota.ModelError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    box = drawing.bbox()
-    write_layout(drawing, str(options.gds))
-    print(f"wrote {options.gds}: {len(placed)} rows, {box.width():.1f} x {box.height():.1f} um")
-    return 0
+    return stack.main("ota", ota_stack, ota.SIZES_FILE, ROOT / "build" / "gds" / "ota.gds", (ota.ModelError,), argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
 """MOS rows stacked in bands about one vertical axis, their buses routed to metal 3 trunks beside the stack."""
 
+import argparse
+import sys
 from dataclasses import dataclass, field
 
 from mirscap.primitives import rules
-from mirscap.primitives.cell import Drawing, GeneratorError
+from mirscap.primitives.cell import Drawing, GeneratorError, write_layout
 from mirscap.primitives.mos_row import BUS_SPACE, RING, Finger, draw_row
 
 TRUNK = 0.5             # metal 3 trunk width
@@ -368,3 +370,23 @@ def assemble(stack):
         left, centre, right = item.gates[net]
         drawing.label("met2_label", port, (left + right) / 2, centre)
     return drawing, [item for _, item in placed]
+
+
+# COMMAND LINE
+
+def main(name, build, default_sizes, default_gds, errors, argv=None):
+    """Write one cell's GDS from the sizes file: build(sizes) gives its stack; errors are the exceptions that
+    the sizes can raise besides GeneratorError."""
+    parser = argparse.ArgumentParser(description=f"Write the {name} cell's GDS from the sizes file.")
+    parser.add_argument("--sizes", default=default_sizes)
+    parser.add_argument("--gds", default=default_gds)
+    options = parser.parse_args(argv)
+    try:
+        drawing, placed = assemble(build(options.sizes))
+    except (GeneratorError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    box = drawing.bbox()
+    write_layout(drawing, str(options.gds))
+    print(f"wrote {options.gds}: {len(placed)} parts, {box.width():.1f} x {box.height():.1f} um")
+    return 0
