@@ -507,11 +507,13 @@ Findings
        current density, sized by the ``cmfb`` bench at every corner. The
        switch on the VCMC side carries half-size dummies. See the mirscap
        architecture, section OTA.
-     - in part: the ``cmfb`` bench on the schematic OTA and CMFB at all 11
-       corners (−1.9 mV to +3.6 mV at the end of P2 ten periods after a
-       100 mV step, with the replica at 4.7 µm, doc/ota.md); not yet
-       written: the ``spec:cmfb_settling`` row on the integrator (pending
-       row ``review:dr27_cmfb_bias``)
+     - in part: the ``cmfb`` bench on the extracted OTA and CMFB at all 11
+       corners (−4.03 mV to +1.84 mV at the end of P2 ten periods after a
+       100 mV step, with both outputs at VCM; with the outputs away from
+       VCM the refresh passes ±5 mV at ss_cold and fs_cold, see the OTA and
+       CMFB note, section Open items); not yet written: the
+       ``spec:cmfb_settling`` row on the integrator (pending row
+       ``review:dr27_cmfb_bias``)
    * - DR28
      - high
      - The offset bench runs the integrator at code 0 and at code 6 and
@@ -572,10 +574,11 @@ Findings
        The cascoded form of the replica was chosen by the ``cmfb`` bench at
        three sink sizes (see the OTA and CMFB note, section Cascoded
        replica), not by the study. At the chosen sizes the study's run holds
-       the error within 4.46 mV at every corner, and the ``cmfb`` bench of
-       ``signoff run signoff/integrator.toml`` of 2026-12-21 gives −4.65 mV to
-       +1.57 mV at the end of P2 with the start-up branch of DR31 (−4.45 mV
-       to +1.60 mV before it).
+       the error within 4.46 mV at every corner. With both outputs at VCM,
+       the ``cmfb`` bench gives −4.65 mV to +1.57 mV at the end of P2 on the
+       schematic (``make schematic-run`` of 2026-12-21) and −4.03 mV to
+       +1.84 mV on the extracted cells (``signoff run
+       signoff/integrator.toml`` of 2026-12-21).
    * - DR31
      - medium
      - Long sinks raise VCMC at ss_cold from 0.672 V to 0.782 V (30/6 µm),

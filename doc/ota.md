@@ -22,12 +22,12 @@ Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/
 | VBIAS | in | from the ota |
 | VCMC | out | to the ota |
 | P1, P1D, P2, P2D | in | clocks of the architecture's table |
-| RST | in | sets VCMC to VBIAS's level through the start-up branch |
+| RST | in | sets VCMC to VBIAS's level through the start-up branch. RST must be asserted at every power-up and after an interruption of the supply or IBIAS, and held until the bias network has settled, which takes some microseconds after a fast supply ramp. Released earlier, or never asserted, the outputs can stay at a rail for more than 25 periods. |
 | VDDD, VSS | supply | switch inverters |
 
 ## CMFB
 
-The sense capacitors stay between each output and VCMC. The refreshed capacitors sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes, and these open on P1 and P2. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. While the integrator's RST holds the outputs at VCM, a start-up branch sets VCMC (DR31, see Start-up from VCMC away from VBIAS). MNBC, a copy of the replica sink with its width and the sink's length and its gate on VBIAS, draws the replica's current through MNBE, an nfet that RST turns on. The pfet mirror MPBX and MPBO (5/2 µm fingers, from VDDD) multiplies that current by `start_ratio`, 16, into MNBD, a diode of 16 copies of the replica. MNBD therefore sits at the replica's current density and at VBIAS's level with a sixteenth of its impedance, and MNST, an nfet of 8/0.15 µm (`start_width`), joins it to VCMC in RST. The branch draws about 23 µA from VDDD in RST and nothing after it, because MNBE then cuts the copy's current and MPBU, a pfet of 0.84/0.15 µm, holds the mirror's gates at VDDD. The loop bench's operating point failed at tt_hot and fs_hot ("Transient op failed") once the branch joined VCMC, so the bench now starts Newton with its outputs at VCM (`.nodeset`), as the operating-point check does. VBIAS itself is no longer switched onto VCMC, so the sinks' gates do not drag it. Every switch that needs a complementary gate has its own inverter.
+The sense capacitors stay between each output and VCMC. The refreshed capacitors sit between VCM and VBIAS in P2 and across the sense capacitors in P1. On the VCMC and VBIAS side each refreshed capacitor has an nfet of 0.84/0.15 µm, which conducts well at the 0.55 V to 0.69 V of those nodes at rest, and these open on P1 and P2. While an output near the top of its range lifts the plate above VCMC or VBIAS, the nfet barely conducts at the cold low-supply corners, and the refresh then depends on the differential output. On the output and VCM side it has a transmission gate of 2/0.15 µm and 4/0.15 µm, which opens on P1D and P2D, 3 ns later. The capacitor's charge is therefore set when the constant-level side opens, and the switch on the moving side can no longer change it. The nfet that releases VCMC has half-size dummies on VCMC, and the nfet that releases the capacitor from VBIAS has them on the capacitor. While the integrator's RST holds the outputs at VCM, a start-up branch sets VCMC (DR31, see Start-up from VCMC away from VBIAS). MNBC, a copy of the replica sink with its width and the sink's length and its gate on VBIAS, draws the replica's current through MNBE, an nfet that RST turns on. The pfet mirror MPBX and MPBO (5/2 µm fingers, from VDDD) multiplies that current by `start_ratio`, 16, into MNBD, a diode of 16 copies of the replica. MNBD therefore sits at the replica's current density and at VBIAS's level with a sixteenth of its impedance, and MNST, an nfet of 8/0.15 µm (`start_width`), joins it to VCMC in RST. The branch draws about 23 µA from VDDD in RST and nothing after it, because MNBE then cuts the copy's current and MPBU, a pfet of 0.84/0.15 µm, holds the mirror's gates at VDDD. The loop bench's operating point failed at tt_hot and fs_hot ("Transient op failed") once the branch joined VCMC, so the bench now starts Newton with its outputs at VCM (`.nodeset`), as the operating-point check does. VBIAS itself is no longer switched onto VCMC, so the sinks' gates do not drag it. Every switch that needs a complementary gate has its own inverter.
 
 All four are MiM squares of `capacitor_side`, 8 µm at the sizes of the sizing study (about 130 fF each) and 5 µm (about 50 fF) before it. The long sinks load VCMC with their gates, and the 5 µm capacitors coupled too little of a common-mode error onto it to take the error back within the cmfb bench's ten periods (doc/ota_sizing.md).
 
@@ -64,10 +64,10 @@ Two terms remain that neither form touches. The part of the error that VCMC − 
 | bench | circuit | figures |
 |---|---|---|
 | loop | two copies of OTA and CMFB in the integrating-phase network, at code 0 and code 6 | dc_gain_db, phase_margin_deg (differential and common-mode loop, code 0), unity_gain_mhz (code 6), the operating point (op_*) |
-| cmfb | OTA and CMFB in the code-0 network, clocked, RST for two periods | cm_error_mv ten periods after a 100 mV common-mode step, current_ua from VDDA, vddd_current_ua, slew_up_v_us and slew_down_v_us of a 0.4 V differential step |
+| cmfb | OTA and CMFB in the code-0 network, clocked, RST for two periods | cm_error_mv ten periods after a 100 mV common-mode step, with both outputs at VCM, current_ua from VDDA, vddd_current_ua, slew_up_v_us and slew_down_v_us of a 0.4 V differential step |
 | ota_offset | OTA in an ideal DC servo that zeroes the differential output | offset_mv, 30 Monte Carlo samples in CI, 300 in `make mc` (doc/ota_offset_mc.md) |
 | ota_noise | OTA and CMFB in the code-6 network, input held by the bench | noise_1k_nv, noise_100k_nv, noise_uvrms (20 Hz to 20 kHz) and each device group's share |
-| step | two copies of OTA and CMFB in a bench-level integrator at code 6, clocked, with P3 and bench switches of 500 Ω | ota_settling_ns of the largest step (0.4 V differential) from each end of the output range, slew_up_v_us and slew_down_v_us, slew_up_ns and slew_down_ns |
+| step | two copies of OTA and CMFB in a bench-level integrator at code 6, clocked, with P3 and bench switches of 500 Ω | ota_settling_ns of the largest step (0.4 V differential) from each end of the output range; its steps end 0.1 V from VCM; slew_up_v_us and slew_down_v_us, slew_up_ns and slew_down_ns |
 | startup | two copies of OTA and CMFB in the code-0 network, clocked, VCMC started 0.3 V below and 0.3 V above VBIAS, RST for two periods | startup_periods for each start, VCMC and VBIAS at the fall of RST |
 
 The integrating-phase network is the architecture's: C_DAC = 4 C_u, C_S = k C_u with its bottom plate held, C_I = 16 C_u, one C_u of switches and wiring on each summing node, two C_u of next stage and a 6.9 µm MiM (about 0.1 pF) of wiring on each output, all cap_mim_m3_1 at the corner's capacitance. The CMFB brings its own capacitors.
@@ -160,7 +160,7 @@ On the summing-node rows the tail column gives VCMI − 0.1 V and then VCMI + 0.
 
 ## Start-up from VCMC away from VBIAS
 
-The startup bench (benches/startup.sp) checks that RST sets VCMC before the integrator runs (DR31). It holds two copies of the OTA and CMFB in the code-0 network of the cmfb bench, with the same clocks and the same ideal RST switches on the summing nodes and outputs. A first operating point gives the VBIAS level of the run. The deck is then parsed again with an `.ic` without `uic`, which holds VCMC of one copy 0.3 V below that level and of the other 0.3 V above it through the transient's operating point and then releases it. RST is high for the first two periods, so the CMFB's start-up branch must bring VCMC to VBIAS's level in that time. Both starts share one run, one model load and one VBIAS level, and both print startup_periods, so the row judges the worse start.
+The startup bench (benches/startup.sp) checks that RST sets VCMC before the integrator runs (DR31). It holds two copies of the OTA and CMFB in the code-0 network of the cmfb bench, with the same clocks and the same ideal RST switches on the summing nodes and outputs. A first operating point gives the VBIAS level of the run. The deck is then parsed again with an `.ic` without `uic`, which holds VCMC of one copy 0.3 V below that level and of the other 0.3 V above it through the transient's operating point and then releases it. RST is high for the first two periods, so the CMFB's start-up branch must bring VCMC to VBIAS's level in that time. RST must be asserted at every power-up and after an interruption of the supply or IBIAS, and held until the bias network has settled, which takes some microseconds after a fast supply ramp. Released earlier, or never asserted, the outputs can stay at a rail for more than 25 periods. Both starts share one run, one model load and one VBIAS level, and both print startup_periods, so the row judges the worse start.
 
 After RST falls, the output common mode is read at the end of every P1 and P2 for 25 periods, the wait of DR26. The count is the first period after RST from which every read lies within ±5 mV of VCM. A start that is still outside the band at the last read prints 26, which fails the row's 25 and the goal's 2 periods and keeps the run's other figures for diagnosis. A run that ends before the last read prints an `Error:` line and no figure, which voids it.
 
@@ -378,7 +378,7 @@ The areas are signoff's lvs figures (ota.area_um2 and cmfb.area_um2) of `signoff
 | schematic | 0.767 | +0.088 |
 | extracted | 0.653 | -0.185 |
 
-Extraction costs 2.8° to 4.2° of phase margin (ff_cold the most) and no DC gain, and the least margin is 67.55° at ff_hot against the 60° row. The unity-gain frequency falls by 8 % to 11 %, from the wiring on the outputs and the folding nodes. The current does not move, and the common-mode error stays within −4.03 mV to +1.84 mV. The offset's sigma at tt comes from 30 Monte Carlo samples of each netlist, whose draws differ, so the two sigmas differ within the ±13 % that 30 samples allow at one sigma, and no layout effect can be read from them. The startup bench gives 9 and 7 periods at ss_cold and 8 and 6 at sf_cold on the extracted cells, against 8 and 7 and 8 and 6 on the schematic.
+Extraction costs 2.8° to 4.2° of phase margin (ff_cold the most) and no DC gain, and the least margin is 67.55° at ff_hot against the 60° row. The unity-gain frequency falls by 8 % to 11 %, from the wiring on the outputs and the folding nodes. The current does not move, and the common-mode error stays within −4.03 mV to +1.84 mV with both outputs at VCM. With the outputs stepping 0.2 V a side away from VCM every period, the error passes ±5 mV at ss_cold and fs_cold, and at code 6 with no signal it lies just past −5 mV at ff_hot. The offset's sigma at tt comes from 30 Monte Carlo samples of each netlist, whose draws differ, so the two sigmas differ within the ±13 % that 30 samples allow at one sigma, and no layout effect can be read from them. The startup bench gives 9 and 7 periods at ss_cold and 8 and 6 at sf_cold on the extracted cells, against 8 and 7 and 8 and 6 on the schematic.
 
 ### Crossings
 
@@ -397,7 +397,7 @@ The DC gain and phase-margin rows are met at all four, and the common-mode error
 
 - DC gain 65.3 dB at sf_cold against the project's 70 dB, and 76.2 µA at ff_hot against 75 µA. Both are goals on signoff/pending, and the sizing study gives the reasons (doc/ota_sizing.md).
 - Start-up from VCMC away from VBIAS takes 8 periods at ss_cold and sf_cold with the start-up branch, which meets the row's 25 and misses the goal's 2 (The 2-period goal, above).
-- The common-mode error of the cmfb bench is −4.03 mV to +1.84 mV at the end of P2 on the extracted cells (After extraction, below), and −4.65 mV to +1.57 mV on the schematic, inside the ±5 mV row with 0.35 mV to spare at ff_hot on the schematic. On the schematic it was −4.45 mV to +1.60 mV before the start-up branch (Start-up from VCMC away from VBIAS). The shift follows the level at which RST leaves VCMC: in scratch runs of the cmfb bench at ff_hot (not committed), start switches of 2 µm and 8 µm gave the same −4.65 mV, and a copy eight times narrower than the replica, which leaves VCMC far lower, gave −2.65 mV. So the bench's read, 22 periods after RST, still carries part of the start, which was not examined further. The replica's trim was not centred again. Its spread over the corners comes mostly from the CMFB side and not from the replica (Cascoded replica, above), and what in the CMFB sets it was not isolated.
+- The common-mode error of the cmfb bench is −4.03 mV to +1.84 mV at the end of P2 on the extracted cells (After extraction, above), and −4.65 mV to +1.57 mV on the schematic, with both outputs at VCM. With the outputs stepping 0.2 V a side away from VCM every period, the error passes ±5 mV at ss_cold and fs_cold, and at code 6 with no signal it lies just past −5 mV at ff_hot. On the schematic it was −4.45 mV to +1.60 mV before the start-up branch (Start-up from VCMC away from VBIAS). The shift follows the level at which RST leaves VCMC: in scratch runs of the cmfb bench at ff_hot (not committed), start switches of 2 µm and 8 µm gave the same −4.65 mV, and a copy eight times narrower than the replica, which leaves VCMC far lower, gave −2.65 mV. So the bench's read, 22 periods after RST, still carries part of the start, which was not examined further. The replica's trim was not centred again. Its spread over the corners comes mostly from the CMFB side and not from the replica (Cascoded replica, above), and what in the CMFB sets it was not isolated.
 - The phase-margin difference between model and simulation is explained only in part (above).
 - The offset meets its ±3.5 mV aim with the long sinks: −2.21 mV to +2.39 mV at 30 samples, and −2.36 mV to +2.38 mV at 300 (`make mc` of 2026-12-21, doc/ota_offset_mc.md), both on the schematic.
 - The OTA is judged after capacitance-only extraction, and its resistance extraction is open (Extraction, above).

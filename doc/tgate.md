@@ -1,6 +1,6 @@
 # Transmission gate
 
-The switch is an nfet_01v8 of W and a pfet_01v8 of 2W in parallel between A and B, both at the shortest gate of 0.15 µm. The nfet's gate is CLK and the pfet's CLKB, so the switch conducts while CLK is high. Both clocks are ports, because every switch of the integrator gets its own local inverter outside the cell.
+The switch is an nfet_01v8 of W and a pfet_01v8 of 2W in parallel between A and B, both at the shortest gate of 0.15 µm. The nfet's gate is CLK and the pfet's CLKB, so the switch conducts while CLK is high. Both clocks are ports, because every switch of the integrator gets its own local inverter outside the cell, which fails the row (Edge time and skew).
 
 Each device has half-size dummies on the hold side B. A dummy row takes half the device's finger count at the same finger width, with drain and source both on B and its gate on the opposite clock (CLKB for the nfet dummies, CLK for the pfet dummies). When the switch opens, the dummies turn on and take back from B about the half of the channel charge that the switch leaves there. The cell names only W, as tgate_w{W}, and the netlist is written from the same arguments as the layout, one line per finger, dummies included.
 
@@ -47,7 +47,7 @@ Two more switches share the input source and the clocks. One is the main switch 
 
 ### Hold step
 
-The tables are from `signoff sim benches/tgate_cold.toml tgate` of 2026-12-20, on the extracted netlist at every corner. The configuration adds sf_cold and fs_cold to the three locked corners (see Cold corners). The row is met at all five corners. `signoff run signoff/primitives.toml` of the same day printed the same fifteen values at tt, ss_cold and ff_hot and ended SIGNOFF PASS.
+The tables are from `signoff sim benches/tgate_cold.toml tgate` of 2026-12-20, on the extracted netlist at every corner. The configuration adds sf_cold and fs_cold to the three locked corners (see Cold corners). The row is met at all five corners with A driven from a low-impedance source and CLK and CLKB crossing with no skew. A source resistance of 1 kΩ at A fails it, because the channel charge then divides unevenly between A and B. `signoff run signoff/primitives.toml` of the same day printed the same fifteen values at tt, ss_cold and ff_hot and ended SIGNOFF PASS.
 
 Step with the dummies (pedestal_mv, mV)
 
@@ -126,7 +126,7 @@ Step with CLKB from the local inverter (pedestal_inverter_mv, mV)
 | 1.1 V | +2.074 | +1.257 | +2.982 | +0.743 | +2.325 |
 | 1.3 V | +4.374 | +4.665 | +4.532 | +3.953 | +5.489 |
 
-Note that the integrator's plan of one local inverter for the complementary gate gives up to 5.5 mV, more than five times the row. The CLK that reaches the switch must be delayed to match the inverter to well under 10 ps at every corner, or both gates must come from matched stages of one driver.
+Note that the integrator's plan of one local inverter for the complementary gate gives up to 5.5 mV, more than five times the row. The CLK that reaches the switch must be delayed to match the inverter to well under 10 ps at every corner, or both gates must come from matched stages of one driver. Two equal buffers fed by complementary clocks are not matched in this sense, because their rising and falling delays differ, and they fail the row.
 
 ### Hand estimate
 
