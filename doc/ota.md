@@ -22,7 +22,7 @@ Both are xschem schematics drawn with the kit's symbols (xschem/ota.sch, xschem/
 | VBIAS | in | from the ota |
 | VCMC | out | to the ota |
 | P1, P1D, P2, P2D | in | clocks of the architecture's table |
-| RST | in | sets VCMC to VBIAS's level through the start-up branch. RST must be asserted at every power-up and after an interruption of the supply or IBIAS, and held until the bias network has settled, which takes some microseconds after a fast supply ramp. Released earlier, or never asserted, the outputs can stay at a rail for more than 25 periods. |
+| RST | in | sets VCMC to VBIAS's level through the start-up branch; it must be asserted at every power-up and after an interruption of the supply or IBIAS, and held until the bias network has settled (Start-up from VCMC away from VBIAS) |
 | VDDD, VSS | supply | switch inverters |
 
 ## CMFB
@@ -160,7 +160,7 @@ On the summing-node rows the tail column gives VCMI − 0.1 V and then VCMI + 0.
 
 ## Start-up from VCMC away from VBIAS
 
-The startup bench (benches/startup.sp) checks that RST sets VCMC before the integrator runs (DR31). It holds two copies of the OTA and CMFB in the code-0 network of the cmfb bench, with the same clocks and the same ideal RST switches on the summing nodes and outputs. A first operating point gives the VBIAS level of the run. The deck is then parsed again with an `.ic` without `uic`, which holds VCMC of one copy 0.3 V below that level and of the other 0.3 V above it through the transient's operating point and then releases it. RST is high for the first two periods, so the CMFB's start-up branch must bring VCMC to VBIAS's level in that time. RST must be asserted at every power-up and after an interruption of the supply or IBIAS, and held until the bias network has settled, which takes some microseconds after a fast supply ramp. Released earlier, or never asserted, the outputs can stay at a rail for more than 25 periods. Both starts share one run, one model load and one VBIAS level, and both print startup_periods, so the row judges the worse start.
+The startup bench (benches/startup.sp) checks that RST sets VCMC before the integrator runs (DR31). It holds two copies of the OTA and CMFB in the code-0 network of the cmfb bench, with the same clocks and the same ideal RST switches on the summing nodes and outputs. A first operating point gives the VBIAS level of the run. The deck is then parsed again with an `.ic` without `uic`, which holds VCMC of one copy 0.3 V below that level and of the other 0.3 V above it through the transient's operating point and then releases it. RST is high for the first two periods, so the CMFB's start-up branch must bring VCMC to VBIAS's level in that time. Both starts share one run, one model load and one VBIAS level, and both print startup_periods, so the row judges the worse start. RST must be asserted at every power-up and after an interruption of the supply or IBIAS, and held until the bias network has settled, which takes some microseconds after a fast supply ramp. Released earlier, or never asserted, the outputs can stay at a rail for more than 25 periods.
 
 After RST falls, the output common mode is read at the end of every P1 and P2 for 25 periods, the wait of DR26. The count is the first period after RST from which every read lies within ±5 mV of VCM. A start that is still outside the band at the last read prints 26, which fails the row's 25 and the goal's 2 periods and keeps the run's other figures for diagnosis. A run that ends before the last read prints an `Error:` line and no figure, which voids it.
 
@@ -378,7 +378,7 @@ The areas are signoff's lvs figures (ota.area_um2 and cmfb.area_um2) of `signoff
 | schematic | 0.767 | +0.088 |
 | extracted | 0.653 | -0.185 |
 
-Extraction costs 2.8° to 4.2° of phase margin (ff_cold the most) and no DC gain, and the least margin is 67.55° at ff_hot against the 60° row. The unity-gain frequency falls by 8 % to 11 %, from the wiring on the outputs and the folding nodes. The current does not move, and the common-mode error stays within −4.03 mV to +1.84 mV with both outputs at VCM. With the outputs stepping 0.2 V a side away from VCM every period, the error passes ±5 mV at ss_cold and fs_cold, and at code 6 with no signal it lies just past −5 mV at ff_hot. The offset's sigma at tt comes from 30 Monte Carlo samples of each netlist, whose draws differ, so the two sigmas differ within the ±13 % that 30 samples allow at one sigma, and no layout effect can be read from them. The startup bench gives 9 and 7 periods at ss_cold and 8 and 6 at sf_cold on the extracted cells, against 8 and 7 and 8 and 6 on the schematic.
+Extraction costs 2.8° to 4.2° of phase margin (ff_cold the most) and no DC gain, and the least margin is 67.55° at ff_hot against the 60° row. The unity-gain frequency falls by 8 % to 11 %, from the wiring on the outputs and the folding nodes. The current does not move, and the common-mode error stays within −4.03 mV to +1.84 mV with both outputs at VCM, and passes ±5 mV with the outputs away from VCM (Open items). The offset's sigma at tt comes from 30 Monte Carlo samples of each netlist, whose draws differ, so the two sigmas differ within the ±13 % that 30 samples allow at one sigma, and no layout effect can be read from them. The startup bench gives 9 and 7 periods at ss_cold and 8 and 6 at sf_cold on the extracted cells, against 8 and 7 and 8 and 6 on the schematic.
 
 ### Crossings
 
